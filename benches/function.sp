@@ -1,0 +1,33 @@
+* caurix function: 79 GHz tone gain after the enable rises
+.include ../spice/caurix_lna.spice
+
+Vsup vsup 0 {vdd}
+Rbond vsup vbond 0.1
+Lbond vbond vdd 0.5n
+
+* enable rises at 10 ns
+Ven enp 0 pulse(0 {vdd} 10n 100p 100p 1 2)
+Ren enp en 100
+
+* -40 dBm available from 50 ohm, from 190 ns
+Vsig sig 0 dc 0 sin(0 6.3246m 79G 190n)
+Rsig sig rfin 50 noisy=0
+Rload rfout 0 50 noisy=0
+
+xlna rfin rfout en vdd 0 caurix_lna
+
+.option method=gear reltol=1e-4
+.save v(rfout) v(rfin)
+
+.control
+* The 10 ps step holds through wake-up; the tone forces the fine steps itself.
+tran 10p 210n 0 10p
+
+let vout = v(rfout)
+let vsrc_amp = 6.3246m
+let fsig = 79G
+let tstart = 200n
+let tstop = 210n
+.include lib/tone.inc
+.endc
+.end

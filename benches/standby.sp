@@ -1,0 +1,26 @@
+* Caurix standby current
+.include ../spice/caurix_lna.spice
+
+* The supply ramps from zero with uic because the all-off operating point
+* does not converge at 125 C.
+Vsup vsup 0 pwl(0 0 200n {vdd})
+Rbond vsup vbond 0.1
+Lbond vbond vdd 0.5n
+Ven enp 0 0
+Ren enp en 100
+xlna rfin rfout en vdd 0 caurix_lna
+
+.option method=gear reltol=1e-4
+
+.control
+save vsup#branch @q.xlna.xcore.xptat.xq1.qnpn13g2[ic]
+tran 1n 3u 0 10n uic
+
+* average over the last microsecond
+meas tran idd_avg avg vsup#branch from=2u to=3u
+let idd_ua = abs(idd_avg) * 1e6
+let i0 = @q.xlna.xcore.xptat.xq1.qnpn13g2[ic]
+let i0_ua = i0[length(time) - 1] * 1e6
+print idd_ua i0_ua
+.endc
+.end

@@ -1,0 +1,57 @@
+* Caurix start-up after a slow supply ramp
+.include ../spice/caurix_lna.spice
+
+* 10 us ramp with the enable tied to the supply, then an enable cycle
+Vsup vsup 0 pwl(0 0 10u {vdd})
+Rbond vsup vbond 0.1
+Lbond vbond vdd 0.5n
+Ven enp 0 pwl(0 0 10u {vdd} 11.2u {vdd} 11.2001u 0 12u 0 12.0001u {vdd})
+Ren enp en 100
+xlna rfin rfout en vdd 0 caurix_lna
+
+.option method=gear reltol=1e-4
+
+.control
+save @q.xlna.xcore.xq1.xq.qnpn13g2[ic] @q.xlna.xst2.xq.qnpn13g2[ic] @q.xlna.xst3.xq.qnpn13g2[ic] @q.xlna.xcore.xptat.xq1.qnpn13g2[ic]
+tran 1n 13u 0 10n uic
+
+let ic1 = @q.xlna.xcore.xq1.xq.qnpn13g2[ic]
+let ic2 = @q.xlna.xst2.xq.qnpn13g2[ic]
+let ic3 = @q.xlna.xst3.xq.qnpn13g2[ic]
+let i0 = @q.xlna.xcore.xptat.xq1.qnpn13g2[ic]
+
+* after the ramp
+meas tran ic1_ramp find ic1 at=11u
+meas tran ic2_ramp find ic2 at=11u
+meas tran ic3_ramp find ic3 at=11u
+meas tran i0_ramp find i0 at=11u
+
+* after the enable cycle
+meas tran ic1_cycle find ic1 at=13u
+meas tran ic2_cycle find ic2 at=13u
+meas tran ic3_cycle find ic3 at=13u
+meas tran i0_cycle find i0 at=13u
+
+let ic1_ramp_ma = ic1_ramp * 1e3
+let ic2_ramp_ma = ic2_ramp * 1e3
+let ic3_ramp_ma = ic3_ramp * 1e3
+let ic1_cycle_ma = ic1_cycle * 1e3
+let ic2_cycle_ma = ic2_cycle * 1e3
+let ic3_cycle_ma = ic3_cycle * 1e3
+let i0_ramp_ua = i0_ramp * 1e6
+let i0_cycle_ua = i0_cycle * 1e6
+print ic1_ramp_ma ic2_ramp_ma ic3_ramp_ma i0_ramp_ua
+print ic1_cycle_ma ic2_cycle_ma ic3_cycle_ma i0_cycle_ua
+
+* A dead bias after the cycle too would give 0/0, so the figure is withheld.
+if ic1_cycle < 0.5m or ic2_cycle < 0.5m or ic3_cycle < 0.5m
+  echo bias: off
+else
+  let error1 = abs(ic1_ramp - ic1_cycle) / ic1_cycle
+  let error2 = abs(ic2_ramp - ic2_cycle) / ic2_cycle
+  let error3 = abs(ic3_ramp - ic3_cycle) / ic3_cycle
+  let ic_error_pct = 100 * max(error1, max(error2, error3))
+  print ic_error_pct
+end
+.endc
+.end

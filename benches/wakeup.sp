@@ -1,0 +1,35 @@
+* Caurix wake-up from power-down
+.include ../spice/caurix_lna.spice
+
+* The supply ramps from zero with uic because the all-off operating point
+* does not converge at 125 C. The amplifier then sits powered down until the edge.
+Vsup vsup 0 pwl(0 0 200n {vdd})
+Rbond vsup vbond 0.1
+Lbond vbond vdd 0.5n
+Ven enp 0 pwl(0 0 1u 0 1.0001u {vdd})
+Ren enp en 100
+xlna rfin rfout en vdd 0 caurix_lna
+
+.option method=gear reltol=1e-4
+
+.control
+save @q.xlna.xcore.xq1.xq.qnpn13g2[ic] @q.xlna.xst2.xq.qnpn13g2[ic] @q.xlna.xst3.xq.qnpn13g2[ic] @q.xlna.xcore.xptat.xq1.qnpn13g2[ic]
+tran 0.5n 1.5u 0 1n uic
+
+let ic1 = @q.xlna.xcore.xq1.xq.qnpn13g2[ic]
+let ic2 = @q.xlna.xst2.xq.qnpn13g2[ic]
+let ic3 = @q.xlna.xst3.xq.qnpn13g2[ic]
+let i0 = @q.xlna.xcore.xptat.xq1.qnpn13g2[ic]
+let t_edge = 1u
+
+* final currents
+let last = length(time) - 1
+let ic1_ma = ic1[last] * 1e3
+let ic2_ma = ic2[last] * 1e3
+let ic3_ma = ic3[last] * 1e3
+let i0_ua = i0[last] * 1e6
+print ic1_ma ic2_ma ic3_ma i0_ua
+
+.include lib/settle.inc
+.endc
+.end

@@ -1,0 +1,28 @@
+* caurix_ptat: self-biased delta-Vbe current reference
+.subckt caurix_ptat gate_p base en_b en_buf vdd vss
+
+* pmos mirror, diode over the 8x side
+* W/L 40 keeps Vdsat near 0.1 V above the 1x diode at 1.14 V, -40 C
+xmpa gate_p gate_p vdd vdd sg13_lv_pmos w=40u l=1u ng=4 as=13.6p ad=13.6p ps=48u pd=48u
+xmpb base gate_p vdd vdd sg13_lv_pmos w=40u l=1u ng=4 as=13.6p ad=13.6p ps=48u pd=48u
+
+* delta-Vbe pair, 1:8 in unit devices for a common centroid
+* Self-heating is off in the pair because the kit's thermal node returns NaN
+* at zero current in the 125 C power-down operating point. The pair dissipates
+* under 50 uW, so the error in I0 is small.
+xq1 base base vss vss npn13G2 Nx=1 selft=0
+xq8a gate_p base emit8 vss npn13G2 Nx=1 selft=0
+xq8b gate_p base emit8 vss npn13G2 Nx=1 selft=0
+xq8c gate_p base emit8 vss npn13G2 Nx=1 selft=0
+xq8d gate_p base emit8 vss npn13G2 Nx=1 selft=0
+xq8e gate_p base emit8 vss npn13G2 Nx=1 selft=0
+xq8f gate_p base emit8 vss npn13G2 Nx=1 selft=0
+xq8g gate_p base emit8 vss npn13G2 Nx=1 selft=0
+xq8h gate_p base emit8 vss npn13G2 Nx=1 selft=0
+* VT ln8 over about 1.07 kohm gives I0 near 50 uA at 27 C
+xr0 emit8 vss vss rppd w=2u l=7.6u
+
+* power-down
+xmoff gate_p en_buf vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmbase base en_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+.ends caurix_ptat
