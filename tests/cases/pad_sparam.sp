@@ -1,0 +1,28 @@
+* 3 dB resistive pad: S-parameters, K and mu
+* expect gain_min_db -3.0 0.02
+* expect s11_max_db < -30
+* expect k_min > 1
+* expect mu_min > 1
+V1 in 0 dc 0 ac 1 portnum 1 z0 50
+V2 out 0 dc 0 ac 1 portnum 2 z0 50
+R1 in 0 292.4
+R2 in out 17.61
+R3 out 0 292.4
+
+.control
+sp lin 200 1G 200G
+let s21db = db(S_2_1)
+let s11db = db(S_1_1)
+.include ../../benches/lib/band.inc
+let s11 = S_1_1
+let s12 = S_1_2
+let s21 = S_2_1
+let s22 = S_2_2
+.include ../../benches/lib/kmu.inc
+if kmu_ok
+  let k_min = k_low
+  let mu_min = mu_low
+  print k_min mu_min
+end
+.endc
+.end

@@ -1,0 +1,135 @@
+#!/usr/bin/env tclsh
+# Tests of the measurement code: each case in tests/cases is an ngspice deck
+# whose header lines say what it must print.
+#   * expect NAME VALUE TOL     figure within TOL of VALUE
+#   * expect NAME > LIMIT       figure above LIMIT (or < LIMIT)
+#   * expect no NAME            figure not printed
+#   * expect error              ngspice reports an error
+#   * expect text WORDS         the log holds WORDS
+#   * kit CORNER                run with the kit's models at CORNER
+# A case named in tests/misses is a known miss: it is run and printed, and
+# does not fail the run.
+
+source [file join [file dirname [info script]] .. scripts deck.tcl]
+set root $deck::root
+
+if {[catch {exec which ngspice}]} {
+    puts "tests: ngspice is not installed"
+    exit 1
+}
+
+# known misses
+set misses {}
+set path [file join $root tests misses]
+if {[file exists $path]} {
+    set handle [open $path]
+    foreach line [split [read $handle] \n] {
+        set line [string trim $line]
+        if {$line ne "" && ![string match #* $line]} { lappend misses [lindex $line 0] }
+    }
+    close $handle
+}
+
+proc check {case log status} {
+    set problems {}
+    set figures [deck::figures $log]
+    set expectations 0
+    set handle [open $case]
+    set lines [split [read $handle] \n]
+    close $handle
+    foreach line $lines {
+        if {![regexp {^\*\s+expect\s+(.*)$} $line -> rule]} { continue }
+        incr expectations
+        set rule [string trim $rule]
+        if {$rule eq "error"} {
+            if {!$status && ![regexp -nocase {error} $log]} { lappend problems "no error reported" }
+        } elseif {[regexp {^text\s+(.+)$} $rule -> words]} {
+            if {[string first $words $log] < 0} { lappend problems "log lacks \"$words\"" }
+        } elseif {[regexp {^no\s+(\w+)$} $rule -> name]} {
+            if {[dict exists $figures $name]} { lappend problems "$name printed ([dict get $figures $name])" }
+        } elseif {[regexp {^(\w+)\s+([<>])\s+(\S+)$} $rule -> name sense limit]} {
+            if {![dict exists $figures $name]} {
+                lappend problems "$name not printed"
+            } elseif {![expr "[dict get $figures $name] $sense $limit"]} {
+                lappend problems "$name = [dict get $figures $name], wanted $sense $limit"
+            }
+        } elseif {[regexp {^(\w+)\s+(\S+)\s+(\S+)$} $rule -> name value tolerance]} {
+            if {![dict exists $figures $name]} {
+                lappend problems "$name not printed"
+            } elseif {abs([dict get $figures $name] - $value) > $tolerance} {
+                lappend problems "$name = [dict get $figures $name], wanted $value +- $tolerance"
+            }
+        } else {
+            lappend problems "unparsed rule: $rule"
+        }
+    }
+    if {$expectations == 0} { lappend problems "no expectation in the case" }
+    return $problems
+}
+
+set cases [lsort [glob -nocomplain [file join $root tests cases *.sp]]]
+if {[llength $cases] == 0} {
+    puts "tests: no case in tests/cases"
+    exit 1
+}
+
+set failed 0
+set missed 0
+foreach case $cases {
+    set name [file rootname [file tail $case]]
+    set dir [file join $root build tests $name]
+    file delete -force $dir
+    file mkdir $dir
+
+    # with the kit, or a plain deck
+    set handle [open $case]
+    set text [read $handle]
+    close $handle
+    if {[regexp -line {^\*\s+kit\s+(\w+)\s*$} $text -> corner]} {
+        if {[catch {deck::prepare $case $corner $dir} message]} {
+            set status 1
+            set log "cannot prepare: $message"
+        }
+    } else {
+        set out [open [file join $dir .spiceinit] w]
+        puts $out "set num_threads=1"
+        close $out
+        file copy $case [file join $dir run.sp]
+        # includes relative to the case's folder
+        set handle [open [file join $dir run.sp]]
+        set body [read $handle]
+        close $handle
+        set home [file dirname $case]
+        set fixed {}
+        foreach line [split $body \n] {
+            if {[regexp {^(\s*\.include\s+)(\S+)(.*)$} $line -> head file tail] && [file pathtype $file] eq "relative"} {
+                set line "$head[file normalize [file join $home $file]]$tail"
+            }
+            lappend fixed $line
+        }
+        set out [open [file join $dir run.sp] w]
+        puts -nonewline $out [join $fixed \n]
+        close $out
+    }
+    if {![info exists log]} {
+        set status [catch {exec sh -c "cd '$dir' && ngspice -b run.sp > run.log 2>&1"}]
+        set handle [open [file join $dir run.log]]
+        set log [read $handle]
+        close $handle
+    }
+
+    set problems [check $case $log $status]
+    unset log
+    if {[llength $problems] == 0} {
+        puts "pass  $name"
+    } elseif {$name in $misses} {
+        puts "miss  $name (listed in tests/misses): [join $problems {; }]"
+        incr missed
+    } else {
+        puts "FAIL  $name: [join $problems {; }]"
+        incr failed
+    }
+}
+
+puts "tests: [llength $cases] cases, $failed failed, $missed listed misses"
+exit [expr {$failed > 0}]
