@@ -1,16 +1,32 @@
-* try
-.include ../spice/caurix_inductor.spice
-V1 in 0 dc 1 ac 1
-X1 in out caurix_inductor l=100p
-R2 out 0 50
+* caurix sparam: gain and input match, 76 to 81 GHz
+.include ../spice/caurix_lna.spice
+
+Vsup vsup 0 {vdd}
+Rbond vsup vbond 0.1
+Lbond vbond vdd 0.5n
+Ven en 0 {vdd}
+
+* 50 ohm ports
+Vin rfin 0 dc 0 ac 1 portnum 1 z0 50
+Vout rfout 0 dc 0 ac 1 portnum 2 z0 50
+
+xlna rfin rfout en vdd 0 caurix_lna
+
 .control
-ac lin 3 70G 90G
-let g = db(v(out))
-.include lib/try.inc
-if zz > 2
-meas ac gain_min_db min g from=76G to=81G
+optran 1 1 1 0 0 0
+op
+let ic1 = @q.xlna.xcore.xq1.xq.qnpn13g2[ic]
+let ic2 = @q.xlna.xst2.xq.qnpn13g2[ic]
+let ic3 = @q.xlna.xst3.xq.qnpn13g2[ic]
+let i0 = @q.xlna.xcore.xptat.xq1.qnpn13g2[ic]
+.include lib/guard.inc
+
+if bias_ok
+  * 0.2 GHz steps, 26 points in the band
+  sp lin 996 1G 200G
+  let s21db = db(S_2_1)
+  let s11db = db(S_1_1)
+  .include lib/band.inc
 end
-let s11_max_db = zz
-print s11_max_db
 .endc
 .end

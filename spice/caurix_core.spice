@@ -4,24 +4,24 @@
 * enable and reference
 xenable en en_b en_buf vdd vss caurix_enable
 xptat gate_p base en_b en_buf vdd vss caurix_ptat
-xstartup gate_p base en_b vdd vss caurix_startup
+xstartup gate_p nmirror en_b vdd vss caurix_startup
 
 * I0 copy into the nmos mirror
 xmcopy nmirror gate_p vdd vdd sg13_lv_pmos w=40u l=1u ng=4 as=13.6p ad=13.6p ps=48u pd=48u
 xmnd nmirror nmirror vss vss sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-* twice the diode, so about 100 uA slews the stage gate line
+* twice the diode, so about 130 uA slews the stage gate line
 xmnc gate_s nmirror vss vss sg13_lv_nmos w=10u l=1u ng=2 as=2.55p ad=2.55p ps=15.36u pd=15.36u
 
 * stage gate line
-* W/L 80 at 100 uA matches the sources' current density
+* W/L 80 at 130 uA matches the sources' current density
 xmsd gate_s gate_s vdd vdd sg13_lv_pmos w=40u l=0.5u ng=5 as=9.52p ad=9.52p ps=57.36u pd=57.36u
 
 * stage sources
-* Iref1 4.5 x 100 uA at W/L 360
-xms1 ib1 gate_s vdd vdd sg13_lv_pmos w=180u l=0.5u ng=22 as=41.1p ad=41.1p ps=227u pd=227u
-* Iref2 and Iref3 6.8 x 100 uA at W/L 544
-xms2 ib2 gate_s vdd vdd sg13_lv_pmos w=272u l=0.5u ng=34 as=61.9p ad=61.9p ps=341u pd=341u
-xms3 ib3 gate_s vdd vdd sg13_lv_pmos w=272u l=0.5u ng=34 as=61.9p ad=61.9p ps=341u pd=341u
+* 4.2 x the line, Ic1 near 4.4 mA at typical
+xms1 ib1 gate_s vdd vdd sg13_lv_pmos w=168u l=0.5u ng=21 as=33.12p ad=33.12p ps=184.28u pd=184.28u
+* 6.4 x the line, Ic2 and Ic3 near 6.7 mA at typical
+xms2 ib2 gate_s vdd vdd sg13_lv_pmos w=256u l=0.5u ng=32 as=51.04p ad=48.64p ps=284.76u pd=268.16u
+xms3 ib3 gate_s vdd vdd sg13_lv_pmos w=256u l=0.5u ng=32 as=51.04p ad=48.64p ps=284.76u pd=268.16u
 
 * stage 1
 xq1 b1 c1 ib1 nb1 vss caurix_stage nx=8

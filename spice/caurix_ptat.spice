@@ -19,8 +19,8 @@ xq8e gate_p base emit8 vss npn13G2 Nx=1 selft=0
 xq8f gate_p base emit8 vss npn13G2 Nx=1 selft=0
 xq8g gate_p base emit8 vss npn13G2 Nx=1 selft=0
 xq8h gate_p base emit8 vss npn13G2 Nx=1 selft=0
-* VT ln8 over about 1.07 kohm gives I0 near 50 uA at 27 C
-xr0 emit8 vss vss rppd w=2u l=7.6u
+* about 0.91 kohm, I0 near 62 uA at 27 C and 42 uA at slow_cold
+xr0 emit8 vss vss rppd w=2u l=6.9u
 
 * power-down
 xmoff gate_p en_buf vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -1,0 +1,35 @@
+* caurix_input_net: input pad, pad inductor and noise-match stub
+.subckt caurix_input_net rfin b1 nb1 vss
+
+* pad and shunt inductor
+xpad rfin vss caurix_pad
+xwrfin rfin vss cparasitic c=3f
+* 70p with the small DC block forms a high-pass L match to the stub plane
+xlpad rfin retin caurix_inductor l=70p
+
+* low-frequency termination
+* 52 ohm keeps rfin resistive below 10 GHz
+xrterm retin vss vss rsil w=2u l=13.6u
+* 2 x 0.28 pF, series resonant near 79 GHz
+xcterm1 retin vss vss cap_rfcmim w=13.5u l=13.5u
+xcterm2 retin vss vss cap_rfcmim w=13.5u l=13.5u
+
+* DC block
+* 0.16 pF, its reactance is part of the match
+xdc rfin b1 vss cap_rfcmim w=10u l=10u
+
+* shunt stub
+* 140p sits between the noise match and the input match, so S11 keeps
+* 1.5 dB of margin at the fast corner
+xstub b1 nb1 caurix_inductor l=140p
+
+* stub bypass, 4 x 0.28 pF
+xbyp1 nb1 vss vss cap_rfcmim w=13.5u l=13.5u
+xbyp2 nb1 vss vss cap_rfcmim w=13.5u l=13.5u
+xbyp3 nb1 vss vss cap_rfcmim w=13.5u l=13.5u
+xbyp4 nb1 vss vss cap_rfcmim w=13.5u l=13.5u
+
+* damper at the stub return
+xrdamp nb1 damp vss rsil w=2u l=0.85u
+xcdamp damp vss vss cap_rfcmim w=56.2u l=56.2u
+.ends caurix_input_net

@@ -1,0 +1,49 @@
+* caurix_interstage: T match from a collector to the next base
+* Defaults are the stage 2 to stage 3 values. The stage 1 to stage 2 network
+* overrides them on its instance line.
+.subckt caurix_interstage c b nb vdd vss
++ lseries=7p lfeed=400p lshunt_r=0.38u wblock=24u lbase=24p lbias=140p
++ ldamp_r=1.4u wdamp=56.2u lbdamp_r=0.85u
+
+xwc c vss cparasitic c=3f
+xwm mid vss cparasitic c=3f
+xwx dcout vss cparasitic c=3f
+xwb b vss cparasitic c=3f
+
+* series arm, little more than the wire to the feed
+xlc c mid caurix_inductor l={lseries}
+
+* collector feed
+* lfeed carries the collector current and, with the shunt resistor, sets
+* the gain below the band
+xlfeed mid sup caurix_inductor l={lfeed}
+* about 84 ohm across the feed (100 ohm for stage 1), so no stage gains
+* below the band
+xrshunt mid sup vss rppd w=2u l={lshunt_r}
+
+* feed bypass, 4 x 0.28 pF, each series resonant near 79 GHz
+xbyp1 sup vss vss cap_rfcmim w=13.5u l=13.5u
+xbyp2 sup vss vss cap_rfcmim w=13.5u l=13.5u
+xbyp3 sup vss vss cap_rfcmim w=13.5u l=13.5u
+xbyp4 sup vss vss cap_rfcmim w=13.5u l=13.5u
+* own 6.4 ohm feed from vdd
+xfeed vdd sup vss rsil w=4u l=2.4u
+* damper at the return, 9 ohm into 4.7 pF
+xrdamp sup damp vss rsil w=2u l={ldamp_r}
+xcdamp damp vss vss cap_rfcmim w={wdamp} l={wdamp}
+
+* DC block and series arm to the base
+xdc mid dcout vss cap_rfcmim w={wblock} l={wblock}
+xlb dcout b caurix_inductor l={lbase}
+
+* base bias inductor
+* lbias tunes out part of the base capacitance
+xlbias b nb caurix_inductor l={lbias}
+xbbyp1 nb vss vss cap_rfcmim w=13.5u l=13.5u
+xbbyp2 nb vss vss cap_rfcmim w=13.5u l=13.5u
+xbbyp3 nb vss vss cap_rfcmim w=13.5u l=13.5u
+xbbyp4 nb vss vss cap_rfcmim w=13.5u l=13.5u
+* damper at the bias end, 7 ohm into 4.7 pF
+xrbdamp nb bdamp vss rsil w=2u l={lbdamp_r}
+xcbdamp bdamp vss vss cap_rfcmim w={wdamp} l={wdamp}
+.ends caurix_interstage
