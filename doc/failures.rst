@@ -24,6 +24,49 @@ Singular matrix at the input DC block
   A stand-in input network left ``rfin`` floating at DC behind the block. The
   pad inductor and its resistive return to ground give every net a DC path.
 
+I0 below 40 uA at slow_cold
+  The PTAT resistor of 7.6 um gave 38 uA at slow_cold, under the floor that
+  keeps the stage gate line fast. We shortened it to 6.9 um (42 uA at
+  slow_cold, 62 uA at typical).
+
+Stage currents 9% high after the I0 change
+  The stage sources copy I0, so every stage current rose with it. We
+  trimmed the sources from 180 um to 168 um (stage 1) and from 272 um to
+  256 um (stages 2 and 3), which brings Ic1 back to 4.4 mA and Ic2 and Ic3
+  to 6.7 mA at typical.
+
+RF networks
+-----------
+
+Stage 1 unstable with the stage 2 interstage values
+  The first cut used one set of interstage values for both interstages.
+  Behind stage 1 it gave abs(S11) above 1 near 120 GHz at fast, a whole
+  amplifier K of -0.30 and a stage 1 K of 0.975 near 32 GHz. The stage 1 to
+  2 network now has its own values: a 100 ohm resistor across a 160 pH feed,
+  short series arms and an 85 pH base inductor with a 6 ohm damper.
+
+Stage 2 mu of 1.07 at fast
+  The stage 2 to 3 network left too little loss below the band. An 84 ohm
+  resistor across its feed, a 7 ohm damper at the base bias return and a
+  140 pH base inductor bring stage 2 mu to 1.21 and stage 3 K to 1.25.
+
+Gain peak below the band after the input retune
+  Retuning the input network for noise raised a 38 dB gain peak at 63 to
+  66 GHz at fast, with S22 of -7 dB, and the amplifier's K fell to 0.95.
+  The output network was retuned (16 pH series arm, 130 pH feed with 290
+  ohm across it, 55 fF block, 110 pH pad inductor), which gives K of 1.21.
+
+Input network too far from the noise match
+  The first input network presented 34 mS at Q1's base against an optimum
+  of 15 mS, so NF sat 1.4 dB above NFmin. A 70 pH pad inductor, a 0.16 pF
+  block and a 140 pH stub bring the source to 26 mS (NF 4.11 dB at typical
+  and 6.23 dB at slow, against 4.37 and 6.47 dB before).
+
+Stub tuned for noise at typical lost S11 at fast
+  A stub set for the lowest NF at typical gave S11 of -8.9 dB at fast,
+  because Q1's Miller input grows at -40 C. We set the stub against the
+  fast band edge, which leaves 1.5 dB of S11 margin for about 0.15 dB of NF.
+
 Measurement code
 ----------------
 
@@ -36,3 +79,21 @@ A missing stage passed the settling measure
   With one stage's waveform missing, the worst-stage search skipped it and
   still printed a wake-up time. The final check now sums all three crossing
   times, so a missing one voids the figure.
+
+Transient tone gain 0.25 dB low
+  The function deck first used gear integration, whose numerical damping at
+  about 0.36 ps steps read the 79 GHz tone 0.25 dB below the ac gain. The
+  deck now uses the trapezoidal rule with ``trtol=1``, which reads within
+  0.1 dB of ac at every corner.
+
+Stale copy of the amplifier in the stage 1 bench
+  The stage 1 bench holds its own copy of the blocks below ``caurix_lna``,
+  and that copy went stale when the first interstage was retuned. The bench
+  now compares the copy's gain from Q1's base to the output with the
+  amplifier's and prints nothing when they differ by more than 1%.
+
+Relative includes resolve against the first file
+  A nested relative ``.include`` resolves against the folder of the first
+  included file, so scratch sweeps of Q1 quietly used the project's blocks
+  and every emitter count gave the same result. Our scripts make every
+  include path absolute before a run.

@@ -20,7 +20,49 @@ Caurix is a 79 GHz low-noise amplifier hard macro for the receive chain of an au
 | `vdd` | supply | 1.14 to 1.26 V |
 | `vss` | supply | ground and substrate |
 
-RESULTS_TABLE
+## Results
+
+Every figure below comes from one run: `.ci/run` on a fresh clone on 2026-12-22, whose `signoff run signoff/caurix.toml` simulated the schematic (no layout is extracted yet) at the four corners of the locked limits. Rows with mismatch give the range over 20 samples at typical. Only SIGNOFF PASS is signed off, and this run ends SIGNOFF OPEN, because the items in `signoff/pending` are not built yet.
+
+| row | limit | typical | slow | fast | slow_cold |
+| --- | --- | --- | --- | --- | --- |
+| gain, smallest S21 76 to 81 GHz (dB) | ≥ 12 | 24.12 | 16.29 | 31.35 | 20.35 |
+| input_match, largest S11 76 to 81 GHz (dB) | ≤ -10 | -13.07 | -13.14 | -11.38 | -13.91 |
+| noise_figure at 79 GHz (dB) | ≤ 8 | 4.11 | 6.23 | 2.77 | 4.04 |
+| stability_k, smallest K 1 to 200 GHz | ≥ 1.0001 | 2.95 | 7.47 | 1.215 | 3.17 |
+| stability_mu, smallest mu 1 to 200 GHz | ≥ 1.0001 | 1.321 | 1.279 | 1.182 | 1.315 |
+| supply_power (mW), 20 samples | ≤ 40 | 20.55 to 29.27 | | | |
+| standby_current at 125 C (uA) | ≤ 5 | 0.56 | 0.23 | 1.52 | 0.23 |
+| wakeup (ns) | ≤ 200 | 44.2 | 51.8 | 39.4 | 55.9 |
+| startup, worst stage current error (%) | ≤ 2 | 0.0 | 0.0 | 0.0 | 0.0 |
+| function_typical, tone gain (dB), 20 samples | ≥ 12 | 23.29 to 25.71 | | | |
+| function, tone gain (dB) | ≥ 12 | 24.71 | 16.88 | 31.96 | 20.93 |
+| noise_figure_stretch (dB), stretch | ≤ 6 | 4.11 | 6.23 (missed) | 2.77 | 4.04 |
+| model_agreement, compression_stretch | | not built | | | |
+
+The idle output peak that `power` prints stayed below 5e-11 mV in all 20 samples, so no stage oscillates after the enable edge. The start-up fault (`tests/faults/startup_sense_gate.patch`) leaves the bias dead and the startup row without a figure, and the same run's `faults` check passed.
+
+Stage currents from the operating point that every small-signal bench prints (same run):
+
+| corner | Ic1 (mA) | Ic2 (mA) | Ic3 (mA) | I0 (uA) |
+| --- | --- | --- | --- | --- |
+| typical | 4.44 | 6.70 | 6.75 | 62.2 |
+| slow | 4.77 | 7.11 | 7.14 | 74.3 |
+| fast | 4.32 | 6.57 | 6.64 | 54.0 |
+| slow_cold | 2.84 | 4.29 | 4.30 | 42.2 |
+
+Q1 sizing at 79 GHz from `make stage1_match` (Q1 of 8 emitters at 0.56 mA each, stub 140 pH), run on 2026-12-22:
+
+| figure | typical | slow |
+| --- | --- | --- |
+| NFmin (dB) | 3.03 | 5.28 |
+| Γopt at Q1's base | 0.436 ∠ 98.0° | 0.445 ∠ 110.2° |
+| loaded Γin at Q1's base | 0.603 ∠ -136.0° | 0.600 ∠ -133.4° |
+| VSWR circle of Γopt about the stub's source | 1.85 | 1.47 |
+| NF at the chosen stub (dB) | 4.11 | 6.23 |
+| S11 at 79 GHz, at the chosen stub (dB) | -13.8 | -14.5 |
+
+Under mismatch the stage currents spread widely (Ic3 from about 5 to 10 mA over 20 samples of a `signoff sim` run of the power bench at typical made while designing), because each stage copies a single-emitter reference. Every row still holds; closing the mismatch spread is the next step.
 
 ## Design
 
