@@ -61,15 +61,21 @@ proc deck::prepare {deckpath corner dir} {
         puts $out ".include [file join $root spice caurix_$cell.spice]"
     }
 
-    # includes relative to the deck's own folder
+    puts $out [absolute [lrange $lines 1 end] $deckpath]
+    close $out
+}
+
+# deck lines with every relative include made absolute from the deck's folder
+proc deck::absolute {lines deckpath} {
     set home [file dirname [file normalize $deckpath]]
-    foreach line [lrange $lines 1 end] {
+    set fixed {}
+    foreach line $lines {
         if {[regexp {^(\s*\.include\s+)(\S+)(.*)$} $line -> head path tail] && [file pathtype $path] eq "relative"} {
             set line "$head[file normalize [file join $home $path]]$tail"
         }
-        puts $out $line
+        lappend fixed $line
     }
-    close $out
+    return [join $fixed \n]
 }
 
 # figures printed as name = number

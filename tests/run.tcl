@@ -94,21 +94,8 @@ foreach case $cases {
         set out [open [file join $dir .spiceinit] w]
         puts $out "set num_threads=1"
         close $out
-        file copy $case [file join $dir run.sp]
-        # includes relative to the case's folder
-        set handle [open [file join $dir run.sp]]
-        set body [read $handle]
-        close $handle
-        set home [file dirname $case]
-        set fixed {}
-        foreach line [split $body \n] {
-            if {[regexp {^(\s*\.include\s+)(\S+)(.*)$} $line -> head file tail] && [file pathtype $file] eq "relative"} {
-                set line "$head[file normalize [file join $home $file]]$tail"
-            }
-            lappend fixed $line
-        }
         set out [open [file join $dir run.sp] w]
-        puts -nonewline $out [join $fixed \n]
+        puts -nonewline $out [deck::absolute [split $text \n] $case]
         close $out
     }
     if {![info exists log]} {
