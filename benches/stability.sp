@@ -48,93 +48,38 @@ if bias_ok
   * One unit current at a time gives one column of the node impedance
   * matrix with the rest of the amplifier in place. Each run's plot name is
   * kept, and {$name}.vector reads a vector back from that plot.
-  alter @Itb1[acmag] = 1
-  ac dec 200 1G 200G
-  let zb = v(xlna.b1)
-  let zc = v(xlna.c1)
-  set from_b1 = $curplot
-  alter @Itb1[acmag] = 0
-  alter @Itc1[acmag] = 1
-  ac dec 200 1G 200G
-  let zb = v(xlna.b1)
-  let zc = v(xlna.c1)
-  set from_c1 = $curplot
-  alter @Itc1[acmag] = 0
-  alter @Itb2[acmag] = 1
-  ac dec 200 1G 200G
-  let zb = v(xlna.b2)
-  let zc = v(xlna.c2)
-  set from_b2 = $curplot
-  alter @Itb2[acmag] = 0
-  alter @Itc2[acmag] = 1
-  ac dec 200 1G 200G
-  let zb = v(xlna.b2)
-  let zc = v(xlna.c2)
-  set from_c2 = $curplot
-  alter @Itc2[acmag] = 0
-  alter @Itb3[acmag] = 1
-  ac dec 200 1G 200G
-  let zb = v(xlna.b3)
-  let zc = v(xlna.c3)
-  set from_b3 = $curplot
-  alter @Itb3[acmag] = 0
-  alter @Itc3[acmag] = 1
-  ac dec 200 1G 200G
-  let zb = v(xlna.b3)
-  let zc = v(xlna.c3)
-  set from_c3 = $curplot
-  alter @Itc3[acmag] = 0
+  foreach n 1 2 3
+    alter @Itb{$n}[acmag] = 1
+    ac dec 200 1G 200G
+    let zb = v(xlna.b{$n})
+    let zc = v(xlna.c{$n})
+    set from_b = $curplot
+    alter @Itb{$n}[acmag] = 0
+    alter @Itc{$n}[acmag] = 1
+    ac dec 200 1G 200G
+    let zb = v(xlna.b{$n})
+    let zc = v(xlna.c{$n})
+    set from_c = $curplot
+    alter @Itc{$n}[acmag] = 0
 
-  * Z to S at 50 ohm, then K and mu for each stage
-  let z0 = 50
-  let z11 = {$from_b1}.zb
-  let z21 = {$from_b1}.zc
-  let z12 = {$from_c1}.zb
-  let z22 = {$from_c1}.zc
-  let den = (z11 + z0) * (z22 + z0) - z12 * z21
-  let s11 = ((z11 - z0) * (z22 + z0) - z12 * z21) / den
-  let s12 = 2 * z0 * z12 / den
-  let s21 = 2 * z0 * z21 / den
-  let s22 = ((z11 + z0) * (z22 - z0) - z12 * z21) / den
-  .include lib/kmu.inc
-  if kmu_ok
-    let k_stage1 = k_low
-    let mu_stage1 = mu_low
-    print k_stage1 mu_stage1
+    * Z to S at 50 ohm, then K and mu of the stage
+    let z0 = 50
+    let z11 = {$from_b}.zb
+    let z21 = {$from_b}.zc
+    let z12 = {$from_c}.zb
+    let z22 = {$from_c}.zc
+    let den = (z11 + z0) * (z22 + z0) - z12 * z21
+    let s11 = ((z11 - z0) * (z22 + z0) - z12 * z21) / den
+    let s12 = 2 * z0 * z12 / den
+    let s21 = 2 * z0 * z21 / den
+    let s22 = ((z11 + z0) * (z22 - z0) - z12 * z21) / den
+    .include lib/kmu.inc
+    if kmu_ok
+      let k_stage{$n} = k_low
+      let mu_stage{$n} = mu_low
+      print k_stage{$n} mu_stage{$n}
+    end
   end
-
-  let z11 = {$from_b2}.zb
-  let z21 = {$from_b2}.zc
-  let z12 = {$from_c2}.zb
-  let z22 = {$from_c2}.zc
-  let den = (z11 + z0) * (z22 + z0) - z12 * z21
-  let s11 = ((z11 - z0) * (z22 + z0) - z12 * z21) / den
-  let s12 = 2 * z0 * z12 / den
-  let s21 = 2 * z0 * z21 / den
-  let s22 = ((z11 + z0) * (z22 - z0) - z12 * z21) / den
-  .include lib/kmu.inc
-  if kmu_ok
-    let k_stage2 = k_low
-    let mu_stage2 = mu_low
-    print k_stage2 mu_stage2
-  end
-
-  let z11 = {$from_b3}.zb
-  let z21 = {$from_b3}.zc
-  let z12 = {$from_c3}.zb
-  let z22 = {$from_c3}.zc
-  let den = (z11 + z0) * (z22 + z0) - z12 * z21
-  let s11 = ((z11 - z0) * (z22 + z0) - z12 * z21) / den
-  let s12 = 2 * z0 * z12 / den
-  let s21 = 2 * z0 * z21 / den
-  let s22 = ((z11 + z0) * (z22 - z0) - z12 * z21) / den
-  .include lib/kmu.inc
-  if kmu_ok
-    let k_stage3 = k_low
-    let mu_stage3 = mu_low
-    print k_stage3 mu_stage3
-  end
-
 end
 .endc
 .end
