@@ -96,7 +96,7 @@ otherwise. CI's ``signoff run`` repeats every row at every corner.
        is one DFT bin over the last 10 ns.
      - CI's wall time; the ``tone_pad`` test reads -3 dB through a 3 dB
        resistive pad
-     - Function bench 97 to 145 s a run in ``signoff sim`` while designing; tone gain within 0.1 dB of the ac gain at every corner; the whole CI run (tests and ``signoff run``) took 664 s on 8 cores in the final run.
+     - Function bench 97 to 145 s a run in ``signoff sim`` while designing; tone gain within 0.1 dB of the ac gain at every corner; the whole CI run (tests and ``signoff run``) took 728 s on 8 cores in the final run.
    * - R10
      - A failed operating point passes without an error, and an unbiased
        amplifier has K far above 1.

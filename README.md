@@ -22,7 +22,7 @@ Caurix is a 79 GHz low-noise amplifier hard macro for the receive chain of an au
 
 ## Results
 
-Every figure below comes from one run: `.ci/run` on a fresh clone on 2026-12-22, whose `signoff run signoff/caurix.toml` simulated the schematic (no layout is extracted yet) at the four corners of the locked limits. Rows with mismatch give the range over 20 samples at typical. Only SIGNOFF PASS is signed off, and this run ends SIGNOFF OPEN, because the items in `signoff/pending` are not built yet. The final CI run on a fresh clone took 664 s on 8 cores, and gave the same figures as the run before it.
+Every figure below comes from one run: `.ci/run` on a fresh clone on 2026-12-22, whose `signoff run signoff/caurix.toml` simulated the schematic (no layout is extracted yet) at the four corners of the locked limits. Rows with mismatch give the range over 20 samples at typical. Only SIGNOFF PASS is signed off, and this run ends SIGNOFF OPEN, because the items in `signoff/pending` are not built yet. The final CI run on a fresh clone took 728 s on 8 cores, and gave the same figures as the two runs before it.
 
 | row | limit | typical | slow | fast | slow_cold |
 | --- | --- | --- | --- | --- | --- |
