@@ -33,5 +33,14 @@ stage1_match:
 	tclsh scripts/run_deck.tcl benches/stage1_match.sp typical
 	tclsh scripts/run_deck.tcl benches/stage1_match.sp slow
 
+# the crossings that the locked corners leave out, once each, outside CI
+CROSSINGS := fast_hot_low fast_hot_high slow_fast_rc slow_fast_rc_cold
+CROSSING_BENCHES := sparam noise stability standby wakeup startup
+
+crossings: | build
+	@for corner in $(CROSSINGS); do \
+	  signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 -j $(JOBS) || exit 1; \
+	done 2>&1 | tee build/crossings.log
+
 clean:
 	rm -rf build

@@ -15,15 +15,12 @@ xlna rfin rfout en vdd 0 caurix_lna
 .control
 optran 1 1 1 0 0 0
 op
-let ic1 = @q.xlna.xcore.xq1.xq.qnpn13g2[ic]
-let ic2 = @q.xlna.xst2.xq.qnpn13g2[ic]
-let ic3 = @q.xlna.xst3.xq.qnpn13g2[ic]
-let i0 = @q.xlna.xcore.xptat.xq1.qnpn13g2[ic]
+.include lib/probe.inc
 .include lib/guard.inc
 
 if bias_ok
   * 0.2 GHz steps, 26 points in the band
-  sp lin 996 1G 200G
+  sp lin 101 70G 90G
   let s21db = db(S_2_1)
   let s11db = db(S_1_1)
   .include lib/band.inc

@@ -19,12 +19,15 @@ Vsupq vsupq 0 {vdd}
 Rbondq vsupq vbondq 0.1
 Lbondq vbondq vddq 0.5n
 
-xcore b1 c1 nb1 ib2 ib3 en vddq 0 caurix_core
+xcore b1q c1q e1 nb1 ib2 ib3 en vddq 0 caurix_core
+xlb1 b1 b1q caurix_inductor l=6p
+xlc1 c1 c1q caurix_inductor l=6p
+xle1 e1 0 caurix_inductor l=2p
 xis1 c1 b2 nb2 vddq 0 caurix_interstage lseries=3p lfeed=160p lshunt_r=0.5u
 + wblock=9.5u lbase=18p lbias=85p lbdamp_r=0.43u ldamp_r=3u
-xst2 b2 c2 ib2 nb2 0 caurix_stage
+xst2 b2 c2 0 ib2 nb2 0 caurix_stage
 xis2 c2 b3 nb3 vddq 0 caurix_interstage
-xst3 b3 c3 ib3 nb3 0 caurix_stage
+xst3 b3 c3 0 ib3 nb3 0 caurix_stage
 xout c3 outq vddq 0 caurix_output_net
 xwb1 b1 0 cparasitic c=4f
 xwc1 c1 0 cparasitic c=4f
@@ -49,11 +52,8 @@ Iinjn 0 b1n dc 0 ac 1
 .control
 optran 1 1 1 0 0 0
 op
-let ic1 = @q.xlna.xcore.xq1.xq.qnpn13g2[ic]
-let ic2 = @q.xlna.xst2.xq.qnpn13g2[ic]
-let ic3 = @q.xlna.xst3.xq.qnpn13g2[ic]
-let i0 = @q.xlna.xcore.xptat.xq1.qnpn13g2[ic]
-let ic1_bench = @q.xcore.xq1.xq.qnpn13g2[ic]
+.include lib/probe.inc
+let ic1_bench = -@l.xis1.xlc.l1[i]
 .include lib/guard.inc
 
 * the copy without the input network must sit at the same bias
@@ -169,10 +169,8 @@ if run_ok
   let s11_band_db = vecmax(s11db)
   print s11_db s11_band_db
 
-  * emitter count from the model's overlap capacitance, 0.59 fF an emitter
   let stub_ph = @l.xlna.xin.xstub.l1[inductance]*1e12
-  let q1_nx = floor(@xlna.xcore.xq1.xq:npn13g2_nx_vbic[cbco]/0.59e-15 + 0.5)
-  print stub_ph q1_nx
+  print stub_ph
 end
 .endc
 .end

@@ -13,14 +13,14 @@ xlna rfin rfout en vdd 0 caurix_lna
 .option method=gear reltol=1e-4
 
 .control
-save vsup#branch @q.xlna.xcore.xptat.xq1.qnpn13g2[ic]
+save vsup#branch xlna.xcore.xptat.emit8
 tran 1n 3u 0 10n uic
 
 * average over the last microsecond
 meas tran idd_avg avg vsup#branch from=2u to=3u
 let idd_ua = abs(idd_avg) * 1e6
-let i0 = @q.xlna.xcore.xptat.xq1.qnpn13g2[ic]
-let i0_ua = i0[length(time) - 1] * 1e6
-print idd_ua i0_ua
+let vptat = v(xlna.xcore.xptat.emit8)
+let ptat_mv = vptat[length(time) - 1] * 1e3
+print idd_ua ptat_mv
 .endc
 .end

@@ -12,25 +12,22 @@ xlna rfin rfout en vdd 0 caurix_lna
 .option method=gear reltol=1e-4
 
 .control
-save @q.xlna.xcore.xq1.xq.qnpn13g2[ic] @q.xlna.xst2.xq.qnpn13g2[ic] @q.xlna.xst3.xq.qnpn13g2[ic] @q.xlna.xcore.xptat.xq1.qnpn13g2[ic]
+save @l.xlna.xis1.xlc.l1[i] @l.xlna.xis2.xlc.l1[i] @l.xlna.xout.xlc.l1[i] xlna.xcore.xptat.emit8
 tran 1n 13u 0 10n uic
 
-let ic1 = @q.xlna.xcore.xq1.xq.qnpn13g2[ic]
-let ic2 = @q.xlna.xst2.xq.qnpn13g2[ic]
-let ic3 = @q.xlna.xst3.xq.qnpn13g2[ic]
-let i0 = @q.xlna.xcore.xptat.xq1.qnpn13g2[ic]
+.include lib/probe.inc
 
 * after the ramp
 meas tran ic1_ramp find ic1 at=11u
 meas tran ic2_ramp find ic2 at=11u
 meas tran ic3_ramp find ic3 at=11u
-meas tran i0_ramp find i0 at=11u
+meas tran vptat_ramp find vptat at=11u
 
 * after the enable cycle
 meas tran ic1_cycle find ic1 at=13u
 meas tran ic2_cycle find ic2 at=13u
 meas tran ic3_cycle find ic3 at=13u
-meas tran i0_cycle find i0 at=13u
+meas tran vptat_cycle find vptat at=13u
 
 let ic1_ramp_ma = ic1_ramp * 1e3
 let ic2_ramp_ma = ic2_ramp * 1e3
@@ -38,10 +35,10 @@ let ic3_ramp_ma = ic3_ramp * 1e3
 let ic1_cycle_ma = ic1_cycle * 1e3
 let ic2_cycle_ma = ic2_cycle * 1e3
 let ic3_cycle_ma = ic3_cycle * 1e3
-let i0_ramp_ua = i0_ramp * 1e6
-let i0_cycle_ua = i0_cycle * 1e6
-print ic1_ramp_ma ic2_ramp_ma ic3_ramp_ma i0_ramp_ua
-print ic1_cycle_ma ic2_cycle_ma ic3_cycle_ma i0_cycle_ua
+let ptat_ramp_mv = vptat_ramp * 1e3
+let ptat_cycle_mv = vptat_cycle * 1e3
+print ic1_ramp_ma ic2_ramp_ma ic3_ramp_ma ptat_ramp_mv
+print ic1_cycle_ma ic2_cycle_ma ic3_cycle_ma ptat_cycle_mv
 
 * A dead bias after the cycle too would give 0/0, so the figure is withheld.
 if ic1_cycle < 0.5m or ic2_cycle < 0.5m or ic3_cycle < 0.5m

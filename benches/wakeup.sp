@@ -13,13 +13,10 @@ xlna rfin rfout en vdd 0 caurix_lna
 .option method=gear reltol=1e-4
 
 .control
-save @q.xlna.xcore.xq1.xq.qnpn13g2[ic] @q.xlna.xst2.xq.qnpn13g2[ic] @q.xlna.xst3.xq.qnpn13g2[ic] @q.xlna.xcore.xptat.xq1.qnpn13g2[ic]
+save @l.xlna.xis1.xlc.l1[i] @l.xlna.xis2.xlc.l1[i] @l.xlna.xout.xlc.l1[i] xlna.xcore.xptat.emit8
 tran 0.5n 1.5u 0 1n uic
 
-let ic1 = @q.xlna.xcore.xq1.xq.qnpn13g2[ic]
-let ic2 = @q.xlna.xst2.xq.qnpn13g2[ic]
-let ic3 = @q.xlna.xst3.xq.qnpn13g2[ic]
-let i0 = @q.xlna.xcore.xptat.xq1.qnpn13g2[ic]
+.include lib/probe.inc
 let t_edge = 1u
 
 * final currents
@@ -27,8 +24,8 @@ let last = length(time) - 1
 let ic1_ma = ic1[last] * 1e3
 let ic2_ma = ic2[last] * 1e3
 let ic3_ma = ic3[last] * 1e3
-let i0_ua = i0[last] * 1e6
-print ic1_ma ic2_ma ic3_ma i0_ua
+let ptat_mv = vptat[last] * 1e3
+print ic1_ma ic2_ma ic3_ma ptat_mv
 
 .include lib/settle.inc
 .endc

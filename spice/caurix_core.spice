@@ -1,5 +1,5 @@
 * caurix_core: stage 1, PTAT bias, start-up and power-down
-.subckt caurix_core b1 c1 nb1 ib2 ib3 en vdd vss
+.subckt caurix_core b1 c1 e1 nb1 ib2 ib3 en vdd vss
 
 * enable and reference
 xenable en en_b en_buf vdd vss caurix_enable
@@ -8,23 +8,34 @@ xstartup gate_p nmirror en_b vdd vss caurix_startup
 
 * I0 copy into the nmos mirror
 xmcopy nmirror gate_p vdd vdd sg13_lv_pmos w=40u l=1u ng=4 as=13.6p ad=13.6p ps=48u pd=48u
-xmnd nmirror nmirror vss vss sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-* twice the diode, so about 130 uA slews the stage gate line
-xmnc gate_s nmirror vss vss sg13_lv_nmos w=10u l=1u ng=2 as=2.55p ad=2.55p ps=15.36u pd=15.36u
+* 5 um fingers in both, because the kit's narrow-width effect skews a ratio
+* of unequal fingers by several percent over temperature
+xmnd nmirror nmirror ndeg vss sg13_lv_nmos w=10u l=2u ng=2 as=3.4p ad=3.4p ps=21.36u pd=21.36u
+* twice the diode, so about 125 uA slews the stage gate line
+xmnc gate_s nmirror cdeg vss sg13_lv_nmos w=20u l=2u ng=4 as=5.1p ad=5.1p ps=30.72u pd=30.72u
 
-* stage gate line
-* W/L 80 at 130 uA matches the sources' current density
-xmsd gate_s gate_s vdd vdd sg13_lv_pmos w=40u l=0.5u ng=5 as=9.52p ad=9.52p ps=57.36u pd=57.36u
+* degeneration, about 0.2 V, 2:1 in unit resistors
+* It holds the copy within about 1% over the corners although the copy's drain
+* sits 0.2 V above the diode's.
+xrnd1 ndeg nmid vss rppd w=1u l=6u
+xrnd2 nmid vss vss rppd w=1u l=6u
+xrnc cdeg vss vss rppd w=1u l=6u
+
+* stage gate line, 8 um fingers throughout
+* The diode's drain sits one unit resistor (about 0.2 V) above its gate, so
+* its drain voltage is near the sources', whose drains sit one Vbe below vdd.
+xmsd gline_d gate_s vdd vdd sg13_lv_pmos w=40u l=0.5u ng=5 as=9.52p ad=9.52p ps=57.36u pd=57.36u
+xrline gline_d gate_s vss rppd w=1u l=6u
 
 * stage sources
-* 4.2 x the line, Ic1 near 4.4 mA at typical
-xms1 ib1 gate_s vdd vdd sg13_lv_pmos w=168u l=0.5u ng=21 as=33.12p ad=33.12p ps=184.28u pd=184.28u
-* 6.4 x the line, Ic2 and Ic3 near 6.7 mA at typical
-xms2 ib2 gate_s vdd vdd sg13_lv_pmos w=256u l=0.5u ng=32 as=51.04p ad=48.64p ps=284.76u pd=268.16u
-xms3 ib3 gate_s vdd vdd sg13_lv_pmos w=256u l=0.5u ng=32 as=51.04p ad=48.64p ps=284.76u pd=268.16u
+* 8.8 x the line, Ic1 near 4.4 mA at typical
+xms1 ib1 gate_s vdd vdd sg13_lv_pmos w=352u l=0.5u ng=44 as=69.28p ad=66.88p ps=385.32u pd=368.72u
+* 13.6 x the line, Ic2 and Ic3 near 6.7 mA
+xms2 ib2 gate_s vdd vdd sg13_lv_pmos w=544u l=0.5u ng=68 as=105.76p ad=103.36p ps=586.44u pd=569.84u
+xms3 ib3 gate_s vdd vdd sg13_lv_pmos w=544u l=0.5u ng=68 as=105.76p ad=103.36p ps=586.44u pd=569.84u
 
 * stage 1
-xq1 b1 c1 ib1 nb1 vss caurix_stage nx=8
+xq1 b1 c1 e1 ib1 nb1 vss caurix_stage
 
 * power-down
 xmgoff gate_s en_buf vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u

@@ -4,8 +4,8 @@
 * pad and shunt inductor
 xpad rfin vss caurix_pad
 xwrfin rfin vss cparasitic c=3f
-* 70p with the small DC block forms a high-pass L match to the stub plane
-xlpad rfin retin caurix_inductor l=70p
+* 62p with the small DC block forms a high-pass L match to the stub plane
+xlpad rfin retin caurix_inductor l=62p
 
 * low-frequency termination
 * 52 ohm keeps rfin resistive below 10 GHz
@@ -15,13 +15,13 @@ xcterm1 retin vss vss cap_rfcmim w=13.5u l=13.5u
 xcterm2 retin vss vss cap_rfcmim w=13.5u l=13.5u
 
 * DC block
-* 0.16 pF, its reactance is part of the match
-xdc rfin b1 vss cap_rfcmim w=10u l=10u
+* 0.11 pF, its reactance is part of the match
+xdc rfin b1 vss cap_rfcmim w=8u l=8u
 
 * shunt stub
-* 140p sits between the noise match and the input match, so S11 keeps
-* 1.5 dB of margin at the fast corner
-xstub b1 nb1 caurix_inductor l=140p
+* 150p, with the pad inductor and block, sits between the noise match and
+* the input match, so S11 keeps its margin over mismatch at the fast corners
+xstub b1 nb1 caurix_inductor l=150p
 
 * stub bypass, 4 x 0.28 pF
 xbyp1 nb1 vss vss cap_rfcmim w=13.5u l=13.5u

@@ -16,10 +16,7 @@ xlna rfin rfout en vdd 0 caurix_lna
 .control
 optran 1 1 1 0 0 0
 op
-let ic1 = @q.xlna.xcore.xq1.xq.qnpn13g2[ic]
-let ic2 = @q.xlna.xst2.xq.qnpn13g2[ic]
-let ic3 = @q.xlna.xst3.xq.qnpn13g2[ic]
-let i0 = @q.xlna.xcore.xptat.xq1.qnpn13g2[ic]
+.include ../../benches/lib/probe.inc
 .include ../../benches/lib/guard.inc
 if bias_ok
   noise v(rfout) Vsrc lin 1 79G 79G
