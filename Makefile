@@ -1,10 +1,11 @@
 # Caurix 79 GHz LNA
 
 CONFIG := signoff/caurix.toml
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 BENCHES := sparam noise stability power standby wakeup startup function
 JOBS ?= 8
 
-.PHONY: all benches table test tests signoff stage1_match crossings clean
+.PHONY: all benches table test tests signoff layout stage1_match crossings clean
 
 all: table
 
@@ -26,8 +27,15 @@ test: tests signoff
 tests:
 	tclsh tests/run.tcl
 
-signoff:
+# Magic exits 0 after a script error, so the GDS written last is the proof of a run.
+layout: | build
+	@rm -f build/layout/caurix_core.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > build/layout.log 2>&1
+	@test -s build/layout/caurix_core.gds || { tail -20 build/layout.log; echo "layout failed, see build/layout.log"; exit 1; }
+
+signoff: layout
 	signoff run $(CONFIG)
+	signoff run signoff/core.toml
 
 stage1_match:
 	tclsh scripts/run_deck.tcl benches/stage1_match.sp typical
@@ -38,9 +46,12 @@ CROSSINGS := fast_hot_low fast_hot_high slow_fast_rc slow_fast_rc_cold
 CROSSING_BENCHES := sparam noise stability standby wakeup startup
 
 crossings: | build
+	@rm -f build/crossings.log
 	@for corner in $(CROSSINGS); do \
-	  signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 -j $(JOBS) || exit 1; \
-	done 2>&1 | tee build/crossings.log
+	  signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 -j $(JOBS) \
+	    >> build/crossings.log 2>&1 || { cat build/crossings.log; exit 1; }; \
+	done
+	@grep '^row' build/crossings.log
 
 clean:
 	rm -rf build

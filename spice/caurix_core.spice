@@ -3,7 +3,7 @@
 
 * enable and reference
 xenable en en_b en_buf vdd vss caurix_enable
-xptat gate_p base en_b en_buf vdd vss caurix_ptat
+xptat gate_p base ptat en_b en_buf vdd vss caurix_ptat
 xstartup gate_p nmirror en_b vdd vss caurix_startup
 
 * I0 copy into the nmos mirror

@@ -4,4 +4,4 @@
 let ic1 = -@l.xlna.xis1.xlc.l1[i]
 let ic2 = -@l.xlna.xis2.xlc.l1[i]
 let ic3 = -@l.xlna.xout.xlc.l1[i]
-let vptat = v(xlna.xcore.xptat.emit8)
+let vptat = v(xlna.xcore.ptat)

@@ -1,0 +1,424 @@
+# caurix_core layout, written by make layout
+
+# device sizes from spice/, as w l and fingers in um
+set source_w 8
+set source_l 0.5
+set source_fingers {msd 5 ms1 44 ms2 68 ms3 68}
+set mirror_p {10 1 4}
+set mirror_n {5 2}
+set unit_res {1 6}
+set ptat_res {2 6.9}
+set ref_res {1 2.48}
+set ballast_res {1 0.62}
+
+set out build/layout
+file mkdir $out
+gds readonly true
+gds read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
+set top caurix_core
+load $top
+
+# drawing helpers, in um
+proc grid {v} { return [expr {round($v / 0.005) * 0.005}] }
+proc rect {layer x1 y1 x2 y2} {
+  box values [grid [expr {min($x1, $x2)}]] [grid [expr {min($y1, $y2)}]] [grid [expr {max($x1, $x2)}]] [grid [expr {max($y1, $y2)}]]
+  paint $layer
+}
+proc horizontal {layer y x1 x2 {w 0.4}} {
+  rect $layer [expr {min($x1, $x2) - $w / 2.0}] [expr {$y - $w / 2.0}] [expr {max($x1, $x2) + $w / 2.0}] [expr {$y + $w / 2.0}]
+}
+proc vertical {layer x y1 y2 {w 0.4}} {
+  rect $layer [expr {$x - $w / 2.0}] [expr {min($y1, $y2) - $w / 2.0}] [expr {$x + $w / 2.0}] [expr {max($y1, $y2) + $w / 2.0}]
+}
+set metal {metal1 metal2 metal3 metal4 metal5}
+# The lower pad is 0.3 um, so that it fits on a 0.2 um stripe beside its neighbour.
+proc via {n x y} {
+  global metal
+  set x [grid $x]
+  set y [grid $y]
+  foreach layer [lrange $metal [expr {$n - 1}] $n] d {0.15 0.2} {
+    rect $layer [expr {$x - $d}] [expr {$y - $d}] [expr {$x + $d}] [expr {$y + $d}]
+  }
+  rect via$n [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+proc stack {from to x y} {
+  for {set n $from} {$n < $to} {incr n} { via $n $x $y }
+}
+proc place {cell x y {orient 0}} {
+  box values [grid $x] [grid $y] [grid $x] [grid $y]
+  getcell $cell $orient child 0 0
+}
+proc npn {x y {orient 0}} { place npn13G2 $x $y $orient }
+
+# device records
+proc label_position {label} {
+  findlabel $label
+  return [lrange [box values] 0 1]
+}
+# MOS with its diffusion edge at y
+proc mos {name type w l nf x y {pads top}} {
+  global device top
+  set cell [magic::gencell_makecell sg13g2::sg13_lv_$type w $w l $l nf $nf guard 0 \
+    topc [expr {$pads eq "top"}] botc [expr {$pads ne "top"}]]
+  load $cell
+  if {$nf == 1} {
+    lassign [label_position D] x0 yc
+    lassign [label_position S] x1
+    lassign [label_position G] xg yg
+  } else {
+    lassign [label_position D0] x0 yc
+    lassign [label_position S1] x1
+    lassign [label_position G0] xg yg
+  }
+  set xs {}
+  for {set i 0} {$i <= $nf} {incr i} { lappend xs [expr {$x + $x0 + $i * ($x1 - $x0)}] }
+  load $top
+  set y [expr {$pads eq "top" ? $y + $w / 2.0 : $y - $w / 2.0}]
+  place $cell $x [expr {$y - $yc}]
+  set device($name) [dict create xs $xs yc $y yg [expr {$y - $yc + $yg}] w $w pads $pads]
+}
+# resistor standing on y, or hanging from its top pad at y
+proc resistor {name w l x y {align bottom}} {
+  global device top
+  set cell [magic::gencell_makecell sg13g2::rppd w $w l $l bar 0 guard 0]
+  load $cell
+  # Add EXTBlock over the poly by hand, because Magic writes rppd without it.
+  property MASKHINTS_EXTBLOCK "[expr {-$w / 2.0 - 0.2}] [expr {-$l / 2.0 - 0.61}] [expr {$w / 2.0 + 0.2}] [expr {$l / 2.0 + 0.61}]"
+  set ytop [lindex [label_position R1] 1]
+  set ybottom [lindex [label_position R2] 1]
+  load $top
+  set y [expr {$align eq "bottom" ? $y + $l / 2.0 + 0.43 : $y - $ytop}]
+  place $cell $x $y
+  set device($name) [dict create x $x top [expr {$y + $ytop}] bottom [expr {$y + $ybottom}]]
+}
+proc at {name key} {
+  global device
+  return [dict get $device($name) $key]
+}
+
+# stripes of one kind, D the even ones
+proc stripes {name kind} {
+  set out {}
+  set i 0
+  foreach x [at $name xs] {
+    if {($i % 2 == 0) == ($kind eq "D")} { lappend out $x }
+    incr i
+  }
+  return $out
+}
+# gate pads joined on metal2 away from the diffusion
+proc gate_bar {name {left 0} {right 0}} {
+  dict with ::device($name) {
+    # A narrow device's stripes are longer than its width, so the bar keeps 0.4 um clear.
+    set side [expr {$pads eq "top" ? 1 : -1}]
+    set y1 [expr {$yc + $side * max($w / 2.0 + 0.18, 0.4)}]
+    set y2 [expr {$yg + $side * 0.445}]
+    rect metal2 [expr {[lindex $xs 0] - 0.1 - $left}] $y1 [expr {[lindex $xs end] + 0.1 + $right}] $y2
+  }
+  dict set ::device($name) bar [expr {($y1 + $y2) / 2.0}]
+}
+# metal3 strap across the device, via2 on one kind of stripe
+proc strap {name kind {dy 0}} {
+  set y [grid [expr {[at $name yc] + $dy}]]
+  set xs [at $name xs]
+  horizontal metal3 $y [lindex $xs 0] [lindex $xs end]
+  foreach x [stripes $name $kind] { rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}] }
+  return $y
+}
+# one kind of stripe carried on metal2 to a rail at yr
+proc tie {name kind yr} {
+  foreach x [stripes $name $kind] { rect metal2 [expr {$x - 0.1}] [at $name yc] [expr {$x + 0.1}] $yr }
+}
+# tap strip with its metal2 rail
+proc rail {kind x1 x2 y} {
+  rect ${kind}subdiff $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
+  rect ${kind}subdiffcont [expr {$x1 + 0.15}] [expr {$y - 0.08}] [expr {$x2 - 0.15}] [expr {$y + 0.08}]
+  rect metal1 $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
+  rect via1 [expr {$x1 + 0.15}] [expr {$y - 0.1}] [expr {$x2 - 0.15}] [expr {$y + 0.1}]
+  rect metal2 $x1 [expr {$y - 0.6}] $x2 [expr {$y + 0.6}]
+}
+# via array over a rectangle, both metals 0.1 um wider
+proc vias {n x1 y1 x2 y2} {
+  global metal
+  foreach layer [lrange $metal [expr {$n - 1}] $n] {
+    rect $layer [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]
+  }
+  rect via$n $x1 $y1 $x2 $y2
+}
+proc pin {name layer x y} {
+  box values [grid [expr {$x - 0.1}]] [grid [expr {$y - 0.1}]] [grid [expr {$x + 0.1}]] [grid [expr {$y + 0.1}]]
+  label $name c $layer
+  port make
+}
+
+# npn13G2 grid
+# The pitches make the cells' pSD abut, because a gap under 0.31 um fails pSD.b.
+set y0 4.0
+set pitch_y 7.56
+set pitch_x 6.7
+
+# Q1, 2 by 4 unit cells with the collectors facing on one c1 bus
+set q1_x 6.0
+set q1_right [expr {$q1_x + 3 * $pitch_x}]
+set y1 [expr {$y0 + $pitch_y}]
+for {set i 0} {$i < 4} {incr i} {
+  npn [expr {$q1_x + $i * $pitch_x}] $y0
+  npn [expr {$q1_x + $i * $pitch_x}] $y1 v
+}
+rect metal1 0 [expr {$y0 + 1.01}] [expr {$q1_right + 0.925}] [expr {$y1 - 1.01}]
+foreach {ya yb} [list [expr {$y0 - 2.26}] [expr {$y0 - 1.02}] [expr {$y1 + 1.02}] [expr {$y1 + 2.26}]] {
+  rect metal1 0.6 $ya [expr {$q1_right + 0.975}] $yb
+  vias 1 0.8 [expr {$ya + 0.2}] 2.4 [expr {$yb - 0.2}]
+  vias 2 0.8 [expr {$ya + 0.2}] 2.4 [expr {$yb - 0.2}]
+}
+rect metal3 0.6 [expr {$y0 - 2.26}] 2.6 [expr {$y1 + 2.26}]
+set e1_x [expr {$q1_right + 2.6}]
+foreach y [list $y0 $y1] {
+  rect metal2 [expr {$q1_x - 0.925}] [expr {$y - 0.6}] $e1_x [expr {$y + 0.6}]
+}
+rect metal2 [expr {$e1_x - 2}] [expr {$y0 - 0.6}] $e1_x [expr {$y1 + 0.6}]
+pin c1 metal1 0.25 [expr {($y0 + $y1) / 2.0}]
+pin b1 metal3 1.6 [expr {($y0 + $y1) / 2.0}]
+pin e1 metal2 [expr {$e1_x - 1}] [expr {($y0 + $y1) / 2.0}]
+
+# Q1's reference pair, collectors facing on ib1, emitters out to vss
+set ref_x 36.4
+npn $ref_x $y0
+npn $ref_x $y1 v
+rect metal1 [expr {$ref_x - 0.925}] [expr {$y0 + 1.01}] [expr {$ref_x + 0.925}] [expr {$y1 - 1.01}]
+set refb_x [expr {$ref_x - 2.5}]
+foreach {ya yb} [list [expr {$y0 - 2.26}] [expr {$y0 - 1.02}] [expr {$y1 + 1.02}] [expr {$y1 + 2.26}]] {
+  rect metal1 [expr {$refb_x - 0.5}] $ya [expr {$ref_x + 0.975}] $yb
+  vias 1 [expr {$refb_x - 0.3}] [expr {$ya + 0.2}] [expr {$refb_x + 0.3}] [expr {$yb - 0.2}]
+  vias 2 [expr {$refb_x - 0.3}] [expr {$ya + 0.2}] [expr {$refb_x + 0.3}] [expr {$yb - 0.2}]
+}
+rect metal3 [expr {$refb_x - 0.5}] [expr {$y0 - 2.26}] [expr {$refb_x + 0.5}] [expr {$y1 + 2.26}]
+set ref_vss_x [expr {$ref_x + 4.0}]
+foreach y [list $y0 $y1] {
+  rect metal2 $ref_x [expr {$y - 0.5}] [expr {$ref_vss_x + 0.5}] [expr {$y + 0.5}]
+}
+
+# PTAT pair, 3 by 6 unit cells, the two 1x cells at the ends of the middle row
+set ptat_x 46.4
+set ptat_right [expr {$ptat_x + 5 * $pitch_x}]
+set single [list [list 1 0] [list 1 5]]
+for {set r 0} {$r < 3} {incr r} {
+  set y [expr {$y0 + $r * $pitch_y}]
+  rect metal1 [expr {$ptat_x - 2.8}] [expr {$y + 1.5}] [expr {$ptat_right + 0.925}] [expr {$y + 2.2}]
+  rect metal1 [expr {$ptat_x - 1.4}] [expr {$y - 2.2}] [expr {$ptat_right + 3.6}] [expr {$y - 1.5}]
+  horizontal metal3 $y [expr {$ptat_x - 0.5}] [expr {$ptat_right + 5.3}] 0.6
+  for {set c 0} {$c < 6} {incr c} {
+    set x [expr {$ptat_x + $c * $pitch_x}]
+    npn $x $y
+    rect metal1 [expr {$x - 0.975}] [expr {$y - 1.5}] [expr {$x + 0.975}] [expr {$y - 1.02}]
+    if {[list $r $c] in $single} {
+      rect metal1 [expr {$x + 0.6}] [expr {$y - 1.26}] [expr {$x + 0.925}] [expr {$y + 1.25}]
+    } else {
+      rect metal1 [expr {$x - 0.925}] [expr {$y + 1.01}] [expr {$x + 0.925}] [expr {$y + 1.5}]
+      rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    }
+  }
+}
+set y2 [expr {$y0 + 2 * $pitch_y}]
+set gate_p_x [expr {$ptat_x - 2.45}]
+rect metal1 [expr {$ptat_x - 2.8}] [expr {$y0 + 1.5}] [expr {$ptat_x - 2.1}] [expr {$y2 + 2.2}]
+set base_x [expr {$ptat_right + 3.25}]
+rect metal1 [expr {$ptat_right + 2.9}] [expr {$y0 - 2.2}] [expr {$ptat_right + 3.6}] [expr {$y2 - 1.5}]
+set emit8_x [expr {$ptat_right + 5.3}]
+rect metal3 [expr {$emit8_x - 0.3}] [expr {$y0 - 0.3}] [expr {$emit8_x + 0.3}] [expr {$y2 + 0.3}]
+# 1x emitters to vss on metal2
+rect metal2 $ref_vss_x [expr {$y1 - 0.5}] $ptat_x [expr {$y1 + 0.5}]
+set ptat_vss_x [expr {$ptat_right + 6.8}]
+rect metal2 $ptat_right [expr {$y1 - 0.5}] [expr {$ptat_vss_x + 0.5}] [expr {$y1 + 0.5}]
+
+# bias rows: tap rails, NMOS row, channel of metal3 tracks, PMOS rows
+set vss_y 24.6
+set row_c 31.0
+set resistor_base 26.0
+set track_y0 34.6
+set tracks {ndeg cdeg sense nmirror en_b en en_buf gate_p base ib1 gate_s gline_d ib2 ib3}
+set row_b 47.0
+set vdd_y 58.0
+set row_a 59.0
+proc track {net} {
+  global tracks track_y0
+  return [expr {$track_y0 + 0.8 * [lsearch -exact $tracks $net]}]
+}
+# metal4 column from taps {y layer} to the net's track
+proc drop {net x args} {
+  global reach columns
+  set yt [track $net]
+  set ys [list $yt]
+  foreach tap $args {
+    lassign $tap y layer
+    stack $layer 4 $x $y
+    lappend ys $y
+  }
+  via 3 $x $yt
+  vertical metal4 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
+  lappend reach($net) $x
+  lappend columns [list $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] $net]
+}
+# gate bars of neighbours joined into one line, the last extended by ext
+proc gate_line {names {ext 0}} {
+  foreach name $names next [lrange $names 1 end] {
+    set right [expr {$next eq "" ? $ext : [lindex [at $next xs] 0] - [lindex [at $name xs] end]}]
+    gate_bar $name 0 $right
+  }
+}
+proc middle {name} { return [expr {([lindex [at $name xs] 0] + [lindex [at $name xs] end]) / 2.0}] }
+proc drain {name} { return [list [at $name yc] 2] }
+proc gate {name} { return [list [at $name bar] 2] }
+
+# NMOS row, sources down to the vss rail, diffusion tops aligned
+foreach {name w l nf x} {
+  msw1 2 0.13 1 38.3   msw2 2 0.13 1 39.7   msw3 2 0.13 1 41.1   mnoff 1 0.13 1 42.5
+  mcut 1 0.13 1 45.5   mbase 2 0.13 1 46.9  mn2 2 0.13 1 48.3    mn1 1 0.13 1 51.0
+  mkick 1 0.5 1 53.5   msense 5 1 1 57.0
+} {
+  mos $name nmos $w $l $nf $x [expr {$row_c - $w}] top
+}
+lassign $mirror_n w l
+mos mnd nmos $w $l 2 61.0 [expr {$row_c - $w}] top
+mos mnc nmos $w $l 4 69.5 [expr {$row_c - $w}] top
+gate_line {msw1 msw2 msw3 mnoff mcut mbase mn2} 1.0
+gate_line {mn1} 0.75
+gate_line {mkick} 0.75
+gate_line {msense mnd mnc}
+foreach name {msw1 msw2 msw3 mnoff mcut mbase mn2 mn1 mkick msense} { tie $name S $vss_y }
+foreach name {mnd mnc} {
+  strap $name D 1.25
+  strap $name S -1.25
+}
+foreach {net name} {ib1 msw1 ib2 msw2 ib3 msw3 nmirror mnoff sense mcut base mbase en_buf mn2 en_b mn1 gate_p mkick sense msense} {
+  drop $net [lindex [stripes $name D] 0] [drain $name]
+}
+drop en_b [expr {[lindex [at mn2 xs] end] + 0.8}] [gate mn2]
+drop en [expr {[lindex [at mn1 xs] end] + 0.55}] [gate mn1]
+drop sense [expr {[lindex [at mkick xs] end] + 0.55}] [gate mkick]
+drop nmirror 60.0 [list [expr {[at mnd yc] + 1.25}] 3] [gate mnd]
+drop ndeg 62.2 [list [expr {[at mnd yc] - 1.25}] 3]
+drop gate_s 68.3 [list [expr {[at mnc yc] + 1.25}] 3]
+drop cdeg 70.7 [list [expr {[at mnc yc] - 1.25}] 3]
+
+# resistors of the row
+lassign $ref_res w l
+resistor rk $w $l [expr {$ref_x - 2.5}] $resistor_base
+lassign $ballast_res w l
+resistor rb $w $l [expr {$ref_x - 5.2}] [at rk top] top
+lassign $unit_res w l
+foreach {name x} {rnc 76.5 rline 78.3 rnd1 80.8 rnd2 82.7} { resistor $name $w $l $x $resistor_base }
+lassign $ptat_res w l
+resistor r0 $w $l $emit8_x $resistor_base
+foreach name {rnc rnd2 r0} {
+  rect metal2 [expr {[at $name x] - 0.43}] $vss_y [expr {[at $name x] + 0.43}] [at $name bottom]
+}
+drop cdeg 76.5 [list [at rnc top] 2]
+drop gate_s 78.3 [list [at rline top] 2]
+horizontal metal2 [at rline bottom] 78.3 79.5
+drop gline_d 79.5 [list [at rline bottom] 2]
+drop ndeg 80.8 [list [at rnd1 top] 2]
+horizontal metal2 [at rnd1 bottom] 80.8 81.75
+vertical metal2 81.75 [at rnd1 bottom] [at rnd2 top]
+horizontal metal2 [at rnd2 top] 81.75 82.7
+via 2 $emit8_x [at r0 top]
+vertical metal3 $emit8_x $y0 [at r0 top] 0.6
+
+# Q1's reference resistors: ib1 on the top pads, refb and nb1 below
+horizontal metal2 [at rk top] [at rb x] $ref_x
+drop ib1 $ref_x [list [expr {($y0 + $y1) / 2.0}] 1] [list [at rk top] 2]
+stack 3 4 $refb_x [expr {$y1 + 1.64}]
+stack 2 4 $refb_x [at rk bottom]
+vertical metal4 $refb_x [expr {$y1 + 1.64}] [at rk bottom]
+via 2 [at rb x] [at rb bottom]
+horizontal metal3 [at rb bottom] 0 [at rb x]
+pin nb1 metal3 0.3 [at rb bottom]
+
+# PTAT array up to its tracks
+drop gate_p $gate_p_x [list [expr {$y2 + 1.85}] 1]
+drop base $base_x [list [expr {$y2 - 1.85}] 1]
+
+# emitter returns to the vss rail
+rect metal2 [expr {$ref_vss_x - 0.5}] [expr {$y0 - 0.5}] [expr {$ref_vss_x + 0.5}] $vss_y
+rect metal2 [expr {$ptat_vss_x - 0.5}] [expr {$y1 - 0.5}] [expr {$ptat_vss_x + 0.5}] $vss_y
+
+# small PMOS row, sources up to the vdd rail, diffusion bottoms aligned
+lassign $mirror_p w l nf
+foreach {name x} {mpa 53.5 mpb 60.3 mcopy 67.1} { mos $name pmos $w $l $nf $x [expr {$row_b + $w}] bottom }
+foreach {name w l x} {mp1 2 0.13 30.5  mp2 4 0.13 32.8  mup 0.3 10 40.055  moff 2 0.13 48.5  mgoff 4 0.13 73.0} {
+  mos $name pmos $w $l 1 $x [expr {$row_b + $w}] bottom
+}
+foreach name {mp1 mp2 moff mgoff} { gate_line $name 0.75 }
+gate_line mup
+gate_line {mpa mpb mcopy}
+foreach name {mp1 mp2 moff mpa mpb mcopy mgoff} { tie $name S $vdd_y }
+tie mup D $vdd_y
+foreach name {mpa mpb mcopy} { strap $name D }
+# Give mup's stripes tabs, because at 0.3 um wide they fail the metal area rules.
+lassign [at mup xs] left right
+rect metal1 [expr {$left + 0.08}] [expr {[at mup yc] - 0.15}] [expr {$left - 0.5}] [expr {[at mup yc] + 0.15}]
+rect metal1 [expr {$right - 0.08}] [expr {[at mup yc] - 0.15}] [expr {$right + 0.5}] [expr {[at mup yc] + 0.15}]
+rect metal2 [expr {$right - 0.1}] [at mup yc] [expr {$right + 0.1}] [expr {[at mup yc] + 0.6}]
+drop sense $right [list [expr {[at mup yc] + 0.4}] 2]
+foreach {net name} {en_b mp1 en_buf mp2 gate_p moff gate_s mgoff} {
+  drop $net [lindex [stripes $name D] 0] [drain $name]
+}
+foreach {net name} {en mp1 en_b mp2 en_buf moff en_buf mgoff} {
+  drop $net [expr {[lindex [at $name xs] end] + 0.55}] [gate $name]
+}
+drop en_b 42.9 [gate mup]
+drop gate_p 54.2 [list [at mpa yc] 3] [gate mpa]
+drop base 60.3 [list [at mpb yc] 3]
+drop nmirror 67.1 [list [at mcopy yc] 3]
+
+# stage sources, one row on one gate line
+set x 0.8
+foreach {name nf} $source_fingers {
+  set half [expr {$nf * ($source_l + 0.38) / 2.0}]
+  mos $name pmos $source_w $source_l $nf [expr {$x + $half}] $row_a top
+  set x [expr {$x + 2 * $half + 1.2}]
+}
+set right_edge [expr {$x - 0.4}]
+gate_line [dict keys $source_fingers]
+foreach name [dict keys $source_fingers] {
+  tie $name S $vdd_y
+  strap $name D
+}
+drop gline_d [middle msd] [list [at msd yc] 3]
+drop ib1 [middle ms1] [list [at ms1 yc] 3]
+drop ib2 [expr {[middle ms2] + 12}] [list [at ms2 yc] 3]
+drop ib3 [middle ms3] [list [at ms3 yc] 3]
+drop gate_s 77.5 [gate ms2]
+
+# tap rails, and the well over both PMOS rows
+rail p 0 $right_edge $vss_y
+rail n 0.5 [expr {$right_edge - 0.5}] $vdd_y
+rect nwell 0 [expr {$row_b - 1.0}] $right_edge [expr {$row_a + $source_w + 0.6}]
+pin vss metal2 0.5 $vss_y
+pin vdd metal2 1.0 $vdd_y
+
+# channel tracks, each as long as its columns reach
+foreach net [array names reach] {
+  set xs [lsort -real $reach($net)]
+  horizontal metal3 [track $net] [lindex $xs 0] [lindex $xs end]
+}
+foreach net {en ib2 ib3} {
+  pin $net metal3 [tcl::mathfunc::max {*}$reach($net)] [track $net]
+}
+
+# metal4 columns must not meet
+foreach a $columns {
+  foreach b $columns {
+    lassign $a xa ya1 ya2 na
+    lassign $b xb yb1 yb2 nb
+    set dx [expr {abs($xa - $xb)}]
+    if {($na ne $nb || $dx > 0.01) && $dx < 0.7 && $ya1 < $yb2 + 0.7 && $yb1 < $ya2 + 0.7} {
+      error "columns $na at $xa and $nb at $xb meet"
+    }
+  }
+}
+
+select top cell
+puts "caurix_core: [box width] x [box height] um"
+gds write $out/$top.gds
+quit -noprompt
