@@ -157,29 +157,48 @@ set y0 4.0
 set pitch_y 7.56
 set pitch_x 6.7
 
-# Q1, 2 by 4 unit cells with the collectors facing on one c1 bus
+# Q1, 2 by 4 unit cells with the collectors facing
 set q1_x 6.0
 set q1_right [expr {$q1_x + 3 * $pitch_x}]
 set y1 [expr {$y0 + $pitch_y}]
+set q1_mid [expr {($y0 + $y1) / 2.0}]
 for {set i 0} {$i < 4} {incr i} {
   npn [expr {$q1_x + $i * $pitch_x}] $y0
   npn [expr {$q1_x + $i * $pitch_x}] $y1 v
 }
-rect metal1 0 [expr {$y0 + 1.01}] [expr {$q1_right + 0.925}] [expr {$y1 - 1.01}]
-foreach {ya yb} [list [expr {$y0 - 2.26}] [expr {$y0 - 1.02}] [expr {$y1 + 1.02}] [expr {$y1 + 2.26}]] {
-  rect metal1 0.6 $ya [expr {$q1_right + 0.975}] $yb
-  vias 1 0.8 [expr {$ya + 0.2}] 2.4 [expr {$yb - 0.2}]
-  vias 2 0.8 [expr {$ya + 0.2}] 2.4 [expr {$yb - 0.2}]
-}
-rect metal3 0.6 [expr {$y0 - 2.26}] 2.6 [expr {$y1 + 2.26}]
+
+# emitter rows and the e1 strap
+# Shift the rows toward the collectors and start the strap clear of the last cells' strips, to keep e1 off b1 and c1.
 set e1_x [expr {$q1_right + 2.6}]
-foreach y [list $y0 $y1] {
-  rect metal2 [expr {$q1_x - 0.925}] [expr {$y - 0.6}] $e1_x [expr {$y + 0.6}]
+rect metal2 [expr {$q1_x - 0.925}] [expr {$y0 - 0.4}] $e1_x [expr {$y0 + 0.77}]
+rect metal2 [expr {$q1_x - 0.925}] [expr {$y1 - 0.77}] $e1_x [expr {$y1 + 0.4}]
+rect metal2 [expr {$e1_x - 1.5}] [expr {$y0 - 0.4}] $e1_x [expr {$y1 + 0.4}]
+
+# base rows, joined right of the e1 strap
+# Keep b1 on metal1: carried on a higher metal, it couples more to e1 and c1 than it saves to the substrate.
+set b1_x [expr {$e1_x + 1.0}]
+foreach {y side} [list [expr {$y0 - 1.26}] 1 [expr {$y1 + 1.26}] -1] {
+  rect metal1 [expr {$q1_x - 0.965}] $y $b1_x [expr {$y + $side * 0.16}]
 }
-rect metal2 [expr {$e1_x - 2}] [expr {$y0 - 0.6}] $e1_x [expr {$y1 + 0.6}]
-pin c1 metal1 0.25 [expr {($y0 + $y1) / 2.0}]
-pin b1 metal3 1.6 [expr {($y0 + $y1) / 2.0}]
-pin e1 metal2 [expr {$e1_x - 1}] [expr {($y0 + $y1) / 2.0}]
+rect metal1 [expr {$b1_x - 0.2}] [expr {$y0 - 1.26}] $b1_x [expr {$y1 + 1.26}]
+
+# collector columns and the c1 bar
+# Each cell pair's collectors go up a column inside the cells, so that no c1 metal runs beside the base rows.
+# The metal5 bar carries 1.1 mA more at each column, so it widens 0.5 um a column toward the left edge.
+for {set i 0} {$i < 4} {incr i} {
+  set x [expr {$q1_x + $i * $pitch_x}]
+  rect metal1 [expr {$x - 0.3}] [expr {$y0 + 1.01}] [expr {$x + 0.3}] [expr {$y1 - 1.01}]
+  for {set n 1} {$n < 5} {incr n} {
+    vias $n [expr {$x - 0.2}] [expr {$q1_mid - 0.4}] [expr {$x + 0.2}] [expr {$q1_mid + 0.4}]
+  }
+  set w [expr {0.5 * (4 - $i)}]
+  rect metal5 [expr {$i == 0 ? 0 : $x - $pitch_x}] [expr {$q1_mid - $w / 2.0}] [expr {$x + 0.3}] [expr {$q1_mid + $w / 2.0}]
+}
+
+# Q1 pins, b1 and c1 on opposite sides
+pin c1 metal5 0.25 $q1_mid
+pin b1 metal1 [expr {$b1_x - 0.1}] $q1_mid
+pin e1 metal2 [expr {$e1_x - 0.75}] $q1_mid
 
 # Q1's reference pair, collectors facing on ib1, emitters out to vss
 set ref_x 36.4
