@@ -24,7 +24,7 @@ xlb1 b1 b1q caurix_inductor l=6p
 xlc1 c1 c1q caurix_inductor l=6p
 xle1 e1 0 caurix_inductor l=2p
 xis1 c1 b2 nb2 vddq 0 caurix_interstage lseries=3p lfeed=160p lshunt_r=0.5u
-+ wblock=9.5u lbase=18p lbias=85p lbdamp_r=0.43u ldamp_r=3u
++ wblock=9.5u lbase=13p lbias=85p lbdamp_r=0.43u ldamp_r=3u
 xst2 b2 c2 0 ib2 nb2 0 caurix_stage
 xis2 c2 b3 nb3 vddq 0 caurix_interstage
 xst3 b3 c3 0 ib3 nb3 0 caurix_stage

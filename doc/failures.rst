@@ -35,6 +35,34 @@ Stage currents 9% high after the I0 change
   256 um (stages 2 and 3), which brings Ic1 back to 4.4 mA and Ic2 and Ic3
   to 6.7 mA at typical.
 
+One-emitter reference spread every stage current by 15%
+  The kit draws one area factor for each npn13G2 instance with a sigma of
+  10%, whatever its emitter count, so Q1 as one 8-emitter device copying one
+  single-emitter reference spread its current with a sigma near 15%. Over 20
+  samples S11 reached -6.5 dB at fast and the amplifier's mu 0.73 at
+  fast_slow_rc. Every HBT is now a repeated ``Nx=1`` instance, as drawn, and
+  each stage copies two reference units (ratio 4), which brings the stage
+  current sigma to about 8%.
+
+Copy ratio moved 12% over the corners
+  Ic1 over I0 ran from 64 (slow) to 81 (fast_slow_rc), so the stage currents
+  did not follow the PTAT current. Three links each moved by 3 to 5%: the
+  NMOS 1:2 copy (a 5 um finger against two, and its drain 0.2 V above the
+  diode's), the PMOS sources (8.5 um fingers against the line's 8 um, and a
+  drain one Vbe below vdd against the line diode's Vsg), and the stage
+  against its reference. The NMOS pair now has equal fingers and 0.2 V of
+  ``rppd`` degeneration in a 2:1 ratio, every PMOS of the gate line has 8 um
+  fingers, and the line diode's drain sits one unit resistor above its gate,
+  so its drain voltage is near the sources'. The ratio now spans 63 to 74.
+
+Self-heating switch lost in extraction
+  The PTAT pair carried ``selft=0`` in the schematic, which no layout can
+  carry, so the extracted core ran 2.9% below the schematic in I0. ngspice 45
+  also applied that instance parameter by instance order. We dropped it, so
+  the schematic and the drawn core agree. The power-down operating point that
+  it once avoided is never computed, because the time-domain decks ramp the
+  supply with ``uic``.
+
 RF networks
 -----------
 
@@ -67,6 +95,15 @@ Stub tuned for noise at typical lost S11 at fast
   because Q1's Miller input grows at -40 C. We set the stub against the
   fast band edge, which leaves 1.5 dB of S11 margin for about 0.15 dB of NF.
 
+Amplifier K under 1 near 125 GHz with the drawn core
+  The extracted core put 1.2 fF of wiring between b1 and c1, on top of Q1's
+  own feedback capacitance. At fast_slow_rc the whole amplifier's K fell from
+  1.49 to 1.12 and, in 3 of 20 mismatch samples, below 1 between 121 and 131
+  GHz, where S11 reached 0.87 with 20 dB of gain left. A shorter base arm in
+  the first interstage (13 pH against 18 pH) and a 4 pH series arm in the
+  second bring K at fast_slow_rc back to 1.73 in the worst sample, for about
+  0.4 dB of in-band gain.
+
 Measurement code
 ----------------
 
@@ -97,3 +134,11 @@ Relative includes resolve against the first file
   included file, so scratch sweeps of Q1 quietly used the project's blocks
   and every emitter count gave the same result. Our scripts make every
   include path absolute before a run.
+
+Split stages lost their probes
+  Once a stage was eight instances, no single ``@q`` probe read its current,
+  and an extracted HBT keeps its schematic name only when it is alone on its
+  nets. Every deck now reads each stage current at the series inductor of its
+  collector feed, outside the core, and the PTAT voltage at a net of the
+  core's own level (``ptat``), so the same probes read the schematic and the
+  extracted core.

@@ -4,8 +4,8 @@
 * pad and shunt inductor
 xpad rfin vss caurix_pad
 xwrfin rfin vss cparasitic c=3f
-* 62p with the small DC block forms a high-pass L match to the stub plane
-xlpad rfin retin caurix_inductor l=62p
+* 58p with the small DC block forms a high-pass L match to the stub plane
+xlpad rfin retin caurix_inductor l=58p
 
 * low-frequency termination
 * 52 ohm keeps rfin resistive below 10 GHz
@@ -19,9 +19,10 @@ xcterm2 retin vss vss cap_rfcmim w=13.5u l=13.5u
 xdc rfin b1 vss cap_rfcmim w=8u l=8u
 
 * shunt stub
-* 150p, with the pad inductor and block, sits between the noise match and
+* 130p, with the pad inductor and block, sits between the noise match and
 * the input match, so S11 keeps its margin over mismatch at the fast corners
-xstub b1 nb1 caurix_inductor l=150p
+* with the extracted core's wiring at b1
+xstub b1 nb1 caurix_inductor l=130p
 
 * stub bypass, 4 x 0.28 pF
 xbyp1 nb1 vss vss cap_rfcmim w=13.5u l=13.5u

@@ -2,7 +2,7 @@
 * Defaults are the stage 2 to stage 3 values. The stage 1 to stage 2 network
 * overrides them on its instance line.
 .subckt caurix_interstage c b nb vdd vss
-+ lseries=7p lfeed=400p lshunt_r=0.38u wblock=24u lbase=24p lbias=140p
++ lseries=4p lfeed=400p lshunt_r=0.38u wblock=24u lbase=24p lbias=140p
 + ldamp_r=1.4u wdamp=56.2u lbdamp_r=0.85u
 
 xwc c vss cparasitic c=3f

@@ -16,9 +16,10 @@ xle1 e1 vss caurix_inductor l=2p
 
 * stage 1 load
 * A 100 ohm feed shunt and short series arms keep the input reflection
-* under 1 near 120 GHz at the fast corner.
+* under 1 near 120 GHz at the fast corner. The 13p base arm holds the whole
+* amplifier's K above 1 near 125 GHz with the extracted core's b1 to c1 wiring.
 xis1 c1 b2 nb2 vdd vss caurix_interstage lseries=3p lfeed=160p lshunt_r=0.5u
-+ wblock=9.5u lbase=18p lbias=85p lbdamp_r=0.43u ldamp_r=3u
++ wblock=9.5u lbase=13p lbias=85p lbdamp_r=0.43u ldamp_r=3u
 xst2 b2 c2 vss ib2 nb2 vss caurix_stage
 xis2 c2 b3 nb3 vdd vss caurix_interstage
 xst3 b3 c3 vss ib3 nb3 vss caurix_stage
