@@ -9,8 +9,8 @@ Lbond vbond vdd 0.5n
 Ven enp 0 pulse(0 {vdd} 10n 100p 100p 1 2)
 Ren enp en 100
 
-* -40 dBm available from 50 ohm, from 190 ns
-Vsig sig 0 dc 0 sin(0 6.3246m 79G 190n)
+* -40 dBm available from 50 ohm, from 110 ns, once every stage has woken
+Vsig sig 0 dc 0 sin(0 6.3246m 79G 110n)
 Rsig sig rfin 50 noisy=0
 Rload rfout 0 50 noisy=0
 
@@ -24,13 +24,14 @@ xlna rfin rfout en vdd 0 caurix_lna
 
 .control
 * 10 ps at most through wake-up
-tran 10p 210n 0 10p
+tran 10p 120n 0 10p
 
 let vout = v(rfout)
 let vsrc_amp = 6.3246m
 let fsig = 79G
-let tstart = 200n
-let tstop = 210n
+* 474 whole periods after 4 ns of settling
+let tstart = 114n
+let tstop = 120n
 .include lib/tone.inc
 .endc
 .end

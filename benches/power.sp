@@ -19,13 +19,13 @@ xlna rfin rfout en vdd 0 caurix_lna
 .save i(Vsup) v(vsup) v(rfout)
 
 .control
-tran 5p 400n 0 5p
+tran 5p 200n 0 5p
 
-* average over the last 100 ns
-meas tran idd_avg avg i(Vsup) from=300n to=400n
+* average over the last 50 ns
+meas tran idd_avg avg i(Vsup) from=150n to=200n
 let out_abs = abs(v(rfout))
-meas tran out_peak max out_abs from=300n to=400n
-meas tran vsupply avg v(vsup) from=300n to=400n
+meas tran out_peak max out_abs from=150n to=200n
+meas tran vsupply avg v(vsup) from=150n to=200n
 let supply_mw = -idd_avg * vsupply * 1000
 let idle_peak_mv = out_peak * 1000
 print supply_mw

@@ -1,9 +1,9 @@
 # caurix_core layout, written by make layout
 
 # device sizes from spice/, as w l and fingers in um
-set source_w 8
+set source_w 18
 set source_l 0.5
-set source_fingers {msd 5 ms1 44 ms2 68 ms3 68}
+set source_fingers {msd 2 ms1 18 ms2 27 ms3 27}
 set mirror_p {10 1 4}
 set mirror_n {5 2}
 set unit_res {1 6}
@@ -397,7 +397,7 @@ foreach {name nf} $source_fingers {
   mos $name pmos $source_w $source_l $nf [expr {$x + $half}] $row_a top
   set x [expr {$x + 2 * $half + 1.2}]
 }
-set right_edge [expr {$x - 0.4}]
+set right_edge [expr {max($x - 0.4, $ptat_vss_x + 1.5)}]
 gate_line [dict keys $source_fingers]
 foreach name [dict keys $source_fingers] {
   tie $name S $vdd_y
@@ -405,9 +405,9 @@ foreach name [dict keys $source_fingers] {
 }
 drop gline_d [middle msd] [list [at msd yc] 3]
 drop ib1 [middle ms1] [list [at ms1 yc] 3]
-drop ib2 [expr {[middle ms2] + 12}] [list [at ms2 yc] 3]
+drop ib2 [expr {[middle ms2] - 7.5}] [list [at ms2 yc] 3]
 drop ib3 [middle ms3] [list [at ms3 yc] 3]
-drop gate_s 77.5 [gate ms2]
+drop gate_s [expr {[middle ms3] + 6}] [gate ms3]
 
 # tap rails, and the well over both PMOS rows
 rail p 0 $right_edge $vss_y

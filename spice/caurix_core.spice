@@ -21,18 +21,19 @@ xrnd1 ndeg nmid vss rppd w=1u l=6u
 xrnd2 nmid vss vss rppd w=1u l=6u
 xrnc cdeg vss vss rppd w=1u l=6u
 
-* stage gate line, 8 um fingers throughout
+* stage gate line, 18 um fingers throughout
+* Wide fingers keep the extracted netlist, which has one device a finger, short.
 * The diode's drain sits one unit resistor (about 0.2 V) above its gate, so
 * its drain voltage is near the sources', whose drains sit one Vbe below vdd.
-xmsd gline_d gate_s vdd vdd sg13_lv_pmos w=40u l=0.5u ng=5 as=9.52p ad=9.52p ps=57.36u pd=57.36u
+xmsd gline_d gate_s vdd vdd sg13_lv_pmos w=36u l=0.5u ng=2 as=12.24p ad=6.84p ps=73.36u pd=36.76u
 xrline gline_d gate_s vss rppd w=1u l=6u
 
 * stage sources
-* 8.8 x the line, Ic1 near 4.4 mA at typical
-xms1 ib1 gate_s vdd vdd sg13_lv_pmos w=352u l=0.5u ng=44 as=69.28p ad=66.88p ps=385.32u pd=368.72u
-* 13.6 x the line, Ic2 and Ic3 near 6.7 mA
-xms2 ib2 gate_s vdd vdd sg13_lv_pmos w=544u l=0.5u ng=68 as=105.76p ad=103.36p ps=586.44u pd=569.84u
-xms3 ib3 gate_s vdd vdd sg13_lv_pmos w=544u l=0.5u ng=68 as=105.76p ad=103.36p ps=586.44u pd=569.84u
+* 9 x the line, Ic1 near 4.4 mA at typical
+xms1 ib1 gate_s vdd vdd sg13_lv_pmos w=324u l=0.5u ng=18 as=66.96p ad=61.56p ps=367.44u pd=330.84u
+* 13.5 x the line, Ic2 and Ic3 near 6.7 mA
+xms2 ib2 gate_s vdd vdd sg13_lv_pmos w=486u l=0.5u ng=27 as=95.04p ad=95.04p ps=514.56u pd=514.56u
+xms3 ib3 gate_s vdd vdd sg13_lv_pmos w=486u l=0.5u ng=27 as=95.04p ad=95.04p ps=514.56u pd=514.56u
 
 * stage 1
 xq1 b1 c1 e1 ib1 nb1 vss caurix_stage
