@@ -9,7 +9,7 @@ JOBS ?= 8
 
 all: table
 
-benches:
+benches: layout
 	@printf '%s\n' $(BENCHES) | xargs -P $(JOBS) -I{} sh -c \
 	  'signoff sim $(CONFIG) {} --corner typical > build/sim_{}.log 2>&1 || echo "bench {} failed, see build/sim_{}.log"'
 

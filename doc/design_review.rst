@@ -2,12 +2,13 @@ Design review
 =============
 
 The plan of the amplifier went through a review before any transistor was
-drawn, and ten findings came out of it (R1 to R10). The table carries each
-one forward: the case that fails, how much it matters, the fix that is now
-in the circuit or the benches, the run that shows it closed, and what this
-landing measured. Figures come from ``signoff sim`` runs of the schematic at
-the corner named, with the benches as committed, unless the line says
-otherwise. CI's ``signoff run`` repeats every row at every corner.
+drawn, and ten findings came out of it (R1 to R10). The first table carries
+each one forward: the case that fails, how much it matters, the fix that went
+into the circuit or the benches, the run that shows it closed, and what the
+first landing measured. Its figures come from ``signoff sim`` runs of the
+first landing's schematic (one 8-emitter device a stage, four corners), and
+the circuit has changed since, as the second table says. The figures of the
+present design are in the README.
 
 .. list-table::
    :header-rows: 1
@@ -106,3 +107,152 @@ otherwise. CI's ``signoff run`` repeats every row at every corner.
        I0, and withholds its figures when a stage is off.
      - the ``bias_off`` test: the whole amplifier with the enable low
      - The ``bias_off`` test passes: the guard prints ``bias: off`` and no noise figure.
+
+Review of the first landing
+---------------------------
+
+The first landing was run again with 20 mismatch samples at every corner and
+at three crossings, and its plan was read once more. Eight findings came out
+(L1 to L8), and the plan was fixed before the work below. Figures in the last
+column come from ``.ci/run`` on a fresh clone of commit 18deaa9 on
+2026-12-23, which simulated the extracted core with the rest as schematic,
+unless the line says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 10 25 15 25
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - run
+     - measured
+   * - L1
+     - S11 over 20 mismatch samples reached -6.5 dB at fast, because one
+       8-emitter Q1 copied one single-emitter reference and the kit draws
+       one area factor an instance with a sigma of 10%.
+     - blocks the input match
+     - Every HBT a repeated ``Nx=1`` instance, as drawn; two reference units
+       a stage (ratio 4); input network set for S11 well under -13.5 dB at
+       every corner.
+     - ``input_match_mismatch``, 20 samples at every corner
+     - Worst sample -14.12 dB (fast_slow_rc); nominal -17.7 to -20.2 dB.
+   * - L2
+     - K and mu at fast_slow_rc were 1.006 and fell to 0.73 over mismatch.
+     - can oscillate
+     - The crossing is a locked corner; split devices; first interstage
+       base arm shortened for the extracted core's wiring.
+     - ``stability_k_mismatch``, ``stability_mu_mismatch``
+     - Worst sample at fast_slow_rc K 1.79, mu 1.217; nominal 1.87 and 1.25.
+       The plan's nominal target of 1.2 is met for both.
+   * - L3
+     - Ic1 over I0 moved from 64 to 81 over the corners, so the gain spanned
+       16.3 to 31.4 dB.
+     - degrades margin
+     - Equal fingers in every mirror, a degenerated NMOS copy, the line
+       diode's drain set near the sources' drain voltage.
+     - ``sparam`` at the five corners
+     - The ratio now spans 63 to 74 (operating-point run of the schematic
+       made while designing). The gain still spans 15.05 to 29.22 dB, 14.2
+       dB against the plan's 10 dB target, which we miss: a sweep of every
+       stage current by 0.8 and 1.2 moved the typical gain only from 22.1 to
+       24.6 dB, so the spread is mostly the devices' own speed.
+   * - L4
+     - A 5% current sigma would cost power, standby and wake-up.
+     - blocks three rows
+     - Two reference units a stage; S11 and stability held by nominal margin.
+     - ``power``, ``standby``, ``wakeup``
+     - Power 23.50 to 28.87 mW over 20 samples; standby 2.04 uA at fast and
+       125 C; wake-up 79.8 ns at slow_cold.
+   * - L5
+     - Split devices lose their probes, so every guarded bench would print
+       nothing on the extracted core.
+     - blocks every guarded bench
+     - Stage currents read at the series inductor of each collector feed,
+       outside the core; the PTAT voltage at the core's own net ``ptat``.
+     - ``bias_off`` test and every bench on the extracted core
+     - Every bench printed its figures on the extracted core at every corner;
+       the ``bias_off`` test passes.
+   * - L6
+     - A spread-out Q1 costs emitter inductance that the extraction can't see.
+     - S11 and NF could miss in silicon while sign-off passes
+     - Q1 as one 2 by 4 block with a short e1 strap; estimated leads of 6, 6
+       and 2 pH at b1, c1 and e1 beside the extracted core.
+     - ``stage1_match``, ``sparam``
+     - Both run with the leads. The extraction gave 0.23 fF between b1 and
+       c1 after Q1's wiring was redrawn, against 1.21 fF in the first cut.
+   * - L7
+     - Splitting detunes every collector.
+     - blocks the mismatch rows
+     - Networks retuned on the extracted core; every stage source swept by
+       0.8 and 1.2 before the sample runs.
+     - ``stability`` and ``sparam`` at fast_slow_rc
+     - In a sweep made while designing, on the schematic core and before the
+       first interstage's last retune, K stayed above 1.48 and mu above 1.16
+       for the whole amplifier, and every stage's mu above 1.09, at fast and
+       fast_slow_rc.
+   * - L8
+     - Stage stability in every sample was budgeted but not checked.
+     - can hide an oscillation
+     - Rows of our own on each stage's K and mu in place, 20 samples at fast
+       and fast_slow_rc.
+     - ``stage1_k`` to ``stage3_mu`` in ``signoff/caurix.toml``
+     - Worst stage 1 mu 1.031 (fast); every other stage figure at least
+       1.106.
+
+Crossings
+---------
+
+``make crossings`` ran the short benches once, without mismatch, at four
+crossings that the locked corners leave out, on 2026-12-23 at commit 18deaa9
+with the extracted core. Every binding row held. The stretch noise figure
+missed at slow_fast_rc (6.61 dB), as it does at slow.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - gain (dB)
+     - S11 (dB)
+     - NF (dB)
+     - K, mu
+     - standby at 125 C (uA)
+     - wake-up (ns)
+     - start-up error (%)
+   * - ff, 1.14 V, 125 C, bcs passives
+     - 24.99
+     - -18.71
+     - 4.71
+     - 5.03, 1.326
+     - 1.99
+     - 66.8
+     - 0
+   * - ff, 1.26 V, 125 C, bcs passives
+     - 25.70
+     - -18.44
+     - 4.67
+     - 5.01, 1.326
+     - 2.04
+     - 63.7
+     - 0
+   * - ss, 1.14 V, 125 C, bcs passives
+     - 15.18
+     - -19.09
+     - 6.61
+     - 13.4, 1.338
+     - 0.37
+     - 72.8
+     - 0
+   * - ss, 1.14 V, -40 C, bcs passives
+     - 19.28
+     - -21.01
+     - 4.37
+     - 5.85, 1.324
+     - 0.37
+     - 72.3
+     - 0
+
+At the hot fast crossings stages 2 and 3 draw about 10 mA, 1.26 mA an
+emitter, because I0 rises with temperature and the bcs resistor. We have not
+checked that density against the kit's current rules.

@@ -1,14 +1,15 @@
 # Caurix
 
-Caurix is a 79 GHz low-noise amplifier hard macro for the receive chain of an automotive radar chip on IHP SG13G2. It covers 76 to 81 GHz from a 1.14 to 1.26 V supply over -40 to 125 C. Three common-emitter npn13G2 stages without emitter degeneration give the gain, and the first stage is sized so that one shunt stub at its base gives both the noise match and the input match. A PTAT generator with start-up biases every stage, and the enable pin powers the whole amplifier down between chirps and wakes it within the specification's 200 ns.
+Caurix is a 79 GHz low-noise amplifier hard macro for the receive chain of an automotive radar chip on IHP SG13G2. It covers 76 to 81 GHz from a 1.14 to 1.26 V supply over -40 to 125 C. Three common-emitter npn13G2 stages without emitter degeneration give the gain, and the first stage is sized so that one shunt stub at its base gives both the noise match and the input match. A PTAT generator with start-up biases every stage, and the enable pin powers the whole amplifier down between chirps and wakes it within the specification's 200 ns. The core (Q1, its reference, the PTAT generator, start-up, enable buffer, stage sources and power-down switches) is drawn in Magic and signed off as extracted. The stages 2 and 3 and the lumped networks stay schematic.
 
 ## Block diagram
 
 ```
-          caurix_input_net        caurix_core                caurix_interstage   caurix_stage     caurix_interstage   caurix_stage    caurix_output_net
+          caurix_input_net        caurix_core (drawn)        caurix_interstage   caurix_stage     caurix_interstage   caurix_stage    caurix_output_net
  rfin ─ pad ─┬─ C_dc ─┬─ b1 ─ Q1 ─ c1 ─ T match ─ b2 ─ Q2 ─ c2 ─ T match ─ b3 ─ Q3 ─ c3 ─ T match ─ C_dc ─ pad ─┬─ rfout
            L_pad   L_stub1     │                     │                    │                               L_out
-          R ∥ C      nb1 ── ib1 (Q1 ref)      ib2 (Q2 ref) ── nb2     ib3 (Q3 ref) ── nb3                R ∥ C
+          R ∥ C      nb1       e1 (lead to vss)      │                    │                               R ∥ C
+                      └── ib1 (Q1 ref)      ib2 (Q2 ref) ── nb2     ib3 (Q3 ref) ── nb3
                                   └──────── PTAT, start-up, enable, stage sources ◄── en
 ```
 
@@ -22,57 +23,79 @@ Caurix is a 79 GHz low-noise amplifier hard macro for the receive chain of an au
 
 ## Results
 
-Every figure below comes from one run: `.ci/run` on a fresh clone on 2026-12-22, whose `signoff run signoff/caurix.toml` simulated the schematic (no layout is extracted yet) at the four corners of the locked limits. Rows with mismatch give the range over 20 samples at typical. Only SIGNOFF PASS is signed off, and this run ends SIGNOFF OPEN, because the items in `signoff/pending` are not built yet. The final CI run on a fresh clone took 728 s on 8 cores, and gave the same figures as the two runs before it.
+Every figure in this section comes from one run: `.ci/run` on a fresh clone of commit 18deaa9 on 2026-12-23, which took 905 s on 8 cores. Its `signoff run signoff/caurix.toml` simulated the extracted core with stages 2 and 3 and the networks as schematic, at the five corners of the locked limits, and ended SIGNOFF OPEN because the behavioural model is not built yet (`signoff/pending`). Only SIGNOFF PASS is signed off. The same run's `signoff run signoff/core.toml` ended SIGNOFF PASS: zero DRC errors, an LVS match and the core's start-up row at every corner.
 
-| row | limit | typical | slow | fast | slow_cold |
-| --- | --- | --- | --- | --- | --- |
-| gain, smallest S21 76 to 81 GHz (dB) | ≥ 12 | 24.12 | 16.29 | 31.35 | 20.35 |
-| input_match, largest S11 76 to 81 GHz (dB) | ≤ -10 | -13.07 | -13.14 | -11.38 | -13.91 |
-| noise_figure at 79 GHz (dB) | ≤ 8 | 4.11 | 6.23 | 2.77 | 4.04 |
-| stability_k, smallest K 1 to 200 GHz | ≥ 1.0001 | 2.95 | 7.47 | 1.215 | 3.17 |
-| stability_mu, smallest mu 1 to 200 GHz | ≥ 1.0001 | 1.321 | 1.279 | 1.182 | 1.315 |
-| supply_power (mW), 20 samples | ≤ 40 | 20.55 to 29.27 | | | |
-| standby_current at 125 C (uA) | ≤ 5 | 0.56 | 0.23 | 1.52 | 0.23 |
-| wakeup (ns) | ≤ 200 | 44.2 | 51.8 | 39.4 | 55.9 |
-| startup, worst stage current error (%) | ≤ 2 | 0.0 | 0.0 | 0.0 | 0.0 |
-| function_typical, tone gain (dB), 20 samples | ≥ 12 | 23.29 to 25.71 | | | |
-| function, tone gain (dB) | ≥ 12 | 24.71 | 16.88 | 31.96 | 20.93 |
-| noise_figure_stretch (dB), stretch | ≤ 6 | 4.11 | 6.23 (missed) | 2.77 | 4.04 |
-| model_agreement, compression_stretch | | not built | | | |
+| row | limit | typical | slow | fast | slow_cold | fast_slow_rc |
+| --- | --- | --- | --- | --- | --- | --- |
+| gain, smallest S21 76 to 81 GHz (dB) | ≥ 12 | 22.51 | 15.05 | 29.22 | 18.73 | 28.53 |
+| input_match, largest S11 76 to 81 GHz (dB) | ≤ -10 | -19.25 | -17.68 | -18.86 | -20.22 | -18.14 |
+| input_match_mismatch, worst of 20 samples (dB) | ≤ -10 | -15.95 | -15.10 | -14.90 | -16.75 | -14.12 |
+| noise_figure at 79 GHz (dB) | ≤ 8 | 4.36 | 6.50 | 3.01 | 4.31 | 2.96 |
+| stability_k, smallest K 1 to 200 GHz | ≥ 1.0001 | 4.60 | 10.3 | 2.31 | 4.82 | 1.87 |
+| stability_k_mismatch, worst of 20 samples | ≥ 1.0001 | 4.48 | 10.0 | 2.21 | 4.61 | 1.79 |
+| stability_mu, smallest mu 1 to 200 GHz | ≥ 1.0001 | 1.307 | 1.279 | 1.271 | 1.299 | 1.250 |
+| stability_mu_mismatch, worst of 20 samples | ≥ 1.0001 | 1.285 | 1.278 | 1.254 | 1.278 | 1.217 |
+| supply_power (mW), 20 samples | ≤ 40 | 23.50 to 28.87 | | | | |
+| standby_current at 125 C (uA) | ≤ 5 | 0.81 | 0.37 | 2.04 | 0.37 | 2.04 |
+| wakeup (ns) | ≤ 200 | 67.9 | 78.5 | 62.6 | 79.8 | 69.1 |
+| startup, worst stage current error (%) | ≤ 2 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| function_typical, tone gain (dB), 20 samples | ≥ 12 | 22.37 to 23.75 | | | | |
+| function, tone gain (dB) | ≥ 12 | 23.06 | 15.61 | 29.78 | 19.27 | 29.08 |
+| noise_figure_stretch (dB), stretch | ≤ 6 | 4.36 | 6.50 (missed) | 3.01 | 4.31 | 2.96 |
+| model_agreement, compression_stretch | | not built | | | | |
 
-The idle output peak that `power` prints stayed below 5e-11 mV in all 20 samples, so no stage oscillates after the enable edge. The start-up fault (`tests/faults/startup_sense_gate.patch`) leaves the bias dead and the startup row without a figure, and the same run's `faults` check passed.
+We hold each stage's own K and mu, with its neighbours in place, above 1 in every sample at the two fast corners, because a loop around one stage need not reach the ports. These are rows of our own in `signoff/caurix.toml`, and the same run gave these worst samples:
 
-Stage currents from the operating point that every small-signal bench prints (same run):
-
-| corner | Ic1 (mA) | Ic2 (mA) | Ic3 (mA) | I0 (uA) |
+| stage | K, fast | mu, fast | K, fast_slow_rc | mu, fast_slow_rc |
 | --- | --- | --- | --- | --- |
-| typical | 4.44 | 6.70 | 6.75 | 62.2 |
-| slow | 4.77 | 7.11 | 7.14 | 74.3 |
-| fast | 4.32 | 6.57 | 6.64 | 54.0 |
-| slow_cold | 2.84 | 4.29 | 4.30 | 42.2 |
+| 1 | 1.305 | 1.031 | 1.564 | 1.082 |
+| 2 | 1.436 | 1.192 | 1.489 | 1.106 |
+| 3 | 1.199 | 1.140 | 1.213 | 1.123 |
 
-Q1 sizing at 79 GHz from `make stage1_match` (Q1 of 8 emitters at 0.56 mA each, stub 140 pH), run on 2026-12-22:
+The idle output peak that `power` prints stayed below 3e-7 mV in all 20 samples, so no stage oscillates after the enable edge. The planted start-up fault (`tests/faults/startup_sense_gate.patch`, in the schematic and the layout alike) left the bias dead at every corner, and the `faults` check counted it caught. The planted layout fault (`tests/faults/core_mirror_swap.patch`) failed LVS in the core's run.
+
+Stage currents at the collector feeds and the PTAT voltage, from the operating point of the same run's `sparam` bench:
+
+| corner | Ic1 (mA) | Ic2 (mA) | Ic3 (mA) | PTAT voltage (mV) |
+| --- | --- | --- | --- | --- |
+| typical | 4.28 | 6.39 | 6.42 | 55.5 |
+| slow | 4.70 | 6.94 | 6.96 | 74.9 |
+| fast | 3.93 | 5.91 | 5.96 | 42.6 |
+| slow_cold | 2.79 | 4.15 | 4.17 | 42.2 |
+| fast_slow_rc | 3.28 | 4.94 | 4.97 | 42.6 |
+
+The gain spans 15.1 dB (slow) to 29.2 dB (fast). Most of that spread is the devices' own speed over process and temperature. A sweep made while designing, with every stage source scaled by 0.8 and by 1.2 on the schematic core, moved the in-band gain at typical only from 22.1 to 24.6 dB.
+
+Q1 sizing at 79 GHz from `make stage1_match`, run on 2026-12-23 at commit 18deaa9. The bench simulates the schematic core (Q1 of eight unit devices at 0.54 mA each, stub 130 pH), without the core's extracted wiring, so its NF and S11 differ slightly from the rows above:
 
 | figure | typical | slow |
 | --- | --- | --- |
-| NFmin (dB) | 3.03 | 5.28 |
-| Γopt at Q1's base | 0.436 ∠ 98.0° | 0.445 ∠ 110.2° |
-| loaded Γin at Q1's base | 0.603 ∠ -136.0° | 0.600 ∠ -133.4° |
-| VSWR circle of Γopt about the stub's source | 1.85 | 1.47 |
-| NF at the chosen stub (dB) | 4.11 | 6.23 |
-| S11 at 79 GHz, at the chosen stub (dB) | -13.8 | -14.5 |
+| NFmin (dB) | 3.03 | 5.29 |
+| Γopt at Q1's base | 0.406 ∠ 103.0° | 0.415 ∠ 116.2° |
+| loaded Γin at Q1's base | 0.561 ∠ -141.4° | 0.563 ∠ -139.2° |
+| VSWR circle of Γopt about the stub's source | 2.17 | 1.70 |
+| NF at the chosen stub (dB) | 4.40 | 6.50 |
+| S11 at 79 GHz, at the chosen stub (dB) | -25.3 | -24.9 |
 
-Under mismatch the stage currents spread widely (Ic3 from about 5 to 10 mA over 20 samples of a `signoff sim` run of the power bench at typical made while designing), because each stage copies a single-emitter reference. Every row still holds; closing the mismatch spread is the next step.
+`make crossings` runs the short benches once at four crossings that the locked corners leave out (fast devices hot at 1.14 V and at 1.26 V, slow devices with fast passives hot and cold). Its results are in `doc/design_review.rst`.
 
 ## Design
 
-The input pad and its shunt inductor `L_pad` look like 50 ohm at 79 GHz. `L_pad` returns to ground through 50 ohm in parallel with a capacitor bank, so the port stays resistive below 10 GHz and mu keeps its margin there. After the DC block, one shunt stub `L_stub1` at Q1's base sets the source admittance. We sized Q1 by the method of Gilreath, Jain and Heydari ("A W-band LNA in 0.18-um SiGe BiCMOS", Section II), with Q1 loaded by its real interstage and stage 2: first the current density for the lowest NFmin, then the emitter count, so that the optimum source reflection coefficient lies inside a constant-VSWR circle near 2.5:1 while the unmatched input lies on the same conductance circle. `benches/stage1_match.sp` prints the numbers (`make stage1_match`).
+The input pad and its shunt inductor `L_pad` (58 pH) look like 50 ohm at 79 GHz. `L_pad` returns to ground through 50 ohm in parallel with a capacitor bank, so the port stays resistive below 10 GHz and mu keeps its margin there. After a 0.11 pF DC block, one shunt stub `L_stub1` (130 pH) at Q1's base sets the source admittance. We sized Q1 by the method of Gilreath, Jain and Heydari ("A W-band LNA in 0.18-um SiGe BiCMOS", Section II), with Q1 loaded by its real interstage and stage 2: first the current density for the lowest NFmin, then the emitter count, so that the optimum source reflection coefficient lies inside a constant-VSWR circle near 2.5:1 while the unmatched input lies on the same conductance circle. We placed the pad inductor and the stub about 0.15 dB of NF away from the lowest NF that our sweeps of the extracted amplifier found, so S11 keeps 4 dB of margin in every mismatch sample. `benches/stage1_match.sp` prints the numbers (`make stage1_match`).
 
 Between stages a T network matches each collector to the next base. The collector is fed through a shunt inductor to a supply node of its own, which has its own bank of small MIM units (near series resonance at 79 GHz), its own `rsil` feed and a series R-C damper. The next base is biased through a shunt inductor whose far end is bypassed. No resistor carries collector current.
 
-Each stage has a 1:K reference diode pushed by a PMOS source. The reference drives the base through a ballast `R_b`, and a resistor of K·R_b sits in the reference's own base lead, so both base-current drops cancel whatever beta is. The sources hang on a gate line driven by an NMOS copy of the PTAT current, so the line slews in tens of nanoseconds. With `en` low both gate lines go to `vdd`, the start-up is cut and NMOS switches pull every reference node, and so every base, to `vss`. No switch sits in series with a collector.
+Every stage is eight unit npn13G2 (`Nx=1`), exactly as drawn, because the kit draws one area factor for each instance with a sigma of 10%. Each stage copies a reference of two unit devices (ratio 4), which drives the base through a ballast `R_b`, and a resistor of 4·R_b sits in the reference's own base lead, so both base-current drops cancel whatever beta is. The stage currents then spread with a sigma near 8% over mismatch.
 
-Every inductor is the lumped model `caurix_inductor` (Q of 15 at 79 GHz, series loss) and every pad is `caurix_pad` (30 fF). Capacitors are the kit's `cap_rfcmim`, resistors `rppd` or `rsil`, and each RF net carries an estimated wire capacitance.
+The PTAT cell is a 2:16 pair of unit devices under a PMOS mirror, with I0 = VT ln 8 / R near 60 uA at typical. A PMOS copy of I0 feeds a degenerated NMOS mirror of equal 5 um fingers, which sinks about 125 uA from the stage gate line. The line's diode and the three stage sources all use 18 um fingers, and the diode's drain sits one unit resistor above its gate, so its drain voltage is near the sources'. Together these hold the ratio of Ic1 to I0 within 63 to 74 over the five corners, against 64 to 81 before, in an operating-point run of the schematic made while designing. With `en` low both gate lines go to `vdd`, the start-up is cut and NMOS switches pull every reference node, and so every base, to `vss`. No switch sits in series with a collector.
+
+Every inductor is the lumped model `caurix_inductor` (Q of 15 at 79 GHz, series loss) and every pad is `caurix_pad` (30 fF). Capacitors are the kit's `cap_rfcmim`, resistors `rppd` or `rsil`, and each RF net outside the core carries an estimated wire capacitance. Q1's base, collector and emitter reach the networks through estimated leads of 6, 6 and 2 pH, because the extraction gives no inductance.
+
+Each bench reads a stage's current at the series inductor of its collector feed and the PTAT voltage at the core's net `ptat`, so the same probes read the schematic and the extracted core.
+
+### Layout
+
+`layout/core.tcl` draws the core (88.4 by 76.9 um) from the kit's generators, with every npn13G2 taken from the kit's one-emitter cell. Q1 is a 2 by 4 block whose collectors rise to a metal5 bar that leaves at the left edge, while its base strips join at the far end, next to its reference pair, so b1 and c1 never cross (0.23 fF between them in the extraction). Pin b1 therefore sits inside the core, at its reference pair, and is reached from above. The PTAT pair is a 3 by 6 array whose two centroids coincide, without dummies. The line diode and the three sources stand on one row under one gate line. `make layout` writes `build/layout/caurix_core.gds`.
 
 ## Use
 
@@ -81,18 +104,21 @@ Two commands do all the set-up and checking on a fresh clone:
 | command | what it does |
 | --- | --- |
 | `make` | runs every bench at the typical corner through `signoff sim` and prints the results table |
-| `make test` | runs the measurement tests (`tests/run.tcl`), then `signoff run signoff/caurix.toml`, then prints `signoff/pending` |
+| `make test` | runs the measurement tests (`tests/run.tcl`), draws the core, runs `signoff run` on `signoff/caurix.toml` and `signoff/core.toml`, then prints `signoff/pending` |
+| `make layout` | draws the core into `build/layout/` |
 | `make stage1_match` | the Q1 sizing bench at typical and slow |
+| `make crossings` | the short benches once at the crossings outside the locked corners (a few minutes, outside CI) |
 
-The project needs `signoff`, the sign-off command of this design flow, with ngspice 45, Tcl and the IHP SG13G2 kit under `$PDK_ROOT`. The last line `signoff` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints. `.ci/run` installs what it uses and calls `make test`.
+The project needs `signoff`, the sign-off command of this design flow, with ngspice 45, Magic, Tcl and the IHP SG13G2 kit under `$PDK_ROOT`. The last line `signoff` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints. `.ci/run` installs what it uses and calls `make test`.
 
 ## Files
 
 | path | contents |
 | --- | --- |
 | `spice/` | one subcircuit a file, hand-written |
-| `benches/` | ngspice decks, one for each bench of the limits, and `stage1_match.sp` |
+| `benches/` | ngspice decks, one for each bench of the limits, `core_startup.sp` for the core alone, `stage1_match.sp`, and the crossings configuration |
 | `benches/lib/` | measurement code that the decks include |
+| `layout/` | the Magic script of the core |
 | `tests/` | tests of the measurement code, planted faults |
-| `signoff/` | sign-off configuration, locked limits, pending list |
+| `signoff/` | sign-off configurations of the amplifier and the core, locked limits, pending list |
 | `doc/` | design review table, design failures |
