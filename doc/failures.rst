@@ -63,6 +63,22 @@ Self-heating switch lost in extraction
   it once avoided is never computed, because the time-domain decks ramp the
   supply with ``uic``.
 
+Layout and run time
+-------------------
+
+Function bench over ten minutes on the extracted core
+  Magic extracts a multi-finger MOS as one device a finger, so the stage
+  sources in 8 um fingers became 202 PMOS instances, and one function run at
+  slow took over ten minutes, past its time-out. The sources now use 18 um
+  fingers (91 PMOS in the extraction), the tone starts at 110 ns with a 6 ns
+  window, and the power bench averages 150 to 200 ns, so a function run at
+  slow took 2 minutes 21 seconds alone in a ``signoff sim`` run.
+
+Latch-up spacing with 20 um source fingers
+  The first try at wider fingers used 20 um, which put the top of each P+
+  finger more than 20 um from the n-tap rail below the row (LU.a). The
+  fingers are 18 um.
+
 RF networks
 -----------
 
