@@ -10,12 +10,12 @@ xstartup gate_p nmirror en_b vdd vss caurix_startup
 xmcopy nmirror gate_p vdd vdd sg13_lv_pmos w=40u l=1u ng=4 as=13.6p ad=13.6p ps=48u pd=48u
 * 5 um fingers in both, because the kit's narrow-width effect skews a ratio
 * of unequal fingers by several percent over temperature
-xmnd nmirror nmirror ndeg vss sg13_lv_nmos w=10u l=2u ng=2 as=3.4p ad=3.4p ps=21.36u pd=21.36u
+xmnd nmirror nmirror ndeg vss sg13_lv_nmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 * twice the diode, so about 125 uA slews the stage gate line
-xmnc gate_s nmirror cdeg vss sg13_lv_nmos w=20u l=2u ng=4 as=5.1p ad=5.1p ps=30.72u pd=30.72u
+xmnc gate_s nmirror cdeg vss sg13_lv_nmos w=20u l=2u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 
 * degeneration, about 0.2 V, 2:1 in unit resistors
-* It holds the copy within about 1% over the corners although the copy's drain
+* It halves the copy's spread over the corners, because the copy's drain
 * sits 0.2 V above the diode's.
 xrnd1 ndeg nmid vss rppd w=1u l=6u
 xrnd2 nmid vss vss rppd w=1u l=6u
@@ -29,9 +29,9 @@ xmsd gline_d gate_s vdd vdd sg13_lv_pmos w=36u l=0.5u ng=2 as=12.24p ad=6.84p ps
 xrline gline_d gate_s vss rppd w=1u l=6u
 
 * stage sources
-* 9 x the line, Ic1 near 4.4 mA at typical
+* 9 x the line, Ic1 near 4.3 mA at typical
 xms1 ib1 gate_s vdd vdd sg13_lv_pmos w=324u l=0.5u ng=18 as=66.96p ad=61.56p ps=367.44u pd=330.84u
-* 13.5 x the line, Ic2 and Ic3 near 6.7 mA
+* 13.5 x the line, Ic2 and Ic3 near 6.4 mA
 xms2 ib2 gate_s vdd vdd sg13_lv_pmos w=486u l=0.5u ng=27 as=95.04p ad=95.04p ps=514.56u pd=514.56u
 xms3 ib3 gate_s vdd vdd sg13_lv_pmos w=486u l=0.5u ng=27 as=95.04p ad=95.04p ps=514.56u pd=514.56u
 
