@@ -23,7 +23,7 @@ Caurix is a 79 GHz low-noise amplifier hard macro for the receive chain of an au
 
 ## Results
 
-Every figure in this section comes from one run: `.ci/run` on a fresh clone of commit 18deaa9 on 2026-12-23, which took 905 s on 8 cores. Its `signoff run signoff/caurix.toml` simulated the extracted core with stages 2 and 3 and the networks as schematic, at the five corners of the locked limits, and ended SIGNOFF OPEN because the behavioural model is not built yet (`signoff/pending`). Only SIGNOFF PASS is signed off. The same run's `signoff run signoff/core.toml` ended SIGNOFF PASS: zero DRC errors, an LVS match and the core's start-up row at every corner.
+Every figure in this section comes from one run: `.ci/run` on a fresh clone of commit 18deaa9 on 2026-12-23, which took 905 s on 8 cores. The final CI run, on a fresh clone of commit f334f8e (junction areas and size notes of the schematic core), gave the same figures to the last digit and took 1142 s. Its `signoff run signoff/caurix.toml` simulated the extracted core with stages 2 and 3 and the networks as schematic, at the five corners of the locked limits, and ended SIGNOFF OPEN because the behavioural model is not built yet (`signoff/pending`). Only SIGNOFF PASS is signed off. The same run's `signoff run signoff/core.toml` ended SIGNOFF PASS: zero DRC errors, an LVS match and the core's start-up row at every corner.
 
 | row | limit | typical | slow | fast | slow_cold | fast_slow_rc |
 | --- | --- | --- | --- | --- | --- | --- |
