@@ -7,7 +7,7 @@ xmpa gate_p gate_p vdd vdd sg13_lv_pmos w=40u l=1u ng=4 as=13.6p ad=13.6p ps=48u
 xmpb base gate_p vdd vdd sg13_lv_pmos w=40u l=1u ng=4 as=13.6p ad=13.6p ps=48u pd=48u
 
 * delta-Vbe pair, 2:16 unit devices for a common centroid
-* Two unit devices on the 1x side halve the area-draw spread of I0.
+* Two unit devices on the 1x side cut the area-draw spread of I0 by about 30%.
 xq1a base base vss vss npn13G2 Nx=1
 xq1b base base vss vss npn13G2 Nx=1
 xq8a gate_p base emit8 vss npn13G2 Nx=1
