@@ -13,14 +13,14 @@ Vout rfout 0 dc 0 ac 0 portnum 2 z0 50
 xlna rfin rfout en vdd 0 caurix_lna
 
 * test currents into each stage's base and collector
-* ngspice names the nodes inside xlna as xlna.b1 and so on, so these sources
+* ngspice names a node inside xlna by its instance path, so these sources
 * reach the stage nodes without a port on the amplifier.
 Itb1 0 xlna.b1 dc 0 ac 0
-Itc1 0 xlna.c1 dc 0 ac 0
-Itb2 0 xlna.b2 dc 0 ac 0
-Itc2 0 xlna.c2 dc 0 ac 0
-Itb3 0 xlna.b3 dc 0 ac 0
-Itc3 0 xlna.c3 dc 0 ac 0
+Itc1 0 xlna.xamp.c1 dc 0 ac 0
+Itb2 0 xlna.xamp.b2 dc 0 ac 0
+Itc2 0 xlna.xamp.c2 dc 0 ac 0
+Itb3 0 xlna.xamp.b3 dc 0 ac 0
+Itc3 0 xlna.xamp.c3 dc 0 ac 0
 
 .control
 optran 1 1 1 0 0 0
@@ -48,14 +48,12 @@ if bias_ok
   foreach n 1 2 3
     alter @Itb{$n}[acmag] = 1
     ac dec 200 1G 200G
-    let zb = v(xlna.b{$n})
-    let zc = v(xlna.c{$n})
+    .include lib/stage_z.inc
     set from_b = $curplot
     alter @Itb{$n}[acmag] = 0
     alter @Itc{$n}[acmag] = 1
     ac dec 200 1G 200G
-    let zb = v(xlna.b{$n})
-    let zc = v(xlna.c{$n})
+    .include lib/stage_z.inc
     set from_c = $curplot
     alter @Itc{$n}[acmag] = 0
 

@@ -12,25 +12,12 @@ Rsrc src rfin 50 noisy=0
 Rload rfout 0 50 noisy=0
 xlna rfin rfout en vdd 0 caurix_lna
 
-* amplifier without its input network
-* These lines must follow caurix_lna. The deck compares the copy's gain from
-* b1 to the output with the amplifier's and prints nothing when they differ.
+* amplifier without its input network, on its own supply
+* The deck checks its gain from b1 to the output against caurix_lna's.
 Vsupq vsupq 0 {vdd}
 Rbondq vsupq vbondq 0.1
 Lbondq vbondq vddq 0.5n
-
-xcore b1q c1q e1 nb1 ib2 ib3 en vddq 0 caurix_core
-xlb1 b1 b1q caurix_inductor l=6p
-xlc1 c1 c1q caurix_inductor l=6p
-xle1 e1 0 caurix_inductor l=2p
-xis1 c1 b2 nb2 vddq 0 caurix_interstage lseries=3p lfeed=160p lshunt_r=0.5u
-+ wblock=9.5u lbase=13p lbias=85p lbdamp_r=0.43u ldamp_r=3u
-xst2 b2 c2 0 ib2 nb2 0 caurix_stage
-xis2 c2 b3 nb3 vddq 0 caurix_interstage
-xst3 b3 c3 0 ib3 nb3 0 caurix_stage
-xout c3 outq vddq 0 caurix_output_net
-xwb1 b1 0 cparasitic c=4f
-xwc1 c1 0 cparasitic c=4f
+xamp b1 nb1 outq en vddq 0 caurix_amp
 Rloadq outq 0 50 noisy=0
 
 * stage 1 bias through an RF choke in place of the stub
@@ -53,15 +40,15 @@ Iinjn 0 b1n dc 0 ac 1
 optran 1 1 1 0 0 0
 op
 .include lib/probe.inc
-let ic1_bench = -@l.xis1.xlc.l1[i]
+let ic1_bench = -@l.xamp.xframe.xis1.xlc.l1[i]
 .include lib/guard.inc
 
-* the copy without the input network must sit at the same bias
+* caurix_amp alone must sit at the same bias
 let ic1_bench_ma = ic1_bench*1e3
 print ic1_bench_ma
 if abs(ic1_bench/ic1 - 1) > 0.01
   let bias_ok = 0
-  echo "bias: copy without the input network is off"
+  echo "bias: caurix_amp alone is off"
 end
 
 * Results stay in the const plot, which every later plot can read.
@@ -148,7 +135,7 @@ if run_ok
 
   if copy_deviation > 0.01
     let run_ok = 0
-    echo "copy: amplifier copy differs from caurix_lna"
+    echo "copy: caurix_amp alone differs from caurix_lna"
   end
 end
 

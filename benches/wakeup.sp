@@ -13,7 +13,7 @@ xlna rfin rfout en vdd 0 caurix_lna
 .option method=gear reltol=1e-4
 
 .control
-save @l.xlna.xis1.xlc.l1[i] @l.xlna.xis2.xlc.l1[i] @l.xlna.xout.xlc.l1[i] xlna.xcore.ptat
+save @l.xlna.xamp.xframe.xis1.xlc.l1[i] @l.xlna.xamp.xframe.xis2.xlc.l1[i] @l.xlna.xamp.xframe.xout.xlc.l1[i] xlna.xamp.xcore.ptat
 tran 0.5n 1.5u 0 1n uic
 
 .include lib/probe.inc

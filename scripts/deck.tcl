@@ -57,7 +57,7 @@ proc deck::prepare {deckpath corner dir} {
     }
     puts $out ".temp [dict get $fields temp]"
     puts $out ".param vdd=[dict get $fields vdd]"
-    foreach cell {inductor pad stage ptat startup enable} {
+    foreach cell {inductor pad stage ptat startup enable core} {
         puts $out ".include [file join $root spice caurix_$cell.spice]"
     }
 

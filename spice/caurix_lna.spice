@@ -1,31 +1,9 @@
 * caurix_lna: three-stage 79 GHz LNA, single-ended
+* The drawn core and the leaf blocks come from the sign-off netlists.
 .include caurix_input_net.spice
-.include caurix_core.spice
-.include caurix_interstage.spice
-.include caurix_output_net.spice
+.include caurix_amp.spice
 
 .subckt caurix_lna rfin rfout en vdd vss
 xin rfin b1 nb1 vss caurix_input_net
-xcore b1q c1q e1 nb1 ib2 ib3 en vdd vss caurix_core
-
-* Q1 leads, estimated
-* The extraction gives no inductance, so these stay beside the core.
-xlb1 b1 b1q caurix_inductor l=6p
-xlc1 c1 c1q caurix_inductor l=6p
-xle1 e1 vss caurix_inductor l=2p
-
-* stage 1 load
-* A 100 ohm feed shunt and short series arms keep the input reflection
-* under 1 near 120 GHz at the fast corner. The 13p base arm holds the whole
-* amplifier's K above 1 near 125 GHz with the extracted core's b1 to c1 wiring.
-xis1 c1 b2 nb2 vdd vss caurix_interstage lseries=3p lfeed=160p lshunt_r=0.5u
-+ wblock=9.5u lbase=13p lbias=85p lbdamp_r=0.43u ldamp_r=3u
-xst2 b2 c2 vss ib2 nb2 vss caurix_stage
-xis2 c2 b3 nb3 vdd vss caurix_interstage
-xst3 b3 c3 vss ib3 nb3 vss caurix_stage
-xout c3 rfout vdd vss caurix_output_net
-
-* core to network wiring
-xwb1 b1 vss cparasitic c=4f
-xwc1 c1 vss cparasitic c=4f
+xamp b1 nb1 rfout en vdd vss caurix_amp
 .ends caurix_lna
