@@ -2,14 +2,15 @@
 
 CONFIG := signoff/caurix.toml
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-BENCHES := sparam noise stability power standby wakeup startup function
+BENCHES := sparam noise stability power standby wakeup startup function model
+MODEL := build/model/caurix_stage.osdi
 JOBS ?= 8
 
-.PHONY: all benches table test tests signoff layout stage1_match crossings clean
+.PHONY: all benches table test tests signoff layout model compression stage1_match crossings plots touchstone clean
 
 all: table
 
-benches: layout
+benches: layout model
 	@printf '%s\n' $(BENCHES) | xargs -P $(JOBS) -I{} sh -c \
 	  'signoff sim $(CONFIG) {} --corner typical > build/sim_{}.log 2>&1 || echo "bench {} failed, see build/sim_{}.log"'
 
@@ -24,8 +25,9 @@ test: tests signoff
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-tests:
+tests: model
 	tclsh tests/run.tcl
+	tclsh tests/model.tcl
 
 # Magic exits 0 after a script error, so the GDS written last is the proof of a run.
 layout: | build
@@ -33,9 +35,19 @@ layout: | build
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > build/layout.log 2>&1
 	@test -s build/layout/caurix_core.gds || { tail -20 build/layout.log; echo "layout failed, see build/layout.log"; exit 1; }
 
-signoff: layout
+signoff: layout model
 	signoff run $(CONFIG)
 	signoff run signoff/core.toml
+
+model: $(MODEL)
+
+$(MODEL): model/caurix_stage.va | build
+	@mkdir -p build/model
+	openvaf $< -o $@ > build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; rm -f $@; exit 1; }
+
+# the transistors at typical, driven at the model's IP1dB
+compression: layout model
+	tclsh model/compression.tcl
 
 stage1_match:
 	tclsh scripts/run_deck.tcl benches/stage1_match.sp typical
@@ -52,6 +64,14 @@ crossings: | build
 	    >> build/crossings.log 2>&1 || { cat build/crossings.log; exit 1; }; \
 	done
 	@grep '^row' build/crossings.log
+
+# doc/plots from the benches and the drawn core
+plots: layout
+	tclsh scripts/plots.tcl
+
+# build/touchstone/caurix_CORNER.s2p for system simulation
+touchstone: layout
+	tclsh scripts/touchstone.tcl
 
 clean:
 	rm -rf build

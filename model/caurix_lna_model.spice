@@ -1,0 +1,23 @@
+* caurix_lna_model: the amplifier with three model stages in its own networks
+* Needs the .model cards caurix_stage1 to 3 and the bias parameters that
+* model/characterise.tcl writes for the corner.
+.include ../spice/caurix_input_net.spice
+.include ../spice/caurix_frame.spice
+
+.subckt caurix_lna_model rfin rfout vdd vss
+xin rfin b1 nb1 vss caurix_input_net
+xframe b1 b1q c1q e1 c1 b2 c2 nb2 b3 c3 nb3 rfout vdd vss caurix_frame
+
+* stages
+n1 c1q b1q e1 caurix_stage1
+n2 c2 b2 vss caurix_stage2
+n3 c3 b3 vss caurix_stage3
+
+* bias, as the core's Thevenin source at each bias node
+vbias1 th1 vss {vth1}
+rbias1 th1 nb1 {rth1}
+vbias2 th2 vss {vth2}
+rbias2 th2 nb2 {rth2}
+vbias3 th3 vss {vth3}
+rbias3 th3 nb3 {rth3}
+.ends caurix_lna_model
