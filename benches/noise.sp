@@ -24,6 +24,13 @@ if bias_ok
   setplot noise1
   let rsource = 50
   .include lib/nf.inc
+
+  * NF over the band for the plots, after the 79 GHz figure
+  noise v(rfout) Vsrc lin 51 76G 81G
+  * The 79 GHz run left noise1 only, so this run's spectrum is noise2.
+  setplot noise2
+  let nf_curve = 10*log10(1 + inoise_spectrum^2/(4*1.380649e-23*290*noise1.rsource))
+  wrdata noise.dat nf_curve
 end
 .endc
 .end

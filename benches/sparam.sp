@@ -24,6 +24,10 @@ if bias_ok
   let s21db = db(S_2_1)
   let s11db = db(S_1_1)
   .include lib/band.inc
+
+  * curves for the plots
+  let s22db = db(S_2_2)
+  wrdata sparam.dat s21db s11db s22db
 end
 .endc
 .end

@@ -40,6 +40,7 @@ if bias_ok
     let k_min = k_low
     let mu_min = mu_low
     print k_min mu_min
+    wrdata stability.dat kfactor mufactor
   end
 
   * One unit current at a time gives one column of the node impedance

@@ -28,5 +28,8 @@ let ptat_mv = vptat[last] * 1e3
 print ic1_ma ic2_ma ic3_ma ptat_mv
 
 .include lib/settle.inc
+
+* curves for the plots
+wrdata wakeup.dat ic1 ic2 ic3
 .endc
 .end
