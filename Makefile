@@ -5,6 +5,8 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 BENCHES := sparam noise stability power standby wakeup startup function model
 MODEL := build/model/caurix_stage.osdi
 JOBS ?= 8
+# cores a bench, so the samples of power and function share the machine
+SIM_CORES ?= 4
 
 .PHONY: all benches table test tests signoff layout model compression stage1_match crossings plots touchstone clean
 
@@ -12,7 +14,7 @@ all: table
 
 benches: layout model
 	@printf '%s\n' $(BENCHES) | xargs -P $(JOBS) -I{} sh -c \
-	  'signoff sim $(CONFIG) {} --corner typical > build/sim_{}.log 2>&1 || echo "bench {} failed, see build/sim_{}.log"'
+	  'signoff sim -j $(SIM_CORES) $(CONFIG) {} --corner typical > build/sim_{}.log 2>&1 || echo "bench {} failed, see build/sim_{}.log"'
 
 table: | build
 	@$(MAKE) --no-print-directory benches

@@ -80,9 +80,11 @@ present design are in the README.
      - blocks the model agreement row
      - rb, re and rc in the model, fitted per corner to the transistor
        stage.
-     - ``model`` (not built yet)
-     - Nothing: the behavioural model is not built in this landing, and the
-       row stands in ``signoff/pending``.
+     - ``model`` at the five corners (``model_agreement``)
+     - Built after the first landing. The fit gives re of 3.9 to 6.5 ohm a
+       stage, and the model's gain at 79 GHz is within 0.152 dB of the
+       transistors' at every corner (0.089 dB at typical), in ``.ci/run`` on
+       a fresh clone of commit c10c97f.
    * - R8
      - A stage nets about 6 dB, not 8 dB.
      - degrades margin
@@ -256,3 +258,50 @@ missed at slow_fast_rc (6.61 dB), as it does at slow.
 At the hot fast crossings stages 2 and 3 draw about 10 mA, 1.26 mA an
 emitter, because I0 rises with temperature and the bcs resistor. We have not
 checked that density against the kit's current rules.
+
+Noise stretch
+-------------
+
+The stretch row asks for a noise figure of at most 6 dB at 79 GHz. It holds
+at four corners and misses at slow (ss, 1.14 V, 125 C), where Q1's own NFmin
+is already 5.2 to 5.4 dB. That leaves about 0.7 dB for the pad, the stub and
+its return at a Q of 15, the distance from the noise match and the noise of
+stage 2 behind a first stage that gains less when hot. We made three
+attempts, each recorded with its figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 25 25
+
+   * - attempt
+     - change
+     - NF at slow (dB)
+     - cost
+   * - 1
+     - Input network moved towards the noise match: a shorter pad inductor,
+       a larger block and a longer stub, so the source at Q1's base fell
+       from 34 mS to 26 mS against an optimum of 15 mS (``doc/failures.rst``,
+       Input network too far from the noise match; one 8-emitter Q1,
+       schematic).
+     - 6.47 to 6.23
+     - S11 at fast came near its limit
+   * - 2
+     - Stub set for the lowest NF at typical, which also lowers NF at slow
+       (``doc/failures.rst``, Stub tuned for noise at typical lost S11 at
+       fast). It was backed out.
+     - about 0.15 lower
+     - S11 of -8.9 dB at fast, which misses the input match row
+   * - 3
+     - Q1 at another emitter current with its eight units, the stub kept,
+       in ``benches/stage1_match.sp`` with the schematic core at slow,
+       while designing: the source of 14 fingers (Ic1 3.68 mA) and of 22
+       fingers (Ic1 5.70 mA) against 18 as built.
+     - 6.67 (14), 6.40 (22), 6.45 to 6.50 (18)
+     - at 22 fingers S11 in band rose to -18.0 dB at slow, and every
+       corner's power and mismatch margin would move with it
+
+The best figure is 6.40 dB, 0.40 dB over the row. NFmin at slow moved only
+from 5.43 to 5.23 dB over that whole current range, and no network change
+can take the noise figure under NFmin, so we count the row out of reach on
+this device at 125 C. The design as built gives 6.50 dB at slow on the
+extracted core, and the row stays in ``signoff/pending`` with that figure.

@@ -140,10 +140,13 @@ Transient tone gain 0.25 dB low
   0.1 dB of ac at every corner.
 
 Stale copy of the amplifier in the stage 1 bench
-  The stage 1 bench holds its own copy of the blocks below ``caurix_lna``,
-  and that copy went stale when the first interstage was retuned. The bench
-  now compares the copy's gain from Q1's base to the output with the
-  amplifier's and prints nothing when they differ by more than 1%.
+  The stage 1 bench held its own copy of the blocks below ``caurix_lna``,
+  and that copy went stale when the first interstage was retuned. The
+  amplifier after its input network is now one subcircuit (``caurix_amp``)
+  that both the top and the bench place. The bench still compares its gain
+  from Q1's base to the output with the whole amplifier's and prints nothing
+  when they differ by more than 1%, which would catch a bench that drives
+  ``caurix_amp`` at another bias.
 
 Relative includes resolve against the first file
   A nested relative ``.include`` resolves against the folder of the first
@@ -158,3 +161,32 @@ Split stages lost their probes
   collector feed, outside the core, and the PTAT voltage at a net of the
   core's own level (``ptat``), so the same probes read the schematic and the
   extracted core.
+
+Behavioural model
+-----------------
+
+Stage fit in a side minimum at fast
+  The first fit of each stage started from one guess. At fast it settled
+  with stage 1 at rb of 3 mohm and rc of 54.6 ohm, a Y-parameter error of 3%
+  and a model gain 1.52 dB above the transistors'. The fit now starts from
+  six fixed points and keeps the best, which gives under 0.7% at every
+  corner.
+
+Power sweep of the model at 36 s a point
+  With ngspice's default sparse solver each transient point of the model
+  took 36 s. The model deck uses KLU, which is about four times faster, and
+  a 3 ns transient read over its last nanosecond, because the bias settles
+  within 0.02 dB by 2 ns.
+
+Tone frequency lost between transients
+  The tone measurement kept its frequency in a vector of the plot it was
+  defined in, and the next transient of the sweep opened a new plot without
+  it. The sweep now defines the frequency after each transient.
+
+Stage-bias fault hidden by the bias guard
+  The first stage-bias patch cut stage 2's source from 27 fingers to 2. The
+  stage then ran at 0.48 mA, under the benches' 1 mA guard for a live stage,
+  so the gain row read not measured and the model found no compression.
+  The patch cuts it to 7 fingers, which leaves stage 2 near 1.7 mA. In the
+  layout the source's drop to the stage 2 reference had to move with the
+  shorter row, or it landed on the drain of stage 1's source.

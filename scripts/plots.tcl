@@ -15,8 +15,11 @@ set plots doc/plots
 proc need {command package} {
     if {[auto_execok $command] ne ""} { return }
     puts "installing $package"
-    if {[catch {exec sh -c "apt-get update && apt-get install -y $package" >@ stdout 2>@ stderr}]
-            || [auto_execok $command] eq ""} {
+    # apt can exit non-zero on a failed man-db trigger after the package is in
+    if {[catch {exec sh -c "apt-get update && apt-get install -y $package" >@ stdout 2>@ stderr} message]} {
+        puts "apt-get: $message"
+    }
+    if {[auto_execok $command] eq ""} {
         scratch::fail "$command is missing and $package did not install"
     }
 }

@@ -7,30 +7,7 @@ source [file join $root model fit.tcl]
 set osdi [file join $root build model caurix_stage.osdi]
 set omega [expr {2*acos(-1)*79e9}]
 
-set misses {}
-set handle [open [file join $root tests misses]]
-foreach line [split [read $handle] \n] {
-    set line [string trim $line]
-    if {$line ne "" && ![string match #* $line]} { lappend misses [lindex $line 0] }
-}
-close $handle
-
-set failed 0
-set missed 0
-set count 0
-proc result {name problems} {
-    global failed missed count misses
-    incr count
-    if {[llength $problems] == 0} {
-        puts "pass  $name"
-    } elseif {$name in $misses} {
-        puts "miss  $name (listed in tests/misses): [join $problems {; }]"
-        incr missed
-    } else {
-        puts "FAIL  $name: [join $problems {; }]"
-        incr failed
-    }
-}
+source [file join $root tests report.tcl]
 
 # known stages come back from their own Y
 set names {rb re rc cpi cmu ccs tau}

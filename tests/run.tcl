@@ -18,17 +18,7 @@ if {[catch {exec which ngspice}]} {
     exit 1
 }
 
-# known misses
-set misses {}
-set path [file join $root tests misses]
-if {[file exists $path]} {
-    set handle [open $path]
-    foreach line [split [read $handle] \n] {
-        set line [string trim $line]
-        if {$line ne "" && ![string match #* $line]} { lappend misses [lindex $line 0] }
-    }
-    close $handle
-}
+source [file join $root tests report.tcl]
 
 proc check {case log status} {
     set problems {}
@@ -73,8 +63,6 @@ if {[llength $cases] == 0} {
     exit 1
 }
 
-set failed 0
-set missed 0
 foreach case $cases {
     set name [file rootname [file tail $case]]
     set dir [file join $root build tests $name]
@@ -107,15 +95,7 @@ foreach case $cases {
 
     set problems [check $case $log $status]
     unset log
-    if {[llength $problems] == 0} {
-        puts "pass  $name"
-    } elseif {$name in $misses} {
-        puts "miss  $name (listed in tests/misses): [join $problems {; }]"
-        incr missed
-    } else {
-        puts "FAIL  $name: [join $problems {; }]"
-        incr failed
-    }
+    result $name $problems
 }
 
 puts "tests: [llength $cases] cases, $failed failed, $missed listed misses"

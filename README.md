@@ -1,6 +1,8 @@
 # Caurix
 
-Caurix is a 79 GHz low-noise amplifier hard macro for the receive chain of an automotive radar chip on IHP SG13G2. It covers 76 to 81 GHz from a 1.14 to 1.26 V supply over -40 to 125 C. Three common-emitter npn13G2 stages without emitter degeneration give the gain, and the first stage is sized so that one shunt stub at its base gives both the noise match and the input match. A PTAT generator with start-up biases every stage, and the enable pin powers the whole amplifier down between chirps and wakes it within the specification's 200 ns. The core (Q1, its reference, the PTAT generator, start-up, enable buffer, stage sources and power-down switches) is drawn in Magic and signed off as extracted. The stages 2 and 3 and the lumped networks stay schematic.
+Caurix is a 79 GHz low-noise amplifier hard macro for the receive chain of an automotive radar chip on IHP SG13G2. It covers 76 to 81 GHz from a 1.14 to 1.26 V supply over -40 to 125 C. Three common-emitter npn13G2 stages without emitter degeneration give the gain, and the first stage is sized so that one shunt stub at its base gives both the noise match and the input match. A PTAT generator with start-up biases every stage, and the enable pin powers the whole amplifier down between chirps and wakes it within the specification's 200 ns. The core (Q1, its reference, the PTAT generator, start-up, enable buffer, stage sources and power-down switches) is drawn in Magic and signed off as extracted. The stages 2 and 3 and the lumped networks stay schematic. A Verilog-A model of the amplifier, with each stage fitted to the transistors at every corner, gives the gain and the input 1 dB compression point for system work. The datasheet is `doc/datasheet.rst`.
+
+The macro has no clocked logic. The enable buffer is two inverters built from transistors in the core, so no RTL, synthesis flow or logic fault applies to it.
 
 ## Block diagram
 
@@ -23,36 +25,39 @@ Caurix is a 79 GHz low-noise amplifier hard macro for the receive chain of an au
 
 ## Results
 
-Every figure in this section comes from one run: `.ci/run` on a fresh clone of commit 18deaa9 on 2026-12-23, which took 905 s on 8 cores. The final CI run, on a fresh clone of commit f334f8e (junction areas and size notes of the schematic core), gave the same figures to the last digit and took 1142 s. Its `signoff run signoff/caurix.toml` simulated the extracted core with stages 2 and 3 and the networks as schematic, at the five corners of the locked limits, and ended SIGNOFF OPEN because the behavioural model is not built yet (`signoff/pending`). Only SIGNOFF PASS is signed off. The same run's `signoff run signoff/core.toml` ended SIGNOFF PASS: zero DRC errors, an LVS match and the core's start-up row at every corner.
+Every figure in this section comes from one run unless it says otherwise: `.ci/run` on a fresh clone of commit c10c97f on 2026-12-23, with an empty HOME, which took 914 s on 8 cores. Its `signoff run signoff/caurix.toml` simulated the extracted core with stages 2 and 3 and the networks as schematic (the command labels such a netlist "schematic"), at the five corners of the locked limits, and ended SIGNOFF PASS. The same run's `signoff run signoff/core.toml` ended SIGNOFF PASS: zero DRC errors, an LVS match and the core's start-up row at every corner. Only SIGNOFF PASS is signed off. The stretch noise figure row is missed at slow and stands in `signoff/pending` with its best figure.
 
 | row | limit | typical | slow | fast | slow_cold | fast_slow_rc |
 | --- | --- | --- | --- | --- | --- | --- |
 | gain, smallest S21 76 to 81 GHz (dB) | ≥ 12 | 22.51 | 15.05 | 29.22 | 18.73 | 28.53 |
 | input_match, largest S11 76 to 81 GHz (dB) | ≤ -10 | -19.25 | -17.68 | -18.86 | -20.22 | -18.14 |
-| input_match_mismatch, worst of 20 samples (dB) | ≤ -10 | -15.95 | -15.10 | -14.90 | -16.75 | -14.12 |
+| input_match_mismatch, worst of 20 samples (dB) | ≤ -10 | -17.04 | -16.33 | -15.99 | -17.90 | -15.31 |
 | noise_figure at 79 GHz (dB) | ≤ 8 | 4.36 | 6.50 | 3.01 | 4.31 | 2.96 |
 | stability_k, smallest K 1 to 200 GHz | ≥ 1.0001 | 4.60 | 10.3 | 2.31 | 4.82 | 1.87 |
-| stability_k_mismatch, worst of 20 samples | ≥ 1.0001 | 4.48 | 10.0 | 2.21 | 4.61 | 1.79 |
+| stability_k_mismatch, worst of 20 samples | ≥ 1.0001 | 4.42 | 10.0 | 2.18 | 4.52 | 1.76 |
 | stability_mu, smallest mu 1 to 200 GHz | ≥ 1.0001 | 1.307 | 1.279 | 1.271 | 1.299 | 1.250 |
-| stability_mu_mismatch, worst of 20 samples | ≥ 1.0001 | 1.285 | 1.278 | 1.254 | 1.278 | 1.217 |
-| supply_power (mW), 20 samples | ≤ 40 | 23.50 to 28.87 | | | | |
+| stability_mu_mismatch, worst of 20 samples | ≥ 1.0001 | 1.285 | 1.278 | 1.254 | 1.278 | 1.226 |
+| supply_power (mW), 20 samples | ≤ 40 | 23.67 to 29.21 | | | | |
 | standby_current at 125 C (uA) | ≤ 5 | 0.81 | 0.37 | 2.04 | 0.37 | 2.04 |
 | wakeup (ns) | ≤ 200 | 67.9 | 78.5 | 62.6 | 79.8 | 69.1 |
 | startup, worst stage current error (%) | ≤ 2 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| function_typical, tone gain (dB), 20 samples | ≥ 12 | 22.37 to 23.75 | | | | |
+| function_typical, tone gain (dB), 20 samples | ≥ 12 | 22.42 to 23.62 | | | | |
 | function, tone gain (dB) | ≥ 12 | 23.06 | 15.61 | 29.78 | 19.27 | 29.08 |
+| model_agreement, model against transistors at 79 GHz (dB) | ≤ 1 | 0.089 | 0.002 | 0.152 | 0.045 | 0.127 |
 | noise_figure_stretch (dB), stretch | ≤ 6 | 4.36 | 6.50 (missed) | 3.01 | 4.31 | 2.96 |
-| model_agreement, compression_stretch | | not built | | | | |
+| compression_stretch, input 1 dB compression from the model (dBm), stretch | ≥ -30 | -21.01 | -14.11 | -27.41 | -21.30 | -27.68 |
+
+The nominal figures equal those of the previous CI run (commit f334f8e) to the last digit. The mismatch samples differ, because since then the amplifier's netlist was regrouped around `caurix_frame` and the benches gained output lines for the plots. We have not traced which of the two changed the draws.
 
 We hold each stage's own K and mu, with its neighbours in place, above 1 in every sample at the two fast corners, because a loop around one stage need not reach the ports. These are rows of our own in `signoff/caurix.toml`, and the same run gave these worst samples:
 
 | stage | K, fast | mu, fast | K, fast_slow_rc | mu, fast_slow_rc |
 | --- | --- | --- | --- | --- |
-| 1 | 1.305 | 1.031 | 1.564 | 1.082 |
-| 2 | 1.436 | 1.192 | 1.489 | 1.106 |
-| 3 | 1.199 | 1.140 | 1.213 | 1.123 |
+| 1 | 1.484 | 1.057 | 1.585 | 1.087 |
+| 2 | 1.387 | 1.211 | 1.639 | 1.126 |
+| 3 | 1.232 | 1.140 | 1.214 | 1.123 |
 
-The idle output peak that `power` prints stayed below 3e-7 mV in all 20 samples, so no stage oscillates after the enable edge. The planted start-up fault (`tests/faults/startup_sense_gate.patch`, in the schematic and the layout alike) left the bias dead at every corner, and the `faults` check counted it caught. The planted layout fault (`tests/faults/core_mirror_swap.patch`) failed LVS in the core's run.
+The idle output peak that `power` prints stayed below 3e-7 mV in all 20 samples, so no stage oscillates after the enable edge. Three planted faults, each a patch applied to a copy, were caught. The start-up fault (`tests/faults/startup_sense_gate.patch`) left the bias dead at every corner. The stage-bias fault (`tests/faults/stage_bias.patch`, stage 2's source cut from 27 fingers to 7 in the schematic and the layout) failed the gain row. The layout fault (`tests/faults/core_mirror_swap.patch`) failed LVS in the core's run.
 
 Stage currents at the collector feeds and the PTAT voltage, from the operating point of the same run's `sparam` bench:
 
@@ -66,11 +71,12 @@ Stage currents at the collector feeds and the PTAT voltage, from the operating p
 
 The gain spans 15.1 dB (slow) to 29.2 dB (fast). Most of that spread is the devices' own speed over process and temperature. A sweep made while designing, with every stage source scaled by 0.8 and by 1.2 on the schematic core, moved the in-band gain at typical only from 22.1 to 24.6 dB.
 
-Q1 sizing at 79 GHz from `make stage1_match`, run on 2026-12-23 at commit 18deaa9. The bench simulates the schematic core (Q1 of eight unit devices at 0.54 mA each, stub 130 pH), without the core's extracted wiring, so its NF and S11 differ slightly from the rows above:
+Q1 sizing at 79 GHz from `make stage1_match`, run on 2026-12-23 at commit c10c97f (documents changed only). The bench simulates the schematic core (Q1 of eight unit devices at 0.54 mA each, stub 130 pH), without the core's extracted wiring, so its NF and S11 differ slightly from the rows above:
 
 | figure | typical | slow |
 | --- | --- | --- |
 | NFmin (dB) | 3.03 | 5.29 |
+| Rn (ohm) | 24.7 | 43.2 |
 | Γopt at Q1's base | 0.406 ∠ 103.0° | 0.415 ∠ 116.2° |
 | loaded Γin at Q1's base | 0.561 ∠ -141.4° | 0.563 ∠ -139.2° |
 | VSWR circle of Γopt about the stub's source | 2.17 | 1.70 |
@@ -103,13 +109,19 @@ Two commands do all the set-up and checking on a fresh clone:
 
 | command | what it does |
 | --- | --- |
-| `make` | runs every bench at the typical corner through `signoff sim` and prints the results table |
-| `make test` | runs the measurement tests (`tests/run.tcl`), draws the core, runs `signoff run` on `signoff/caurix.toml` and `signoff/core.toml`, then prints `signoff/pending` |
+| `make` | runs every bench at the typical corner through `signoff sim`, the model bench included, and prints the results table |
+| `make test` | compiles the model, runs the tests of the measurement code and of the model fit (`tests/run.tcl`, `tests/model.tcl`), draws the core, runs `signoff run` on `signoff/caurix.toml` and `signoff/core.toml`, then prints `signoff/pending` |
 | `make layout` | draws the core into `build/layout/` |
 | `make stage1_match` | the Q1 sizing bench at typical and slow |
 | `make crossings` | the short benches once at the crossings outside the locked corners (a few minutes, outside CI) |
+| `make model` | compiles the Verilog-A stage with OpenVAF into `build/model/` |
+| `make compression` | drives the transistor amplifier at typical at the model's IP1dB and prints the compression (about 3 minutes, outside CI) |
+| `make plots` | redraws `doc/plots/` from `signoff sim` runs and the drawn core, installing gnuplot if it is missing |
+| `make touchstone` | writes `build/touchstone/caurix_CORNER.s2p`, 1 to 200 GHz, for system simulation |
 
-The project needs `signoff`, the sign-off command of this design flow, with ngspice 45, Magic, Tcl and the IHP SG13G2 kit under `$PDK_ROOT`. The last line `signoff` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints. `.ci/run` installs what it uses and calls `make test`.
+`make` took 14 min 51 s on 8 cores on 2026-12-23, most of it in the 20 mismatch samples of `function` and `power` at typical, and its table included both model rows. Each bench now takes 4 cores (`SIM_CORES`), so that the samples of the two long benches share the machine; the run since then covered one bench, not the whole table.
+
+The project needs `signoff`, the sign-off command of this design flow, with ngspice 45, Magic, OpenVAF, Tcl and the IHP SG13G2 kit under `$PDK_ROOT`. `make plots` also needs gnuplot and the KLayout Python module under `$PYTHON_EXE`. The last line `signoff` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints. `.ci/run` installs what it uses and calls `make test`.
 
 ## Files
 
@@ -121,4 +133,6 @@ The project needs `signoff`, the sign-off command of this design flow, with ngsp
 | `layout/` | the Magic script of the core |
 | `tests/` | tests of the measurement code, planted faults |
 | `signoff/` | sign-off configurations of the amplifier and the core, locked limits, pending list |
-| `doc/` | design review table, design failures |
+| `model/` | the Verilog-A stage, the model amplifier, the characterisation bench and the compression check |
+| `scripts/` | Tcl for the results table, scratch runs, plots and Touchstone files |
+| `doc/` | datasheet, design review, design failures, plots (`doc/plots/`, generated by `scripts/plots.tcl`) |
