@@ -109,7 +109,8 @@ Results
 
 These figures come from ``.ci/run`` on a fresh clone of commit c10c97f on
 2026-12-23, whose ``signoff run`` simulated the extracted core with stages 2
-and 3 and the networks as schematic and ended SIGNOFF PASS. Mismatch rows
+and 3 and the networks as schematic and ended SIGNOFF PASS. The final CI
+run, at commit 34e50e3, wrote the same values byte for byte. Mismatch rows
 take the worst of 20 samples.
 
 .. list-table:: Small-signal figures, extracted core

@@ -190,3 +190,12 @@ Stage-bias fault hidden by the bias guard
   The patch cuts it to 7 fingers, which leaves stage 2 near 1.7 mA. In the
   layout the source's drop to the stage 2 reference had to move with the
   shorter row, or it landed on the drain of stage 1's source.
+
+Plots
+-----
+
+gnuplot installed but reported missing
+  On a machine without gnuplot, ``apt-get install`` put the package in and
+  then exited non-zero on a failed man-db trigger, and the plot script took
+  that for a failed install. The script now judges by whether the command
+  is there after the install, and prints apt's message either way.

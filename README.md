@@ -25,7 +25,7 @@ The macro has no clocked logic. The enable buffer is two inverters built from tr
 
 ## Results
 
-Every figure in this section comes from one run unless it says otherwise: `.ci/run` on a fresh clone of commit c10c97f on 2026-12-23, with an empty HOME, which took 914 s on 8 cores. Its `signoff run signoff/caurix.toml` simulated the extracted core with stages 2 and 3 and the networks as schematic (the command labels such a netlist "schematic"), at the five corners of the locked limits, and ended SIGNOFF PASS. The same run's `signoff run signoff/core.toml` ended SIGNOFF PASS: zero DRC errors, an LVS match and the core's start-up row at every corner. Only SIGNOFF PASS is signed off. The stretch noise figure row is missed at slow and stands in `signoff/pending` with its best figure.
+Every figure in this section comes from one run unless it says otherwise: `.ci/run` on a fresh clone of commit c10c97f on 2026-12-23, with an empty HOME, which took 914 s on 8 cores. The final CI run, on a fresh clone of commit 34e50e3 (documents, test reporting and the `make` target changed), wrote the same table of values byte for byte, ended SIGNOFF PASS for both configurations and took 1074 s. The first run's `signoff run signoff/caurix.toml` simulated the extracted core with stages 2 and 3 and the networks as schematic (the command labels such a netlist "schematic"), at the five corners of the locked limits, and ended SIGNOFF PASS. The same run's `signoff run signoff/core.toml` ended SIGNOFF PASS: zero DRC errors, an LVS match and the core's start-up row at every corner. Only SIGNOFF PASS is signed off. The stretch noise figure row is missed at slow and stands in `signoff/pending` with its best figure.
 
 | row | limit | typical | slow | fast | slow_cold | fast_slow_rc |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -119,7 +119,7 @@ Two commands do all the set-up and checking on a fresh clone:
 | `make plots` | redraws `doc/plots/` from `signoff sim` runs and the drawn core, installing gnuplot if it is missing |
 | `make touchstone` | writes `build/touchstone/caurix_CORNER.s2p`, 1 to 200 GHz, for system simulation |
 
-`make` took 14 min 51 s on 8 cores on 2026-12-23, most of it in the 20 mismatch samples of `function` and `power` at typical, and its table included both model rows. Each bench now takes 4 cores (`SIM_CORES`), so that the samples of the two long benches share the machine; the run since then covered one bench, not the whole table.
+`make` took 14 min 51 s on 8 cores on 2026-12-23, most of it in the 20 mismatch samples of `function` and `power` at typical, and its table included both model rows. Each bench now takes 4 cores (`SIM_CORES`), so that the samples of the two long benches share the machine. Since that change we ran one bench this way (`sparam`), not the whole table.
 
 The project needs `signoff`, the sign-off command of this design flow, with ngspice 45, Magic, OpenVAF, Tcl and the IHP SG13G2 kit under `$PDK_ROOT`. `make plots` also needs gnuplot and the KLayout Python module under `$PYTHON_EXE`. The last line `signoff` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints. `.ci/run` installs what it uses and calls `make test`.
 
