@@ -31,16 +31,8 @@ figure = "compression.compression_db"
 min = 0
 max = 2
 unit = "dB"
-about = "transistor gain compression at the model's IP1dB, 1 dB predicted"}
-set handle [open $out/check.toml]
-set text [read $handle]
-close $handle
-if {![regsub {name = "typical"} $text "name = \"typical\"\nparams = {pin_dbm = $ip1db}" text]} {
-    scratch::fail "no typical corner in $out/check.toml"
-}
-set handle [open $out/check.toml w]
-puts -nonewline $handle $text
-close $handle
+about = "transistor gain compression at the model's IP1dB, 1 dB predicted"} \
+    [dict create typical "params = {pin_dbm = $ip1db}"]
 
 scratch::simulate $out/check.toml compression typical 1 $out/check $out/check.log
 set run [scratch::run $out/check compression typical]
