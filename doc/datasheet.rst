@@ -514,8 +514,9 @@ Comparison
 
 The W-band LNA of "A W-band LNA in 0.18-um SiGe BiCMOS" (Sections III and
 IV) is a five-stage amplifier with the same first-stage method. Its figures
-are measured on silicon, ours are simulated at typical, so the table shows
-where the design stands, not a like-for-like result.
+are measured on silicon. Ours are simulated at typical in the CI run at
+commit c10c97f named above (the IP1dB from the model bench of that run), so
+the table shows where the design stands, not a like-for-like result.
 
 .. list-table::
    :header-rows: 1
@@ -568,7 +569,8 @@ What these figures leave out
   take them to come from iterates of the gmin stepping. We have not checked
   the feeds' current density against the kit's layout rules, nor the
   stages' current density at the hot fast crossings, where stages 2 and 3
-  draw about 10 mA.
+  draw about 10 mA (``make crossings`` at commit 18deaa9,
+  ``doc/design_review.rst``, Crossings).
 - We make no claim about self-heating.
 
 Plots
