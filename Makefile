@@ -8,7 +8,7 @@ JOBS ?= 8
 # cores a bench, so the samples of power and function share the machine
 SIM_CORES ?= 4
 
-.PHONY: all benches table test tests signoff layout model compression stage1_match crossings plots touchstone clean
+.PHONY: all benches table test tests signoff layout model compression stage1_match crossings shift spread plots touchstone clean
 
 all: table
 
@@ -66,6 +66,14 @@ crossings: | build
 	    >> build/crossings.log 2>&1 || { cat build/crossings.log; exit 1; }; \
 	done
 	@grep '^row' build/crossings.log
+
+# nominal figures on the schematic and the extracted core, every corner
+shift: layout
+	tclsh scripts/shift.tcl
+
+# stage currents and PTAT voltage over 20 samples, every corner
+spread: layout
+	tclsh scripts/spread.tcl
 
 # doc/plots from the benches and the drawn core
 plots: layout
