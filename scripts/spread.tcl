@@ -10,6 +10,7 @@ set samples 20
 set figures {ic1_ma ic2_ma ic3_ma ptat_mv}
 set out build/spread
 
+file mkdir $out
 scratch::simulate signoff/caurix.toml sparam $corners 8 $out/sim $out/sim.log [list --samples $samples]
 
 puts [format "%-14s %-8s %9s %9s %9s %9s" corner figure mean sigma% least greatest]
