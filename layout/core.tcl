@@ -118,10 +118,10 @@ proc gate_bar {name {left 0} {right 0}} {
   dict set ::device($name) bar [expr {($y1 + $y2) / 2.0}]
 }
 # metal3 strap across the device, via2 on one kind of stripe
-proc strap {name kind {dy 0}} {
+proc strap {name kind {dy 0} {w 0.4}} {
   set y [grid [expr {[at $name yc] + $dy}]]
   set xs [at $name xs]
-  horizontal metal3 $y [lindex $xs 0] [lindex $xs end]
+  rect metal3 [expr {[lindex $xs 0] - 0.2}] [expr {$y - $w / 2.0}] [expr {[lindex $xs end] + 0.2}] [expr {$y + $w / 2.0}]
   foreach x [stripes $name $kind] { rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}] }
   return $y
 }
@@ -170,9 +170,12 @@ for {set i 0} {$i < 4} {incr i} {
 # emitter rows and the e1 strap
 # Shift the rows toward the collectors and start the strap clear of the last cells' strips, to keep e1 off b1 and c1.
 set e1_x [expr {$q1_right + 2.6}]
-rect metal2 [expr {$q1_x - 0.925}] [expr {$y0 - 0.4}] $e1_x [expr {$y0 + 0.77}]
-rect metal2 [expr {$q1_x - 0.925}] [expr {$y1 - 0.77}] $e1_x [expr {$y1 + 0.4}]
-rect metal2 [expr {$e1_x - 1.5}] [expr {$y0 - 0.4}] $e1_x [expr {$y1 + 0.4}]
+# Metal3 doubles each row past its second cell, and the strap, for up to 7 mA at the hot crossings.
+foreach {ya yb} [list [expr {$y0 - 0.4}] [expr {$y0 + 0.77}] [expr {$y1 - 0.77}] [expr {$y1 + 0.4}]] {
+  rect metal2 [expr {$q1_x - 0.925}] $ya $e1_x $yb
+  vias 2 [expr {$q1_x + 2 * $pitch_x - 0.825}] [expr {$ya + 0.1}] [expr {$e1_x - 0.1}] [expr {$yb - 0.1}]
+}
+vias 2 [expr {$e1_x - 1.4}] [expr {$y0 - 0.3}] [expr {$e1_x - 0.1}] [expr {$y1 + 0.3}]
 
 # base rows, joined right of the e1 strap
 # Keep b1 on metal1: carried on a higher metal, it couples more to e1 and c1 than it saves to the substrate.
@@ -184,14 +187,15 @@ rect metal1 [expr {$b1_x - 0.2}] [expr {$y0 - 1.26}] $b1_x [expr {$y1 + 1.26}]
 
 # collector columns and the c1 bar
 # Each cell pair's collectors go up a column inside the cells, so that no c1 metal runs beside the base rows.
-# The metal5 bar carries 1.1 mA more at each column, so it widens 0.5 um a column toward the left edge.
+# A 1.4 um column, six vias a layer at its middle and a bar widening 1 um a column hold 1.75 mA a
+# column (Ic1 7 mA at the hot crossings) within the kit's 1 and 2 mA/um and 0.4 mA a via.
 for {set i 0} {$i < 4} {incr i} {
   set x [expr {$q1_x + $i * $pitch_x}]
-  rect metal1 [expr {$x - 0.3}] [expr {$y0 + 1.01}] [expr {$x + 0.3}] [expr {$y1 - 1.01}]
+  rect metal1 [expr {$x - 0.7}] [expr {$y0 + 1.01}] [expr {$x + 0.7}] [expr {$y1 - 1.01}]
   for {set n 1} {$n < 5} {incr n} {
-    vias $n [expr {$x - 0.2}] [expr {$q1_mid - 0.4}] [expr {$x + 0.2}] [expr {$q1_mid + 0.4}]
+    vias $n [expr {$x - 0.6}] [expr {$q1_mid - 0.4}] [expr {$x + 0.6}] [expr {$q1_mid + 0.4}]
   }
-  set w [expr {0.5 * (4 - $i)}]
+  set w [expr {1.0 * (4 - $i)}]
   rect metal5 [expr {$i == 0 ? 0 : $x - $pitch_x}] [expr {$q1_mid - $w / 2.0}] [expr {$x + 0.3}] [expr {$q1_mid + $w / 2.0}]
 }
 
@@ -256,27 +260,48 @@ set row_c 31.0
 set resistor_base 26.0
 set track_y0 34.6
 set tracks {ndeg cdeg sense nmirror en_b en en_buf gate_p base ib1 gate_s gline_d ib2 ib3}
+# ib1 carries Q1's reference current, up to 1.75 mA at the hot crossings.
+set wide {ib1 1.25}
 set row_b 47.0
 set vdd_y 58.0
 set row_a 59.0
+proc width {net} {
+  global wide
+  return [expr {[dict exists $wide $net] ? [dict get $wide $net] : 0.4}]
+}
 proc track {net} {
   global tracks track_y0
-  return [expr {$track_y0 + 0.8 * [lsearch -exact $tracks $net]}]
+  set y [expr {$track_y0 - 0.2}]
+  foreach name $tracks {
+    if {$name eq $net} { return [expr {$y + [width $name] / 2.0}] }
+    set y [expr {$y + [width $name] + 0.35}]
+  }
 }
-# metal4 column from taps {y layer} to the net's track
+# via array of a wide net, or one via
+proc tap {n x y w} {
+  if {$w > 0.4} {
+    set h [expr {$w / 2.0 - 0.1}]
+    vias $n [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+  } else {
+    via $n $x $y
+  }
+}
+# metal4 column from taps {y layer ?w?} to the net's track, as wide as the net
 proc drop {net x args} {
   global reach columns
+  set w [width $net]
   set yt [track $net]
   set ys [list $yt]
-  foreach tap $args {
-    lassign $tap y layer
-    stack $layer 4 $x $y
+  foreach t $args {
+    lassign $t y layer tw
+    if {$tw eq ""} { set tw $w }
+    for {set n $layer} {$n < 4} {incr n} { tap $n $x $y $tw }
     lappend ys $y
   }
-  via 3 $x $yt
-  vertical metal4 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
+  tap 3 $x $yt $w
+  vertical metal4 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] $w
   lappend reach($net) $x
-  lappend columns [list $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] $net]
+  lappend columns [list $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] $net $w]
 }
 # gate bars of neighbours joined into one line, the last extended by ext
 proc gate_line {names {ext 0}} {
@@ -310,7 +335,7 @@ foreach name {mnd mnc} {
   strap $name S -1.25
 }
 foreach {net name} {ib1 msw1 ib2 msw2 ib3 msw3 nmirror mnoff sense mcut base mbase en_buf mn2 en_b mn1 gate_p mkick sense msense} {
-  drop $net [lindex [stripes $name D] 0] [drain $name]
+  drop $net [lindex [stripes $name D] 0] [concat [drain $name] 0.4]
 }
 drop en_b [expr {[lindex [at mn2 xs] end] + 0.8}] [gate mn2]
 drop en [expr {[lindex [at mn1 xs] end] + 0.55}] [gate mn1]
@@ -345,7 +370,7 @@ vertical metal3 $emit8_x $y0 [at r0 top] 0.6
 
 # Q1's reference resistors: ib1 on the top pads, refb and nb1 below
 horizontal metal2 [at rk top] [at rb x] $ref_x
-drop ib1 $ref_x [list [expr {($y0 + $y1) / 2.0}] 1] [list [at rk top] 2]
+drop ib1 $ref_x [list [expr {($y0 + $y1) / 2.0}] 1] [list [at rk top] 2 0.4]
 stack 3 4 $refb_x [expr {$y1 + 1.64}]
 stack 2 4 $refb_x [at rk bottom]
 vertical metal4 $refb_x [expr {$y1 + 1.64}] [at rk bottom]
@@ -399,19 +424,26 @@ foreach {name nf} $source_fingers {
 }
 set right_edge [expr {max($x - 0.4, $ptat_vss_x + 1.5)}]
 gate_line [dict keys $source_fingers]
+# Straps 1.25 um wide carry the reference currents, up to 2.6 mA, to ib1's column and the ib2 and ib3 pins.
 foreach name [dict keys $source_fingers] {
   tie $name S $vdd_y
-  strap $name D
+  strap $name D 0 1.25
 }
 drop gline_d [middle msd] [list [at msd yc] 3]
 drop ib1 [middle ms1] [list [at ms1 yc] 3]
 drop ib2 [expr {[middle ms2] - 7.5}] [list [at ms2 yc] 3]
 drop ib3 [middle ms3] [list [at ms3 yc] 3]
+# ib2 and ib3 leave from their straps, so their tracks carry only the power-down switches' current.
+pin ib2 metal3 [expr {[middle ms2] - 7.5}] [at ms2 yc]
+pin ib3 metal3 [middle ms3] [at ms3 yc]
 drop gate_s [expr {[middle ms3] + 6}] [gate ms3]
 
 # tap rails, and the well over both PMOS rows
 rail p 0 $right_edge $vss_y
 rail n 0.5 [expr {$right_edge - 0.5}] $vdd_y
+# Metal3 over the vdd rail carries the sources' current, up to 7.5 mA at the hot crossings, to the pin.
+vias 2 0.6 [expr {$vdd_y - 0.5}] [expr {$right_edge - 0.6}] [expr {$vdd_y + 0.5}]
+rect metal3 0.5 [expr {$vdd_y - 2.0}] [expr {$right_edge - 0.5}] [expr {$vdd_y + 2.0}]
 rect nwell 0 [expr {$row_b - 1.0}] $right_edge [expr {$row_a + $source_w + 0.6}]
 pin vss metal2 0.5 $vss_y
 pin vdd metal2 1.0 $vdd_y
@@ -419,19 +451,18 @@ pin vdd metal2 1.0 $vdd_y
 # channel tracks, each as long as its columns reach
 foreach net [array names reach] {
   set xs [lsort -real $reach($net)]
-  horizontal metal3 [track $net] [lindex $xs 0] [lindex $xs end]
+  horizontal metal3 [track $net] [lindex $xs 0] [lindex $xs end] [width $net]
 }
-foreach net {en ib2 ib3} {
-  pin $net metal3 [tcl::mathfunc::max {*}$reach($net)] [track $net]
-}
+pin en metal3 [tcl::mathfunc::max {*}$reach(en)] [track en]
 
 # metal4 columns must not meet
 foreach a $columns {
   foreach b $columns {
-    lassign $a xa ya1 ya2 na
-    lassign $b xb yb1 yb2 nb
+    lassign $a xa ya1 ya2 na wa
+    lassign $b xb yb1 yb2 nb wb
     set dx [expr {abs($xa - $xb)}]
-    if {($na ne $nb || $dx > 0.01) && $dx < 0.7 && $ya1 < $yb2 + 0.7 && $yb1 < $ya2 + 0.7} {
+    set gap [expr {($wa + $wb) / 2.0 + 0.3}]
+    if {($na ne $nb || $dx > 0.01) && $dx < $gap && $ya1 < $yb2 + $gap && $yb1 < $ya2 + $gap} {
       error "columns $na at $xa and $nb at $xb meet"
     }
   }
