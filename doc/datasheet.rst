@@ -345,10 +345,11 @@ stretch row.
 
 Before we trusted the model for compression, ``make compression`` drove the
 transistor amplifier (extracted core) at typical with a 79 GHz tone at the
-model's IP1dB of -21.01 dBm, in a transient of the same length. On
-2026-12-23, at commit c10c97f with only documents changed, the transistors
-compressed by 0.76 dB against the model's 1 dB, within the 1 dB we asked of
-the model. The check runs at typical only. It is not a CI row.
+model's IP1dB, in a transient of the same length. On 2026-12-23, at commit
+4b63a18, the model's IP1dB at typical was -20.92 dBm and the transistors
+compressed there by 0.76 dB against the model's 1 dB, within the 1 dB we
+asked of the model. The same check at commit c10c97f, before the core was
+redrawn for current density, gave 0.76 dB at -21.01 dBm. The check runs at typical only. It is not a CI row.
 
 Power-down and wake-up
 ----------------------
@@ -566,11 +567,13 @@ What these figures leave out
   warnings (jmax) for the ``rsil`` collector feeds, and at slow voltage
   warnings (vmax) for some resistors, during the operating-point search.
   Typical draws more collector current than fast and prints none, so we
-  take them to come from iterates of the gmin stepping. We have not checked
-  the feeds' current density against the kit's layout rules, nor the
-  stages' current density at the hot fast crossings, where stages 2 and 3
-  draw about 10 mA (``make crossings`` at commit 18deaa9,
-  ``doc/design_review.rst``, Crossings).
+  take them to come from iterates of the gmin stepping. The feeds are not
+  drawn, and we have not checked their current density, which whoever
+  draws stages 2 and 3 must do: at the hot fast crossings each feed carries
+  about 10 mA (``make crossings`` at commit 4b63a18,
+  ``doc/design_review.rst``, Crossings). The routes of the drawn core were
+  compared by hand with the kit's current densities at that crossing
+  (``doc/design_review.rst``, Current density in the drawn core).
 - We make no claim about self-heating.
 
 Plots

@@ -116,9 +116,9 @@ Review of the first landing
 The first landing was run again with 20 mismatch samples at every corner and
 at three crossings, and its plan was read once more. Eight findings came out
 (L1 to L8), and the plan was fixed before the work below. Figures in the last
-column come from ``.ci/run`` on a fresh clone of commit 18deaa9 on
+column come from ``.ci/run`` on a fresh clone of commit c10c97f on
 2026-12-23, which simulated the extracted core with the rest as schematic,
-unless the line says otherwise.
+unless the line says otherwise. They are the README's figures.
 
 .. list-table::
    :header-rows: 1
@@ -139,14 +139,14 @@ unless the line says otherwise.
        a stage (ratio 4); input network set for S11 well under -13.5 dB at
        every corner.
      - ``input_match_mismatch``, 20 samples at every corner
-     - Worst sample -14.12 dB (fast_slow_rc); nominal -17.7 to -20.2 dB.
+     - Worst sample -15.31 dB (fast_slow_rc); nominal -17.68 to -20.22 dB.
    * - L2
      - K and mu at fast_slow_rc were 1.006 and fell to 0.73 over mismatch.
      - can oscillate
      - The crossing is a locked corner; split devices; first interstage
        base arm shortened for the extracted core's wiring.
      - ``stability_k_mismatch``, ``stability_mu_mismatch``
-     - Worst sample at fast_slow_rc K 1.79, mu 1.217; nominal 1.87 and 1.25.
+     - Worst sample at fast_slow_rc K 1.76, mu 1.226; nominal 1.87 and 1.250.
        The plan's nominal target of 1.2 is met for both.
    * - L3
      - Ic1 over I0 moved from 64 to 81 over the corners, so the gain spanned
@@ -165,8 +165,11 @@ unless the line says otherwise.
      - blocks three rows
      - Two reference units a stage; S11 and stability held by nominal margin.
      - ``power``, ``standby``, ``wakeup``
-     - Power 23.50 to 28.87 mW over 20 samples; standby 2.04 uA at fast and
-       125 C; wake-up 79.8 ns at slow_cold.
+     - Power 23.67 to 29.21 mW over 20 samples; standby 2.04 uA at fast and
+       125 C; wake-up 79.8 ns at slow_cold. Over 20 samples on the extracted
+       core the stage currents spread with sigmas of 5.8 to 11.3% and the
+       PTAT voltage with 3.6% (``make spread`` at commit 72a88a8), against
+       about 9% expected.
    * - L5
      - Split devices lose their probes, so every guarded bench would print
        nothing on the extracted core.
@@ -183,7 +186,8 @@ unless the line says otherwise.
        and 2 pH at b1, c1 and e1 beside the extracted core.
      - ``stage1_match``, ``sparam``
      - Both run with the leads. The extraction gave 0.23 fF between b1 and
-       c1 after Q1's wiring was redrawn, against 1.21 fF in the first cut.
+       c1 after Q1's wiring was redrawn, against 1.21 fF in the first cut,
+       and 0.26 fF after the redraw for current density (commit 4b63a18).
    * - L7
      - Splitting detunes every collector.
      - blocks the mismatch rows
@@ -200,16 +204,18 @@ unless the line says otherwise.
      - Rows of our own on each stage's K and mu in place, 20 samples at fast
        and fast_slow_rc.
      - ``stage1_k`` to ``stage3_mu`` in ``signoff/caurix.toml``
-     - Worst stage 1 mu 1.031 (fast); every other stage figure at least
-       1.106.
+     - Worst stage 1 mu 1.057 (fast); every other stage figure at least
+       1.123.
 
 Crossings
 ---------
 
 ``make crossings`` ran the short benches once, without mismatch, at four
-crossings that the locked corners leave out, on 2026-12-23 at commit 18deaa9
-with the extracted core. Every binding row held. The stretch noise figure
-missed at slow_fast_rc (6.61 dB), as it does at slow.
+crossings that the locked corners leave out, on 2026-12-23 at commit 4b63a18
+with the extracted core (the core as redrawn for current density, below).
+Every binding row held. The stretch noise figure missed at slow_fast_rc
+(6.62 dB), as it does at slow. The same run at commit 18deaa9, before the
+redraw, gave gain and S11 within 0.1 and 0.4 dB of these.
 
 .. list-table::
    :header-rows: 1
@@ -223,41 +229,130 @@ missed at slow_fast_rc (6.61 dB), as it does at slow.
      - wake-up (ns)
      - start-up error (%)
    * - ff, 1.14 V, 125 C, bcs passives
-     - 24.99
-     - -18.71
-     - 4.71
-     - 5.03, 1.326
+     - 24.90
+     - -18.95
+     - 4.72
+     - 5.10, 1.326
      - 1.99
-     - 66.8
+     - 66.9
      - 0
    * - ff, 1.26 V, 125 C, bcs passives
-     - 25.70
-     - -18.44
-     - 4.67
-     - 5.01, 1.326
+     - 25.61
+     - -18.68
+     - 4.68
+     - 5.09, 1.326
      - 2.04
-     - 63.7
+     - 63.8
      - 0
    * - ss, 1.14 V, 125 C, bcs passives
-     - 15.18
-     - -19.09
-     - 6.61
-     - 13.4, 1.338
+     - 15.11
+     - -19.25
+     - 6.62
+     - 13.6, 1.338
      - 0.37
-     - 72.8
+     - 73.0
      - 0
    * - ss, 1.14 V, -40 C, bcs passives
-     - 19.28
-     - -21.01
-     - 4.37
-     - 5.85, 1.324
+     - 19.20
+     - -21.36
+     - 4.38
+     - 5.93, 1.324
      - 0.37
-     - 72.3
+     - 72.5
      - 0
 
-At the hot fast crossings stages 2 and 3 draw about 10 mA, 1.26 mA an
-emitter, because I0 rises with temperature and the bcs resistor. We have not
-checked that density against the kit's current rules.
+At the hot fast crossings the stages draw the most: Ic1 6.80 mA and Ic2 and
+Ic3 10.1 to 10.2 mA at 1.26 V, 0.85 mA and 1.28 mA an emitter, because I0
+rises with temperature and the bcs resistor. The kit's process
+specification (SG13G2 Process Specification, section 3.1, npn13g2) gives a
+maximum collector current of 3.5 mA for the unit device, so the densest
+stage runs at about a third of it.
+
+Current density in the drawn core
+---------------------------------
+
+No check of the sign-off command reads current density, so we compared each
+route of the drawn core that carries more than 0.5 mA with the maximum
+current densities of the SG13G2 Process Specification (section 2.15: 1 mA/um
+on metal1, 2 mA/um on metal2 to metal5, 0.4 mA a via). The currents are
+those of the fast crossing at 1.26 V and 125 C in the ``make crossings`` run
+at commit 4b63a18, the largest we found: Ic1 6.80 mA, and a reference
+current of about a quarter of each stage current. The widths are those that
+``layout/core.tcl`` draws. The figures below were worked by hand from these
+two sources. The first drawn core failed this comparison
+(``doc/failures.rst``, Core routes over the kit's current density).
+
+.. list-table::
+   :header-rows: 1
+
+   * - route
+     - current (mA)
+     - drawn
+     - allowed (mA)
+   * - Q1 collector column, each half
+     - 0.85
+     - metal1, 1.4 um
+     - 1.4
+   * - Q1 collector vias, each column
+     - 1.70
+     - 6 vias a layer
+     - 2.4
+   * - c1 bar on metal5, past k columns
+     - k × 1.70
+     - k × 1.0 um
+     - k × 2.0
+   * - Q1 emitter row, up to its second cell
+     - 1.70
+     - metal2, 1.17 um
+     - 2.34
+   * - Q1 emitter row, at the strap
+     - 3.40
+     - metal2 and metal3, 1.17 um
+     - 4.68
+   * - e1 strap, each half
+     - 3.40
+     - metal2 and metal3, 1.5 um
+     - 6.0
+   * - ib1 from its source to Q1's reference
+     - 1.70
+     - metal3 and metal4, 1.25 um; 9 vias a layer
+     - 2.5; 3.6
+   * - stage 2 source strap, pin side
+     - 2.06
+     - metal3, 1.25 um
+     - 2.5
+   * - stage 3 source strap, each half
+     - 1.28
+     - metal3, 1.25 um
+     - 2.5
+   * - source tie, one stripe
+     - 0.18
+     - metal2, 0.2 um
+     - 0.6
+   * - source drain via, one stripe
+     - 0.18
+     - 1 via
+     - 0.4
+   * - vdd rail at its pin
+     - about 7.3
+     - metal1 0.6 um, metal2 1.2 um, metal3 4.0 um
+     - 11.0
+   * - Q1 reference emitters to the vss rail
+     - 1.70
+     - metal2, 1.0 um
+     - 2.0
+   * - vss rail at its pin
+     - about 2.4
+     - metal1 0.6 um, metal2 1.2 um
+     - 3.0
+
+Every route holds at this crossing. The other bias routes carry at most
+about 0.25 mA (the stage gate line's chain, twice I0), within what a 0.4 um
+route and one via allow (0.8 and 0.4 mA). The process specification's limits hold for 11
+years at 105 C, and we have not derated them to 125 C, because the
+amplifier's mission profile is not part of the specification. The kit's
+npn13G2 cell itself, the MOS cells' contacts, and the ``rsil`` collector
+feeds of stages 2 and 3, which are not drawn, were not compared.
 
 Noise stretch
 -------------

@@ -42,7 +42,8 @@ One-emitter reference spread every stage current by 15%
   samples S11 reached -6.5 dB at fast and the amplifier's mu 0.73 at
   fast_slow_rc. Every HBT is now a repeated ``Nx=1`` instance, as drawn, and
   each stage copies two reference units (ratio 4), which brings the stage
-  current sigma to about 8%.
+  current sigma to about 9% (``make spread``: 5.8 to 11.3% over 20 samples
+  at each corner).
 
 Copy ratio moved 12% over the corners
   Ic1 over I0 ran from 64 (slow) to 81 (fast_slow_rc), so the stage currents
@@ -78,6 +79,23 @@ Latch-up spacing with 20 um source fingers
   The first try at wider fingers used 20 um, which put the top of each P+
   finger more than 20 um from the n-tap rail below the row (LU.a). The
   fingers are 18 um.
+
+Core routes over the kit's current density
+  The first drawn core carried its large currents on minimum routes: Q1's
+  collector bar on metal5 at 2.2 mA/um and two vias a layer in each collector
+  column, and the reference currents of 1.2 to 2.6 mA on 0.4 um metal3 and
+  metal4 through single vias. At the hot fast crossing (Ic1 6.8 mA, Ic2 and
+  Ic3 10.1 mA) that is up to 6.3 mA/um and 2.5 mA a via, against the kit's
+  2 mA/um and 0.4 mA a via (SG13G2 Process Specification, section 2.15).
+  No sign-off check reads current density, and we found it by hand from the
+  drawn widths. Q1's collector columns are now 1.4 um of metal1 with six vias
+  a layer, its bar widens 1 um a column, metal3 doubles the emitter rows past
+  their second cell and the strap, the ib1 route is 1.25 um wide with nine
+  vias a layer, ib2 and ib3 leave from their 1.25 um drain straps, and
+  metal3 doubles the vdd rail. The first cut of the collector fix, with a
+  via stack along each column, added 2.9 fF to c1 and cost 0.3 dB of gain;
+  the stack at the column's middle adds 1.8 fF and costs 0.1 dB
+  (``make shift`` while designing).
 
 RF networks
 -----------

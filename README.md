@@ -69,6 +69,31 @@ Stage currents at the collector feeds and the PTAT voltage, from the operating p
 | slow_cold | 2.79 | 4.15 | 4.17 | 42.2 |
 | fast_slow_rc | 3.28 | 4.94 | 4.97 | 42.6 |
 
+Over mismatch, `make spread` (20 samples at each corner on the extracted core, run on 2026-12-23 at commit 4b63a18) gives these sigmas, each relative to the mean of its samples. The same 100 samples are drawn in CI's mismatch rows:
+
+| corner | Ic1 | Ic2 | Ic3 | PTAT voltage, so I0 |
+| --- | --- | --- | --- | --- |
+| typical | 6.70% | 10.68% | 9.75% | 3.62% |
+| slow | 5.77% | 9.41% | 8.71% | 3.62% |
+| fast | 6.87% | 11.23% | 10.19% | 3.60% |
+| slow_cold | 6.76% | 10.93% | 9.92% | 3.71% |
+| fast_slow_rc | 6.87% | 11.32% | 10.24% | 3.59% |
+
+The PTAT voltage is I0 times the PTAT resistor, a 2 by 6.9 um `rppd` whose own mismatch we leave out. The area draws of a stage's eight devices against its two-device reference give a ratio sigma of 7.9%, and the samples show about 3 to 5% that the three stages share (from the covariance of Ic2 and Ic3), mostly I0, so we expect about 9%. Twenty samples measure a sigma only to about ±16% of itself: the schematic core's own draws, in a run of the same benches made while designing, gave 9.2%, 9.9% and 8.2% for Ic1 to Ic3 at typical.
+
+`make shift` runs `sparam`, `noise`, `stability` and `wakeup` at the five corners without samples, once on the schematic core and once on the extracted core, and prints each row's figure on both. From its run on 2026-12-23 at commit 4b63a18, at typical and at each row's worst corner on the extracted core:
+
+| figure | typical: schematic | extracted | shift | worst corner | schematic | extracted | shift |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| gain, smallest S21 (dB) | 23.02 | 22.42 | -0.60 | slow | 15.45 | 14.98 | -0.47 |
+| input match, largest S11 (dB) | -21.58 | -19.56 | +2.02 | slow | -20.42 | -17.83 | +2.59 |
+| NF at 79 GHz (dB) | 4.40 | 4.37 | -0.03 | slow | 6.50 | 6.51 | +0.01 |
+| smallest K | 4.24 | 4.67 | +0.43 | fast_slow_rc | 1.65 | 1.91 | +0.26 |
+| smallest mu | 1.305 | 1.307 | +0.002 | fast_slow_rc | 1.247 | 1.251 | +0.004 |
+| wake-up (ns) | 62.9 | 68.0 | +5.1 | slow_cold | 73.3 | 80.0 | +6.7 |
+
+Over all five corners the extraction costs 0.47 to 0.75 dB of gain, moves the largest in-band S11 by -0.65 to +2.59 dB, moves the noise figure by -0.06 to +0.01 dB, raises K by 0.26 to 0.61, leaves mu within 0.004 and slows the wake-up by 3.3 to 8.1 ns. The extracted core adds wiring capacitance and resistance at Q1's pins and on the gate lines. We have not split the shifts among them.
+
 The gain spans 15.1 dB (slow) to 29.2 dB (fast). Most of that spread is the devices' own speed over process and temperature. A sweep made while designing, with every stage source scaled by 0.8 and by 1.2 on the schematic core, moved the in-band gain at typical only from 22.1 to 24.6 dB.
 
 Q1 sizing at 79 GHz from `make stage1_match`, run on 2026-12-23 at commit c10c97f (documents changed only). The bench simulates the schematic core (Q1 of eight unit devices at 0.54 mA each, stub 130 pH), without the core's extracted wiring, so its NF and S11 differ slightly from the rows above:
@@ -91,7 +116,7 @@ The input pad and its shunt inductor `L_pad` (58 pH) look like 50 ohm at 79 GHz.
 
 Between stages a T network matches each collector to the next base. The collector is fed through a shunt inductor to a supply node of its own, which has its own bank of small MIM units (near series resonance at 79 GHz), its own `rsil` feed and a series R-C damper. The next base is biased through a shunt inductor whose far end is bypassed. No resistor carries collector current.
 
-Every stage is eight unit npn13G2 (`Nx=1`), exactly as drawn, because the kit draws one area factor for each instance with a sigma of 10%. Each stage copies a reference of two unit devices (ratio 4), which drives the base through a ballast `R_b`, and a resistor of 4·R_b sits in the reference's own base lead, so both base-current drops cancel whatever beta is. The stage currents then spread with a sigma near 8% over mismatch.
+Every stage is eight unit npn13G2 (`Nx=1`), exactly as drawn, because the kit draws one area factor for each instance with a sigma of 10%. Each stage copies a reference of two unit devices (ratio 4), which drives the base through a ballast `R_b`, and a resistor of 4·R_b sits in the reference's own base lead, so both base-current drops cancel whatever beta is. The stage currents then spread with a sigma near 9% over mismatch (see Results).
 
 The PTAT cell is a 2:16 pair of unit devices under a PMOS mirror, with I0 = VT ln 8 / R near 60 uA at typical. A PMOS copy of I0 feeds a degenerated NMOS mirror of equal 5 um fingers, which sinks about 125 uA from the stage gate line. The line's diode and the three stage sources all use 18 um fingers, and the diode's drain sits one unit resistor above its gate, so its drain voltage is near the sources'. Together these hold the ratio of Ic1 to I0 within 63 to 74 over the five corners, against 64 to 81 before, in an operating-point run of the schematic made while designing. With `en` low both gate lines go to `vdd`, the start-up is cut and NMOS switches pull every reference node, and so every base, to `vss`. No switch sits in series with a collector.
 
@@ -101,7 +126,7 @@ Each bench reads a stage's current at the series inductor of its collector feed 
 
 ### Layout
 
-`layout/core.tcl` draws the core (88.4 by 76.9 um) from the kit's generators, with every npn13G2 taken from the kit's one-emitter cell. Q1 is a 2 by 4 block whose collectors rise to a metal5 bar that leaves at the left edge, while its base strips join at the far end, next to its reference pair, so b1 and c1 never cross (0.23 fF between them in the extraction). Pin b1 therefore sits inside the core, at its reference pair, and is reached from above. The PTAT pair is a 3 by 6 array whose two centroids coincide, without dummies. The line diode and the three sources stand on one row under one gate line. `make layout` writes `build/layout/caurix_core.gds`.
+`layout/core.tcl` draws the core (88.4 by 76.9 um) from the kit's generators, with every npn13G2 taken from the kit's one-emitter cell. Q1 is a 2 by 4 block whose collectors rise to a metal5 bar that leaves at the left edge, while its base strips join at the far end, next to its reference pair, so b1 and c1 never cross (0.26 fF between them in the extraction at commit 4b63a18). Pin b1 therefore sits inside the core, at its reference pair, and is reached from above, as are the pins ib2 and ib3 on their sources' drain straps. Every route that carries more than 0.5 mA is sized for the process specification's current densities at the hottest and fastest crossing (`doc/design_review.rst`, Current density in the drawn core). The PTAT pair is a 3 by 6 array whose two centroids coincide, without dummies. The line diode and the three sources stand on one row under one gate line. `make layout` writes `build/layout/caurix_core.gds`.
 
 ## Use
 
@@ -115,6 +140,8 @@ Two commands do all the set-up and checking on a fresh clone:
 | `make stage1_match` | the Q1 sizing bench at typical and slow |
 | `make crossings` | the short benches once at the crossings outside the locked corners (a few minutes, outside CI) |
 | `make model` | compiles the Verilog-A stage with OpenVAF into `build/model/` |
+| `make shift` | runs `sparam`, `noise`, `stability` and `wakeup` at the five corners on the schematic and on the extracted core, and prints each row's figure on both (under a minute on 8 cores, outside CI) |
+| `make spread` | runs `sparam` with 20 mismatch samples at each corner and prints the sigma of each stage current and the PTAT voltage (under a minute, outside CI) |
 | `make compression` | drives the transistor amplifier at typical at the model's IP1dB and prints the compression (about 3 minutes, outside CI) |
 | `make plots` | redraws `doc/plots/` from `signoff sim` runs and the drawn core, installing gnuplot if it is missing |
 | `make touchstone` | writes `build/touchstone/caurix_CORNER.s2p`, 1 to 200 GHz, for system simulation |
