@@ -7,7 +7,7 @@ without emitter degeneration give about 22 dB of gain at typical. The first
 stage is sized so that one shunt stub at its base gives both the noise match
 and the input match. A PTAT generator with start-up biases every stage, and
 the enable pin powers the whole amplifier down between chirps, so that it
-draws a few microamperes in standby and wakes within 80 ns.
+draws a few microamperes in standby and wakes in about 80 ns.
 
 The core (Q1, its reference, the PTAT generator, start-up, enable buffer,
 stage sources and power-down switches) is drawn in Magic and used as
@@ -107,10 +107,9 @@ specification:
 Results
 -------
 
-These figures come from ``.ci/run`` on a fresh clone of commit c10c97f on
+These figures come from ``.ci/run`` on a fresh clone of commit 1a166b3 on
 2026-12-23, whose ``signoff run`` simulated the extracted core with stages 2
-and 3 and the networks as schematic and ended SIGNOFF PASS. The final CI
-run, at commit 34e50e3, wrote the same values byte for byte. Mismatch rows
+and 3 and the networks as schematic and ended SIGNOFF PASS. Mismatch rows
 take the worst of 20 samples.
 
 .. list-table:: Small-signal figures, extracted core
@@ -125,74 +124,74 @@ take the worst of 20 samples.
      - fast_slow_rc
    * - smallest S21, 76 to 81 GHz (dB)
      - ≥ 12
-     - 22.51
-     - 15.05
-     - 29.22
-     - 18.73
-     - 28.53
+     - 22.42
+     - 14.98
+     - 29.11
+     - 18.64
+     - 28.41
    * - largest S21, 76 to 81 GHz (dB)
      -
-     - 24.03
-     - 16.55
-     - 30.86
-     - 20.24
-     - 30.20
+     - 23.94
+     - 16.47
+     - 30.74
+     - 20.14
+     - 30.07
    * - largest S11, 76 to 81 GHz (dB)
      - ≤ -10
-     - -19.25
-     - -17.68
-     - -18.86
-     - -20.22
-     - -18.14
+     - -19.56
+     - -17.83
+     - -19.40
+     - -20.58
+     - -18.66
    * - largest S11 with mismatch (dB)
      - ≤ -10
-     - -17.04
-     - -16.33
-     - -15.99
-     - -17.90
-     - -15.31
+     - -17.34
+     - -16.49
+     - -16.42
+     - -18.23
+     - -15.72
    * - largest S22, 76 to 81 GHz (dB)
      -
-     - -7.51
-     - -9.28
-     - -5.66
-     - -8.17
-     - -6.62
+     - -7.53
+     - -9.31
+     - -5.69
+     - -8.20
+     - -6.66
    * - NF at 79 GHz (dB)
      - ≤ 8
-     - 4.36
-     - 6.50
+     - 4.37
+     - 6.51
      - 3.01
-     - 4.31
+     - 4.33
      - 2.96
    * - NF, 76 to 81 GHz (dB)
      -
-     - 4.29 to 4.51
-     - 6.49 to 6.54
-     - 2.91 to 3.19
-     - 4.27 to 4.44
-     - 2.87 to 3.12
+     - 4.30 to 4.52
+     - 6.51 to 6.56
+     - 2.92 to 3.19
+     - 4.28 to 4.45
+     - 2.88 to 3.13
    * - smallest K, 1 to 200 GHz
      - ≥ 1.0001
-     - 4.60
-     - 10.3
-     - 2.31
-     - 4.82
-     - 1.87
+     - 4.67
+     - 10.4
+     - 2.36
+     - 4.87
+     - 1.91
    * - smallest K with mismatch
      - ≥ 1.0001
-     - 4.42
-     - 10.0
-     - 2.18
-     - 4.52
-     - 1.76
+     - 4.48
+     - 10.1
+     - 2.23
+     - 4.58
+     - 1.80
    * - smallest mu, 1 to 200 GHz
      - ≥ 1.0001
      - 1.307
      - 1.279
      - 1.271
      - 1.299
-     - 1.250
+     - 1.251
    * - smallest mu with mismatch
      - ≥ 1.0001
      - 1.285
@@ -202,18 +201,18 @@ take the worst of 20 samples.
      - 1.226
    * - 79 GHz tone gain in a transient after enable (dB)
      - ≥ 12
-     - 23.06
-     - 15.61
-     - 29.78
-     - 19.27
-     - 29.08
+     - 22.96
+     - 15.54
+     - 29.66
+     - 19.18
+     - 28.96
 
 The S22 row and the band edges of S21 and NF are read from the same runs'
 ``sparam`` and ``noise`` curves, and no limit applies to them. The output
 match is set for stability and gain, not for a return loss, so the next
 block should not rely on a 50 ohm source. At typical the tone gain over the
-20 mismatch samples spans 22.42 to 23.62 dB. The gain falls from fast to
-slow by 14.2 dB, most of which is the devices' own speed over process and
+20 mismatch samples spans 22.32 to 23.53 dB. The gain falls from fast to
+slow by 14.1 dB, most of which is the devices' own speed over process and
 temperature (a sweep of every stage current by 0.8 and 1.2 on the schematic
 core, made while designing, moved the typical gain only from 22.1 to 24.6 dB).
 
@@ -246,7 +245,7 @@ core, made while designing, moved the typical gain only from 22.1 to 24.6 dB).
      - 4.97
    * - PTAT voltage (mV)
      - 55.5
-     - 74.9
+     - 74.8
      - 42.6
      - 42.2
      - 42.6
@@ -254,6 +253,46 @@ core, made while designing, moved the typical gain only from 22.1 to 24.6 dB).
 Supply power while enabled, at typical over 20 mismatch samples, is 23.67 to
 29.21 mW against a limit of 40 mW. The stage currents are read at the
 series inductor of each collector feed in the ``sparam`` runs.
+
+Over mismatch the stage currents and I0 spread as below, from ``make
+spread`` on 2026-12-23 at commit 4b63a18: 20 samples at each corner on the
+extracted core, each sigma relative to the mean of its samples. I0 is read
+as the PTAT voltage across its resistor, whose own mismatch we leave out.
+Twenty samples give a sigma only to about ±16% of itself.
+
+.. list-table:: Sigma over 20 mismatch samples (%), extracted core
+   :header-rows: 1
+
+   * - figure
+     - typical
+     - slow
+     - fast
+     - slow_cold
+     - fast_slow_rc
+   * - Ic1
+     - 6.70
+     - 5.77
+     - 6.87
+     - 6.76
+     - 6.87
+   * - Ic2
+     - 10.68
+     - 9.41
+     - 11.23
+     - 10.93
+     - 11.32
+   * - Ic3
+     - 9.75
+     - 8.71
+     - 10.19
+     - 9.92
+     - 10.24
+   * - I0
+     - 3.62
+     - 3.62
+     - 3.60
+     - 3.71
+     - 3.59
 
 Noise parameters of the first stage
 -----------------------------------
@@ -331,11 +370,11 @@ same ``signoff run`` printed:
      - slow_cold
      - fast_slow_rc
    * - IP1dB (dBm)
-     - -21.01
-     - -14.11
-     - -27.41
-     - -21.30
-     - -27.68
+     - -20.92
+     - -14.03
+     - -27.30
+     - -21.21
+     - -27.56
 
 The output 1 dB point (IP1dB plus the gain, less 1 dB) stays between +0.4
 and +1.3 dBm at four corners and falls to -3.0 dBm at slow_cold, where the
@@ -349,7 +388,8 @@ model's IP1dB, in a transient of the same length. On 2026-12-23, at commit
 4b63a18, the model's IP1dB at typical was -20.92 dBm and the transistors
 compressed there by 0.76 dB against the model's 1 dB, within the 1 dB we
 asked of the model. The same check at commit c10c97f, before the core was
-redrawn for current density, gave 0.76 dB at -21.01 dBm. The check runs at typical only. It is not a CI row.
+redrawn for current density, gave 0.76 dB at -21.01 dBm. The check runs at
+typical only. It is not a CI row.
 
 Power-down and wake-up
 ----------------------
@@ -378,11 +418,11 @@ supply current is leakage only.
      - 2.04
    * - wake-up (ns)
      - ≤ 200
-     - 67.9
-     - 78.5
-     - 62.6
-     - 79.8
-     - 69.1
+     - 68.0
+     - 78.7
+     - 62.7
+     - 80.0
+     - 69.2
    * - stage current error after a slow supply ramp (%)
      - ≤ 2
      - 0.0
@@ -394,7 +434,7 @@ supply current is leakage only.
 Wake-up runs from the enable edge until every stage's collector current
 stays within 2% of its final value. The currents rise together about 40 ns
 after the edge, once the PTAT generator has started and the gate lines have
-slewed, and settle within 80 ns at every corner. After a slow supply ramp
+slewed, and settle within 80.0 ns at every corner. After a slow supply ramp
 the stage currents equal those after an enable cycle, so the start-up
 circuit leaves no second operating point.
 
@@ -429,23 +469,23 @@ gave:
      - slow_cold
      - fast_slow_rc
    * - transistor gain (dB)
-     - 23.10
-     - 15.65
-     - 29.86
-     - 19.32
-     - 29.16
-   * - model gain (dB)
-     - 23.02
-     - 15.65
-     - 29.71
-     - 19.28
+     - 23.01
+     - 15.58
+     - 29.74
+     - 19.23
      - 29.04
+   * - model gain (dB)
+     - 22.93
+     - 15.58
+     - 29.59
+     - 19.18
+     - 28.92
    * - gain error (dB), limit 1
-     - 0.089
-     - 0.002
-     - 0.152
-     - 0.045
-     - 0.127
+     - 0.0845
+     - 0.0063
+     - 0.1461
+     - 0.0439
+     - 0.1212
    * - worst fit error of a stage's Y (%)
      - 0.42
      - 0.67
@@ -467,12 +507,12 @@ gave:
      - τ (ps)
    * - 1
      - 4.28
-     - 4.77
+     - 4.75
      - 5.16
-     - 4.12
-     - 79.7
-     - 14.7
-     - 13.7
+     - 4.10
+     - 79.8
+     - 14.8
+     - 15.3
      - 0.244
    * - 2
      - 6.39
@@ -516,7 +556,7 @@ Comparison
 The W-band LNA of "A W-band LNA in 0.18-um SiGe BiCMOS" (Sections III and
 IV) is a five-stage amplifier with the same first-stage method. Its figures
 are measured on silicon. Ours are simulated at typical in the CI run at
-commit c10c97f named above (the IP1dB from the model bench of that run), so
+commit 1a166b3 named above (the IP1dB from the model bench of that run), so
 the table shows where the design stands, not a like-for-like result.
 
 .. list-table::
@@ -530,7 +570,7 @@ the table shows where the design stands, not a like-for-like result.
      - 3
    * - gain
      - 19 dB peak at 80 GHz
-     - 22.5 to 24.0 dB over 76 to 81 GHz
+     - 22.4 to 23.9 dB over 76 to 81 GHz
    * - noise figure
      - 9 dB minimum, at 90 GHz
      - 4.3 to 4.5 dB over 76 to 81 GHz
@@ -539,7 +579,7 @@ the table shows where the design stands, not a like-for-like result.
      - better than 19 dB, 76 to 81 GHz
    * - input 1 dB compression
      - -35 dBm at 80 GHz
-     - -21.0 dBm at 79 GHz (model)
+     - -20.9 dBm at 79 GHz (model)
    * - supply
      - 35 mA from 1.8 V (63 mW)
      - 20 to 24 mA from 1.2 V (23.7 to 29.2 mW over 20 samples)
@@ -561,7 +601,7 @@ What these figures leave out
   Q1's leads are estimates (6, 6 and 2 pH at base, collector and emitter).
 - Stages 2 and 3 are simulated from their schematic with estimated wire
   capacitances. Only the core is drawn.
-- The stretch noise figure of 6 dB is missed at slow (6.50 dB), after three
+- The stretch noise figure of 6 dB is missed at slow (6.51 dB), after three
   recorded attempts (``doc/design_review.rst``, Noise stretch).
 - At fast and fast_slow_rc the kit's resistor model prints current density
   warnings (jmax) for the ``rsil`` collector feeds, and at slow voltage

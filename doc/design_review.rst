@@ -82,9 +82,9 @@ present design are in the README.
        stage.
      - ``model`` at the five corners (``model_agreement``)
      - Built after the first landing. The fit gives re of 3.9 to 6.5 ohm a
-       stage, and the model's gain at 79 GHz is within 0.152 dB of the
-       transistors' at every corner (0.089 dB at typical), in ``.ci/run`` on
-       a fresh clone of commit c10c97f.
+       stage, and the model's gain at 79 GHz is within 0.146 dB of the
+       transistors' at every corner (0.085 dB at typical), in ``.ci/run`` on
+       a fresh clone of commit 1a166b3.
    * - R8
      - A stage nets about 6 dB, not 8 dB.
      - degrades margin
@@ -116,7 +116,7 @@ Review of the first landing
 The first landing was run again with 20 mismatch samples at every corner and
 at three crossings, and its plan was read once more. Eight findings came out
 (L1 to L8), and the plan was fixed before the work below. Figures in the last
-column come from ``.ci/run`` on a fresh clone of commit c10c97f on
+column come from ``.ci/run`` on a fresh clone of commit 1a166b3 on
 2026-12-23, which simulated the extracted core with the rest as schematic,
 unless the line says otherwise. They are the README's figures.
 
@@ -139,14 +139,14 @@ unless the line says otherwise. They are the README's figures.
        a stage (ratio 4); input network set for S11 well under -13.5 dB at
        every corner.
      - ``input_match_mismatch``, 20 samples at every corner
-     - Worst sample -15.31 dB (fast_slow_rc); nominal -17.68 to -20.22 dB.
+     - Worst sample -15.72 dB (fast_slow_rc); nominal -17.83 to -20.58 dB.
    * - L2
      - K and mu at fast_slow_rc were 1.006 and fell to 0.73 over mismatch.
      - can oscillate
      - The crossing is a locked corner; split devices; first interstage
        base arm shortened for the extracted core's wiring.
      - ``stability_k_mismatch``, ``stability_mu_mismatch``
-     - Worst sample at fast_slow_rc K 1.76, mu 1.226; nominal 1.87 and 1.250.
+     - Worst sample at fast_slow_rc K 1.80, mu 1.226; nominal 1.91 and 1.251.
        The plan's nominal target of 1.2 is met for both.
    * - L3
      - Ic1 over I0 moved from 64 to 81 over the corners, so the gain spanned
@@ -156,7 +156,7 @@ unless the line says otherwise. They are the README's figures.
        diode's drain set near the sources' drain voltage.
      - ``sparam`` at the five corners
      - The ratio now spans 63 to 74 (operating-point run of the schematic
-       made while designing). The gain still spans 15.05 to 29.22 dB, 14.2
+       made while designing). The gain still spans 14.98 to 29.11 dB, 14.1
        dB against the plan's 10 dB target, which we miss: a sweep of every
        stage current by 0.8 and 1.2 moved the typical gain only from 22.1 to
        24.6 dB, so the spread is mostly the devices' own speed.
@@ -166,9 +166,9 @@ unless the line says otherwise. They are the README's figures.
      - Two reference units a stage; S11 and stability held by nominal margin.
      - ``power``, ``standby``, ``wakeup``
      - Power 23.67 to 29.21 mW over 20 samples; standby 2.04 uA at fast and
-       125 C; wake-up 79.8 ns at slow_cold. Over 20 samples on the extracted
+       125 C; wake-up 80.0 ns at slow_cold. Over 20 samples on the extracted
        core the stage currents spread with sigmas of 5.8 to 11.3% and the
-       PTAT voltage with 3.6% (``make spread`` at commit 72a88a8), against
+       PTAT voltage with 3.6% (``make spread`` at commit 4b63a18), against
        about 9% expected.
    * - L5
      - Split devices lose their probes, so every guarded bench would print
@@ -205,7 +205,7 @@ unless the line says otherwise. They are the README's figures.
        and fast_slow_rc.
      - ``stage1_k`` to ``stage3_mu`` in ``signoff/caurix.toml``
      - Worst stage 1 mu 1.057 (fast); every other stage figure at least
-       1.123.
+       1.122.
 
 Crossings
 ---------
@@ -398,5 +398,7 @@ attempts, each recorded with its figures.
 The best figure is 6.40 dB, 0.40 dB over the row. NFmin at slow moved only
 from 5.43 to 5.23 dB over that whole current range, and no network change
 can take the noise figure under NFmin, so we count the row out of reach on
-this device at 125 C. The design as built gives 6.50 dB at slow on the
-extracted core, and the row stays in ``signoff/pending`` with that figure.
+this device at 125 C. The design as built gives 6.51 dB at slow on the
+extracted core (``.ci/run`` at commit 1a166b3; 6.50 dB before the core was
+redrawn for current density), and the row stays in ``signoff/pending`` with
+that figure.

@@ -25,37 +25,37 @@ The macro has no clocked logic. The enable buffer is two inverters built from tr
 
 ## Results
 
-Every figure in this section comes from one run unless it says otherwise: `.ci/run` on a fresh clone of commit c10c97f on 2026-12-23, with an empty HOME, which took 914 s on 8 cores. The final CI run, on a fresh clone of commit 34e50e3 (documents, test reporting and the `make` target changed), wrote the same table of values byte for byte, ended SIGNOFF PASS for both configurations and took 1074 s. The first run's `signoff run signoff/caurix.toml` simulated the extracted core with stages 2 and 3 and the networks as schematic (the command labels such a netlist "schematic"), at the five corners of the locked limits, and ended SIGNOFF PASS. The same run's `signoff run signoff/core.toml` ended SIGNOFF PASS: zero DRC errors, an LVS match and the core's start-up row at every corner. Only SIGNOFF PASS is signed off. The stretch noise figure row is missed at slow and stands in `signoff/pending` with its best figure.
+Every figure in this section comes from one run unless it says otherwise: `.ci/run` on a fresh clone of commit 1a166b3 on 2026-12-23, with an empty HOME, which took 1037 s on 8 cores. The commit after it changed only documents and the wording of `signoff/pending`. Its `signoff run signoff/caurix.toml` simulated the extracted core with stages 2 and 3 and the networks as schematic (the command labels such a netlist "schematic"), at the five corners of the locked limits, and ended SIGNOFF PASS. The same run's `signoff run signoff/core.toml` ended SIGNOFF PASS: zero DRC errors, an LVS match and the core's start-up row at every corner. Only SIGNOFF PASS is signed off. The stretch noise figure row is missed at slow and stands in `signoff/pending` with its best figure.
 
 | row | limit | typical | slow | fast | slow_cold | fast_slow_rc |
 | --- | --- | --- | --- | --- | --- | --- |
-| gain, smallest S21 76 to 81 GHz (dB) | ≥ 12 | 22.51 | 15.05 | 29.22 | 18.73 | 28.53 |
-| input_match, largest S11 76 to 81 GHz (dB) | ≤ -10 | -19.25 | -17.68 | -18.86 | -20.22 | -18.14 |
-| input_match_mismatch, worst of 20 samples (dB) | ≤ -10 | -17.04 | -16.33 | -15.99 | -17.90 | -15.31 |
-| noise_figure at 79 GHz (dB) | ≤ 8 | 4.36 | 6.50 | 3.01 | 4.31 | 2.96 |
-| stability_k, smallest K 1 to 200 GHz | ≥ 1.0001 | 4.60 | 10.3 | 2.31 | 4.82 | 1.87 |
-| stability_k_mismatch, worst of 20 samples | ≥ 1.0001 | 4.42 | 10.0 | 2.18 | 4.52 | 1.76 |
-| stability_mu, smallest mu 1 to 200 GHz | ≥ 1.0001 | 1.307 | 1.279 | 1.271 | 1.299 | 1.250 |
+| gain, smallest S21 76 to 81 GHz (dB) | ≥ 12 | 22.42 | 14.98 | 29.11 | 18.64 | 28.41 |
+| input_match, largest S11 76 to 81 GHz (dB) | ≤ -10 | -19.56 | -17.83 | -19.40 | -20.58 | -18.66 |
+| input_match_mismatch, worst of 20 samples (dB) | ≤ -10 | -17.34 | -16.49 | -16.42 | -18.23 | -15.72 |
+| noise_figure at 79 GHz (dB) | ≤ 8 | 4.37 | 6.51 | 3.01 | 4.33 | 2.96 |
+| stability_k, smallest K 1 to 200 GHz | ≥ 1.0001 | 4.67 | 10.4 | 2.36 | 4.87 | 1.91 |
+| stability_k_mismatch, worst of 20 samples | ≥ 1.0001 | 4.48 | 10.1 | 2.23 | 4.58 | 1.80 |
+| stability_mu, smallest mu 1 to 200 GHz | ≥ 1.0001 | 1.307 | 1.279 | 1.271 | 1.299 | 1.251 |
 | stability_mu_mismatch, worst of 20 samples | ≥ 1.0001 | 1.285 | 1.278 | 1.254 | 1.278 | 1.226 |
 | supply_power (mW), 20 samples | ≤ 40 | 23.67 to 29.21 | | | | |
 | standby_current at 125 C (uA) | ≤ 5 | 0.81 | 0.37 | 2.04 | 0.37 | 2.04 |
-| wakeup (ns) | ≤ 200 | 67.9 | 78.5 | 62.6 | 79.8 | 69.1 |
+| wakeup (ns) | ≤ 200 | 68.0 | 78.7 | 62.7 | 80.0 | 69.2 |
 | startup, worst stage current error (%) | ≤ 2 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| function_typical, tone gain (dB), 20 samples | ≥ 12 | 22.42 to 23.62 | | | | |
-| function, tone gain (dB) | ≥ 12 | 23.06 | 15.61 | 29.78 | 19.27 | 29.08 |
-| model_agreement, model against transistors at 79 GHz (dB) | ≤ 1 | 0.089 | 0.002 | 0.152 | 0.045 | 0.127 |
-| noise_figure_stretch (dB), stretch | ≤ 6 | 4.36 | 6.50 (missed) | 3.01 | 4.31 | 2.96 |
-| compression_stretch, input 1 dB compression from the model (dBm), stretch | ≥ -30 | -21.01 | -14.11 | -27.41 | -21.30 | -27.68 |
+| function_typical, tone gain (dB), 20 samples | ≥ 12 | 22.32 to 23.53 | | | | |
+| function, tone gain (dB) | ≥ 12 | 22.96 | 15.54 | 29.66 | 19.18 | 28.96 |
+| model_agreement, model against transistors at 79 GHz (dB) | ≤ 1 | 0.0845 | 0.0063 | 0.1461 | 0.0439 | 0.1212 |
+| noise_figure_stretch (dB), stretch | ≤ 6 | 4.37 | 6.51 (missed) | 3.01 | 4.33 | 2.96 |
+| compression_stretch, input 1 dB compression from the model (dBm), stretch | ≥ -30 | -20.92 | -14.03 | -27.30 | -21.21 | -27.56 |
 
-The nominal figures equal those of the previous CI run (commit f334f8e) to the last digit. The mismatch samples differ, because since then the amplifier's netlist was regrouped around `caurix_frame` and the benches gained output lines for the plots. We have not traced which of the two changed the draws.
+Since the previous CI run (commit c10c97f) the core was redrawn for current density (see Layout). Against that run the gain fell by 0.07 to 0.12 dB, the largest in-band S11 fell by 0.15 to 0.54 dB, the noise figure rose by at most 0.014 dB and the wake-up by at most 0.2 ns. The mismatch rows drew the same samples: each row's worst is the same sample as before.
 
 We hold each stage's own K and mu, with its neighbours in place, above 1 in every sample at the two fast corners, because a loop around one stage need not reach the ports. These are rows of our own in `signoff/caurix.toml`, and the same run gave these worst samples:
 
 | stage | K, fast | mu, fast | K, fast_slow_rc | mu, fast_slow_rc |
 | --- | --- | --- | --- | --- |
-| 1 | 1.484 | 1.057 | 1.585 | 1.087 |
-| 2 | 1.387 | 1.211 | 1.639 | 1.126 |
-| 3 | 1.232 | 1.140 | 1.214 | 1.123 |
+| 1 | 1.489 | 1.057 | 1.581 | 1.084 |
+| 2 | 1.388 | 1.210 | 1.632 | 1.126 |
+| 3 | 1.231 | 1.139 | 1.212 | 1.122 |
 
 The idle output peak that `power` prints stayed below 3e-7 mV in all 20 samples, so no stage oscillates after the enable edge. Three planted faults, each a patch applied to a copy, were caught. The start-up fault (`tests/faults/startup_sense_gate.patch`) left the bias dead at every corner. The stage-bias fault (`tests/faults/stage_bias.patch`, stage 2's source cut from 27 fingers to 7 in the schematic and the layout) failed the gain row. The layout fault (`tests/faults/core_mirror_swap.patch`) failed LVS in the core's run.
 
@@ -64,7 +64,7 @@ Stage currents at the collector feeds and the PTAT voltage, from the operating p
 | corner | Ic1 (mA) | Ic2 (mA) | Ic3 (mA) | PTAT voltage (mV) |
 | --- | --- | --- | --- | --- |
 | typical | 4.28 | 6.39 | 6.42 | 55.5 |
-| slow | 4.70 | 6.94 | 6.96 | 74.9 |
+| slow | 4.70 | 6.94 | 6.96 | 74.8 |
 | fast | 3.93 | 5.91 | 5.96 | 42.6 |
 | slow_cold | 2.79 | 4.15 | 4.17 | 42.2 |
 | fast_slow_rc | 3.28 | 4.94 | 4.97 | 42.6 |
@@ -94,7 +94,7 @@ The PTAT voltage is I0 times the PTAT resistor, a 2 by 6.9 um `rppd` whose own m
 
 Over all five corners the extraction costs 0.47 to 0.75 dB of gain, moves the largest in-band S11 by -0.65 to +2.59 dB, moves the noise figure by -0.06 to +0.01 dB, raises K by 0.26 to 0.61, leaves mu within 0.004 and slows the wake-up by 3.3 to 8.1 ns. The extracted core adds wiring capacitance and resistance at Q1's pins and on the gate lines. We have not split the shifts among them.
 
-The gain spans 15.1 dB (slow) to 29.2 dB (fast). Most of that spread is the devices' own speed over process and temperature. A sweep made while designing, with every stage source scaled by 0.8 and by 1.2 on the schematic core, moved the in-band gain at typical only from 22.1 to 24.6 dB.
+The gain spans 15.0 dB (slow) to 29.1 dB (fast), a spread of 14.1 dB. Most of that spread is the devices' own speed over process and temperature. A sweep made while designing, with every stage source scaled by 0.8 and by 1.2 on the schematic core, moved the in-band gain at typical only from 22.1 to 24.6 dB.
 
 Q1 sizing at 79 GHz from `make stage1_match`, run on 2026-12-23 at commit c10c97f (documents changed only). The bench simulates the schematic core (Q1 of eight unit devices at 0.54 mA each, stub 130 pH), without the core's extracted wiring, so its NF and S11 differ slightly from the rows above:
 
