@@ -38,9 +38,9 @@ foreach row $rows {
             if {![dict exists [set $side] $row,$corner]} {
                 scratch::fail "no $row at $corner in the $side run, see $out/$side.log"
             }
-            set $side.value [dict get [set $side] $row,$corner]
+            set value($side) [dict get [set $side] $row,$corner]
         }
-        puts [format "%-14s %-14s %10.4g %10.4g %+9.3f" $row $corner ${schematic.value} ${extracted.value} \
-            [expr {${extracted.value} - ${schematic.value}}]]
+        puts [format "%-14s %-14s %10.4g %10.4g %+9.3f" $row $corner $value(schematic) $value(extracted) \
+            [expr {$value(extracted) - $value(schematic)}]]
     }
 }
