@@ -3,8 +3,11 @@
 # device sizes from spice/, as w l and fingers in um
 set source_w 18
 set source_l 0.5
-set source_fingers {msd 2 ms1 18 ms2 27 ms3 27}
-set mirror_p {10 1 4}
+# msd in the middle of the list, so that the array's middle stripes hold it
+set source_fingers {ms2 27 msd 2 ms1 18 ms3 27}
+set source_nets {msd gline_d ms1 ib1 ms2 ib2 ms3 ib3}
+set mirror_p {10 1}
+set mirror_fingers {mpa 4 mpb 4 mcopy 4}
 set mirror_n {5 2}
 set unit_res {1 6}
 set ptat_res {2 6.9}
@@ -125,6 +128,46 @@ proc strap {name kind {dy 0} {w 0.4}} {
   foreach x [stripes $name $kind] { rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}] }
   return $y
 }
+# drain stripes of an interdigitated array, left to right
+# The end stripes serve one finger each, so they go to the two devices with an odd finger count, or both
+# to the last device when none is odd. The rest spread evenly, mirrored about the middle on ties.
+proc interleave {fingers} {
+  set odd [dict keys [dict filter $fingers script {name n} { expr {$n % 2} }]]
+  if {[llength $odd] == 0} {
+    set odd [lrepeat 2 [lindex [dict keys $fingers] end]]
+  } elseif {[llength $odd] != 2} {
+    error "interleave: [llength $odd] devices with an odd finger count"
+  }
+  set inner {}
+  set i 0
+  dict for {name n} $fingers {
+    set k [expr {($n - [llength [lsearch -all $odd $name]]) / 2}]
+    for {set j 0} {$j < $k} {incr j} {
+      set at [expr {($j + 0.5) / $k}]
+      lappend inner [list $at [expr {$at < 0.5 ? $i : -$i}] $name]
+    }
+    incr i
+  }
+  # lsort is stable, so ties keep the mirrored order
+  set inner [lsort -integer -index 1 $inner]
+  set inner [lsort -real -index 0 $inner]
+  return [concat [lindex $odd 0] [lmap p $inner { lindex $p 2 }] [lindex $odd 1]]
+}
+# one PMOS array for the devices of an interleave, each drain stripe recorded under its device
+proc mos_array {name fingers w l x y pads} {
+  set pattern [interleave $fingers]
+  mos $name pmos $w $l [expr {2 * ([llength $pattern] - 1)}] $x $y $pads
+  foreach device $pattern x [stripes $name D] { dict lappend ::device($name) $device $x }
+  return $pattern
+}
+# metal3 strap across an array at dy from its middle, via2 on one device's drain stripes
+proc net_strap {name device dy {w 0.4}} {
+  set y [grid [expr {[at $name yc] + $dy}]]
+  set xs [at $name xs]
+  rect metal3 [expr {[lindex $xs 0] - 0.2}] [expr {$y - $w / 2.0}] [expr {[lindex $xs end] + 0.2}] [expr {$y + $w / 2.0}]
+  foreach x [at $name $device] { rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}] }
+  return $y
+}
 # one kind of stripe carried on metal2 to a rail at yr
 proc tie {name kind yr} {
   foreach x [stripes $name $kind] { rect metal2 [expr {$x - 0.1}] [at $name yc] [expr {$x + 0.1}] $yr }
@@ -221,15 +264,23 @@ foreach y [list $y0 $y1] {
   rect metal2 $ref_x [expr {$y - 0.5}] [expr {$ref_vss_x + 0.5}] [expr {$y + 0.5}]
 }
 
-# PTAT pair, 3 by 6 unit cells, the two 1x cells at the ends of the middle row
-set ptat_x 46.4
+# PTAT pair, 3 by 6 unit cells, the two 1x cells at the ends of the middle row, a dummy at each row end
+set ptat_x 53.1
 set ptat_right [expr {$ptat_x + 5 * $pitch_x}]
+# the right dummies' column; the pair's routes run right of it
+set ptat_edge [expr {$ptat_right + $pitch_x}]
 set single [list [list 1 0] [list 1 5]]
 for {set r 0} {$r < 3} {incr r} {
   set y [expr {$y0 + $r * $pitch_y}]
   rect metal1 [expr {$ptat_x - 2.8}] [expr {$y + 1.5}] [expr {$ptat_right + 0.925}] [expr {$y + 2.2}]
-  rect metal1 [expr {$ptat_x - 1.4}] [expr {$y - 2.2}] [expr {$ptat_right + 3.6}] [expr {$y - 1.5}]
-  horizontal metal3 $y [expr {$ptat_x - 0.5}] [expr {$ptat_right + 5.3}] 0.6
+  rect metal1 [expr {$ptat_x - 1.4}] [expr {$y - 2.2}] [expr {$ptat_edge + 3.6}] [expr {$y - 1.5}]
+  horizontal metal3 $y [expr {$ptat_x - 0.5}] [expr {$ptat_edge + 5.3}] 0.6
+  # dummies: base tied to collector, both to the emitter's vss route on metal2
+  foreach x [list [expr {$ptat_x - $pitch_x}] $ptat_edge] {
+    npn $x $y
+    rect metal1 [expr {$x + 0.6}] [expr {$y - 1.26}] [expr {$x + 0.925}] [expr {$y + 1.25}]
+    via 1 [expr {$x + 0.7625}] $y
+  }
   for {set c 0} {$c < 6} {incr c} {
     set x [expr {$ptat_x + $c * $pitch_x}]
     npn $x $y
@@ -243,16 +294,17 @@ for {set r 0} {$r < 3} {incr r} {
   }
 }
 set y2 [expr {$y0 + 2 * $pitch_y}]
-set gate_p_x [expr {$ptat_x - 2.45}]
 rect metal1 [expr {$ptat_x - 2.8}] [expr {$y0 + 1.5}] [expr {$ptat_x - 2.1}] [expr {$y2 + 2.2}]
-set base_x [expr {$ptat_right + 3.25}]
-rect metal1 [expr {$ptat_right + 2.9}] [expr {$y0 - 2.2}] [expr {$ptat_right + 3.6}] [expr {$y2 - 1.5}]
-set emit8_x [expr {$ptat_right + 5.3}]
+set base_x [expr {$ptat_edge + 3.25}]
+rect metal1 [expr {$ptat_edge + 2.9}] [expr {$y0 - 2.2}] [expr {$ptat_edge + 3.6}] [expr {$y2 - 1.5}]
+set emit8_x [expr {$ptat_edge + 5.3}]
 rect metal3 [expr {$emit8_x - 0.3}] [expr {$y0 - 0.3}] [expr {$emit8_x + 0.3}] [expr {$y2 + 0.3}]
-# 1x emitters to vss on metal2
-rect metal2 $ref_vss_x [expr {$y1 - 0.5}] $ptat_x [expr {$y1 + 0.5}]
-set ptat_vss_x [expr {$ptat_right + 6.8}]
-rect metal2 $ptat_right [expr {$y1 - 0.5}] [expr {$ptat_vss_x + 0.5}] [expr {$y1 + 0.5}]
+# 1x emitters and the dummies to vss on metal2
+set ptat_vss_x [expr {$ptat_edge + 6.8}]
+foreach y [list $y0 $y1 $y2] {
+  rect metal2 $ref_vss_x [expr {$y - 0.5}] [expr {$y == $y1 ? $ptat_x : $ptat_x - $pitch_x + 1.0}] [expr {$y + 0.5}]
+  rect metal2 [expr {$y == $y1 ? $ptat_right : $ptat_edge - 0.8}] [expr {$y - 0.5}] [expr {$ptat_vss_x + 0.5}] [expr {$y + 0.5}]
+}
 
 # bias rows: tap rails, NMOS row, channel of metal3 tracks, PMOS rows
 set vss_y 24.6
@@ -379,25 +431,27 @@ horizontal metal3 [at rb bottom] 0 [at rb x]
 pin nb1 metal3 0.3 [at rb bottom]
 
 # PTAT array up to its tracks
-drop gate_p $gate_p_x [list [expr {$y2 + 1.85}] 1]
+# from the top row's collector line, on the column of mkick's drain
+drop gate_p [lindex [stripes mkick D] 0] [list [expr {$y2 + 1.85}] 1]
 drop base $base_x [list [expr {$y2 - 1.85}] 1]
 
 # emitter returns to the vss rail
 rect metal2 [expr {$ref_vss_x - 0.5}] [expr {$y0 - 0.5}] [expr {$ref_vss_x + 0.5}] $vss_y
-rect metal2 [expr {$ptat_vss_x - 0.5}] [expr {$y1 - 0.5}] [expr {$ptat_vss_x + 0.5}] $vss_y
+rect metal2 [expr {$ptat_vss_x - 0.5}] [expr {$y0 - 0.5}] [expr {$ptat_vss_x + 0.5}] $vss_y
 
 # small PMOS row, sources up to the vdd rail, diffusion bottoms aligned
-lassign $mirror_p w l nf
-foreach {name x} {mpa 53.5 mpb 60.3 mcopy 67.1} { mos $name pmos $w $l $nf $x [expr {$row_b + $w}] bottom }
+lassign $mirror_p w l
+# PTAT mirror and the I0 copy, interdigitated
+mos_array mirror $mirror_fingers $w $l 60.3 [expr {$row_b + $w}] bottom
 foreach {name w l x} {mp1 2 0.13 30.5  mp2 4 0.13 32.8  mup 0.3 10 40.055  moff 2 0.13 48.5  mgoff 4 0.13 73.0} {
   mos $name pmos $w $l 1 $x [expr {$row_b + $w}] bottom
 }
 foreach name {mp1 mp2 moff mgoff} { gate_line $name 0.75 }
 gate_line mup
-gate_line {mpa mpb mcopy}
-foreach name {mp1 mp2 moff mpa mpb mcopy mgoff} { tie $name S $vdd_y }
+gate_line mirror
+foreach name {mp1 mp2 moff mirror mgoff} { tie $name S $vdd_y }
 tie mup D $vdd_y
-foreach name {mpa mpb mcopy} { strap $name D }
+foreach {name dy} {mpa -2 mpb 0 mcopy 2} { set strap_y($name) [net_strap mirror $name $dy] }
 # Give mup's stripes tabs, because at 0.3 um wide they fail the metal area rules.
 lassign [at mup xs] left right
 rect metal1 [expr {$left + 0.08}] [expr {[at mup yc] - 0.15}] [expr {$left - 0.5}] [expr {[at mup yc] + 0.15}]
@@ -411,32 +465,28 @@ foreach {net name} {en mp1 en_b mp2 en_buf moff en_buf mgoff} {
   drop $net [expr {[lindex [at $name xs] end] + 0.55}] [gate $name]
 }
 drop en_b 42.9 [gate mup]
-drop gate_p 54.2 [list [at mpa yc] 3] [gate mpa]
-drop base 60.3 [list [at mpb yc] 3]
-drop nmirror 67.1 [list [at mcopy yc] 3]
+drop gate_p 54.2 [list $strap_y(mpa) 3] [gate mirror]
+drop base 60.3 [list $strap_y(mpb) 3]
+drop nmirror 67.1 [list $strap_y(mcopy) 3]
 
-# stage sources, one row on one gate line
-set x 0.8
-foreach {name nf} $source_fingers {
-  set half [expr {$nf * ($source_l + 0.38) / 2.0}]
-  mos $name pmos $source_w $source_l $nf [expr {$x + $half}] $row_a top
-  set x [expr {$x + 2 * $half + 1.2}]
-}
-set right_edge [expr {max($x - 0.4, $ptat_vss_x + 1.5)}]
-gate_line [dict keys $source_fingers]
+# stage sources and the line diode, one interdigitated array on one gate line
+set half [expr {([tcl::mathop::+ {*}[dict values $source_fingers]]) * ($source_l + 0.38) / 2.0}]
+mos_array sources $source_fingers $source_w $source_l [expr {0.8 + $half}] $row_a top
+set right_edge [expr {max(2 * $half + 1.6, $ptat_vss_x + 1.5)}]
+gate_line sources
+tie sources S $vdd_y
 # Straps 1.25 um wide carry the reference currents, up to 2.6 mA, to ib1's column and the ib2 and ib3 pins.
-foreach name [dict keys $source_fingers] {
-  tie $name S $vdd_y
-  strap $name D 0 1.25
+foreach {name dy w} {ms2 -6 1.25 ms1 -3 1.25 ms3 0 1.25 msd 3 0.4} {
+  set strap_y([dict get $source_nets $name]) [net_strap sources $name $dy $w]
 }
-drop gline_d [middle msd] [list [at msd yc] 3]
-drop ib1 [middle ms1] [list [at ms1 yc] 3]
-drop ib2 [expr {[middle ms2] - 7.5}] [list [at ms2 yc] 3]
-drop ib3 [middle ms3] [list [at ms3 yc] 3]
+drop gline_d 1.7 [list $strap_y(gline_d) 3]
+drop ib1 11.7 [list $strap_y(ib1) 3]
+drop ib2 25.2 [list $strap_y(ib2) 3]
+drop ib3 57.6 [list $strap_y(ib3) 3]
 # ib2 and ib3 leave from their straps, so their tracks carry only the power-down switches' current.
-pin ib2 metal3 [expr {[middle ms2] - 7.5}] [at ms2 yc]
-pin ib3 metal3 [middle ms3] [at ms3 yc]
-drop gate_s [expr {[middle ms3] + 6}] [gate ms3]
+pin ib2 metal3 25.2 $strap_y(ib2)
+pin ib3 metal3 57.6 $strap_y(ib3)
+drop gate_s 63.6 [gate sources]
 
 # tap rails, and the well over both PMOS rows
 rail p 0 $right_edge $vss_y

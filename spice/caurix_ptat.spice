@@ -26,6 +26,13 @@ xq8m gate_p base emit8 vss npn13G2 Nx=1
 xq8n gate_p base emit8 vss npn13G2 Nx=1
 xq8o gate_p base emit8 vss npn13G2 Nx=1
 xq8p gate_p base emit8 vss npn13G2 Nx=1
+* dummies, one at each end of the three rows
+xqd1 vss vss vss vss npn13G2 Nx=1
+xqd2 vss vss vss vss npn13G2 Nx=1
+xqd3 vss vss vss vss npn13G2 Nx=1
+xqd4 vss vss vss vss npn13G2 Nx=1
+xqd5 vss vss vss vss npn13G2 Nx=1
+xqd6 vss vss vss vss npn13G2 Nx=1
 * about 0.91 kohm, I0 near 62 uA at 27 C and 42 uA at slow_cold
 xr0 emit8 vss vss rppd w=2u l=6.9u
 
