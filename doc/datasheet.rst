@@ -7,7 +7,7 @@ without emitter degeneration give about 22 dB of gain at typical. The first
 stage is sized so that one shunt stub at its base gives both the noise match
 and the input match. A PTAT generator with start-up biases every stage, and
 the enable pin powers the whole amplifier down between chirps, so that it
-draws a few microamperes in standby and wakes in about 80 ns.
+draws a few microamperes in standby and wakes within 80 ns.
 
 The core (Q1, its reference, the PTAT generator, start-up, enable buffer,
 stage sources and power-down switches) is drawn in Magic and used as
@@ -107,7 +107,7 @@ specification:
 Results
 -------
 
-These figures come from ``.ci/run`` on a fresh clone of commit 1a166b3 on
+These figures come from ``.ci/run`` on a fresh clone of commit 378f334 on
 2026-12-23, whose ``signoff run`` simulated the extracted core with stages 2
 and 3 and the networks as schematic and ended SIGNOFF PASS. Mismatch rows
 take the worst of 20 samples.
@@ -145,11 +145,11 @@ take the worst of 20 samples.
      - -18.66
    * - largest S11 with mismatch (dB)
      - ≤ -10
-     - -17.34
-     - -16.49
-     - -16.42
-     - -18.23
-     - -15.72
+     - -16.86
+     - -15.73
+     - -16.18
+     - -17.54
+     - -15.37
    * - largest S22, 76 to 81 GHz (dB)
      -
      - -7.53
@@ -180,11 +180,11 @@ take the worst of 20 samples.
      - 1.91
    * - smallest K with mismatch
      - ≥ 1.0001
-     - 4.48
-     - 10.1
-     - 2.23
-     - 4.58
-     - 1.80
+     - 4.56
+     - 10.0
+     - 2.27
+     - 4.71
+     - 1.84
    * - smallest mu, 1 to 200 GHz
      - ≥ 1.0001
      - 1.307
@@ -194,11 +194,11 @@ take the worst of 20 samples.
      - 1.251
    * - smallest mu with mismatch
      - ≥ 1.0001
-     - 1.285
+     - 1.294
      - 1.278
-     - 1.254
-     - 1.278
-     - 1.226
+     - 1.261
+     - 1.286
+     - 1.222
    * - 79 GHz tone gain in a transient after enable (dB)
      - ≥ 12
      - 22.96
@@ -211,7 +211,7 @@ The S22 row and the band edges of S21 and NF are read from the same runs'
 ``sparam`` and ``noise`` curves, and no limit applies to them. The output
 match is set for stability and gain, not for a return loss, so the next
 block should not rely on a 50 ohm source. At typical the tone gain over the
-20 mismatch samples spans 22.32 to 23.53 dB. The gain falls from fast to
+20 mismatch samples spans 21.92 to 23.34 dB. The gain falls from fast to
 slow by 14.1 dB, most of which is the devices' own speed over process and
 temperature (a sweep of every stage current by 0.8 and 1.2 on the schematic
 core, made while designing, moved the typical gain only from 22.1 to 24.6 dB).
@@ -250,15 +250,16 @@ core, made while designing, moved the typical gain only from 22.1 to 24.6 dB).
      - 42.2
      - 42.6
 
-Supply power while enabled, at typical over 20 mismatch samples, is 23.67 to
-29.21 mW against a limit of 40 mW. The stage currents are read at the
+Supply power while enabled, at typical over 20 mismatch samples, is 23.53 to
+26.82 mW against a limit of 40 mW. The stage currents are read at the
 series inductor of each collector feed in the ``sparam`` runs.
 
 Over mismatch the stage currents and I0 spread as below, from ``make
-spread`` on 2026-12-23 at commit 4b63a18: 20 samples at each corner on the
+spread`` on 2026-12-23 at commit dcaa038: 20 samples at each corner on the
 extracted core, each sigma relative to the mean of its samples. I0 is read
 as the PTAT voltage across its resistor, whose own mismatch we leave out.
-Twenty samples give a sigma only to about ±16% of itself.
+Twenty samples give a sigma only to about ±16% of itself, and from the
+kit's area draws we expect about 8.5% for each stage current.
 
 .. list-table:: Sigma over 20 mismatch samples (%), extracted core
    :header-rows: 1
@@ -270,29 +271,29 @@ Twenty samples give a sigma only to about ±16% of itself.
      - slow_cold
      - fast_slow_rc
    * - Ic1
-     - 6.70
-     - 5.77
-     - 6.87
-     - 6.76
-     - 6.87
+     - 9.43
+     - 8.65
+     - 9.71
+     - 9.43
+     - 9.70
    * - Ic2
-     - 10.68
-     - 9.41
-     - 11.23
-     - 10.93
-     - 11.32
+     - 6.30
+     - 5.67
+     - 6.54
+     - 6.38
+     - 6.56
    * - Ic3
-     - 9.75
-     - 8.71
-     - 10.19
-     - 9.92
-     - 10.24
+     - 6.14
+     - 5.47
+     - 6.50
+     - 6.28
+     - 6.55
    * - I0
-     - 3.62
-     - 3.62
-     - 3.60
-     - 3.71
-     - 3.59
+     - 2.87
+     - 2.88
+     - 2.86
+     - 2.93
+     - 2.85
 
 Noise parameters of the first stage
 -----------------------------------
@@ -388,7 +389,9 @@ model's IP1dB, in a transient of the same length. On 2026-12-23, at commit
 4b63a18, the model's IP1dB at typical was -20.92 dBm and the transistors
 compressed there by 0.76 dB against the model's 1 dB, within the 1 dB we
 asked of the model. The same check at commit c10c97f, before the core was
-redrawn for current density, gave 0.76 dB at -21.01 dBm. The check runs at
+redrawn for current density, gave 0.76 dB at -21.01 dBm. The later redraw
+that interdigitated the sources left every nominal RF figure and the model
+rows unchanged (``.ci/run`` at commit 378f334), so we did not run it again. The check runs at
 typical only. It is not a CI row.
 
 Power-down and wake-up
@@ -418,11 +421,11 @@ supply current is leakage only.
      - 2.04
    * - wake-up (ns)
      - ≤ 200
-     - 68.0
-     - 78.7
-     - 62.7
-     - 80.0
-     - 69.2
+     - 67.5
+     - 78.0
+     - 62.4
+     - 79.4
+     - 68.8
    * - stage current error after a slow supply ramp (%)
      - ≤ 2
      - 0.0
@@ -434,7 +437,7 @@ supply current is leakage only.
 Wake-up runs from the enable edge until every stage's collector current
 stays within 2% of its final value. The currents rise together about 40 ns
 after the edge, once the PTAT generator has started and the gate lines have
-slewed, and settle within 80.0 ns at every corner. After a slow supply ramp
+slewed, and settle within 80 ns at every corner. After a slow supply ramp
 the stage currents equal those after an enable cycle, so the start-up
 circuit leaves no second operating point.
 
@@ -556,7 +559,7 @@ Comparison
 The W-band LNA of "A W-band LNA in 0.18-um SiGe BiCMOS" (Sections III and
 IV) is a five-stage amplifier with the same first-stage method. Its figures
 are measured on silicon. Ours are simulated at typical in the CI run at
-commit 1a166b3 named above (the IP1dB from the model bench of that run), so
+commit 378f334 named above (the IP1dB from the model bench of that run), so
 the table shows where the design stands, not a like-for-like result.
 
 .. list-table::
@@ -582,10 +585,10 @@ the table shows where the design stands, not a like-for-like result.
      - -20.9 dBm at 79 GHz (model)
    * - supply
      - 35 mA from 1.8 V (63 mW)
-     - 20 to 24 mA from 1.2 V (23.7 to 29.2 mW over 20 samples)
+     - 20 to 22 mA from 1.2 V (23.5 to 26.8 mW over 20 samples)
    * - power-down
      - none described
-     - 0.81 uA at 125 C, wake-up 68 ns
+     - 0.81 uA at 125 C, wake-up 67.5 ns
 
 Our networks are lumped models with a Q of 15 and no EM simulation, where
 the reference used slow-wave coplanar lines, and our noise figure comes
@@ -610,7 +613,7 @@ What these figures leave out
   take them to come from iterates of the gmin stepping. The feeds are not
   drawn, and we have not checked their current density, which whoever
   draws stages 2 and 3 must do: at the hot fast crossings each feed carries
-  about 10 mA (``make crossings`` at commit 4b63a18,
+  about 10 mA (``make crossings`` at commit dcaa038,
   ``doc/design_review.rst``, Crossings). The routes of the drawn core were
   compared by hand with the kit's current densities at that crossing
   (``doc/design_review.rst``, Current density in the drawn core).

@@ -84,7 +84,7 @@ present design are in the README.
      - Built after the first landing. The fit gives re of 3.9 to 6.5 ohm a
        stage, and the model's gain at 79 GHz is within 0.146 dB of the
        transistors' at every corner (0.085 dB at typical), in ``.ci/run`` on
-       a fresh clone of commit 1a166b3.
+       a fresh clone of commit 378f334.
    * - R8
      - A stage nets about 6 dB, not 8 dB.
      - degrades margin
@@ -116,7 +116,7 @@ Review of the first landing
 The first landing was run again with 20 mismatch samples at every corner and
 at three crossings, and its plan was read once more. Eight findings came out
 (L1 to L8), and the plan was fixed before the work below. Figures in the last
-column come from ``.ci/run`` on a fresh clone of commit 1a166b3 on
+column come from ``.ci/run`` on a fresh clone of commit 378f334 on
 2026-12-23, which simulated the extracted core with the rest as schematic,
 unless the line says otherwise. They are the README's figures.
 
@@ -139,14 +139,14 @@ unless the line says otherwise. They are the README's figures.
        a stage (ratio 4); input network set for S11 well under -13.5 dB at
        every corner.
      - ``input_match_mismatch``, 20 samples at every corner
-     - Worst sample -15.72 dB (fast_slow_rc); nominal -17.83 to -20.58 dB.
+     - Worst sample -15.37 dB (fast_slow_rc); nominal -17.83 to -20.58 dB.
    * - L2
      - K and mu at fast_slow_rc were 1.006 and fell to 0.73 over mismatch.
      - can oscillate
      - The crossing is a locked corner; split devices; first interstage
        base arm shortened for the extracted core's wiring.
      - ``stability_k_mismatch``, ``stability_mu_mismatch``
-     - Worst sample at fast_slow_rc K 1.80, mu 1.226; nominal 1.91 and 1.251.
+     - Worst sample at fast_slow_rc K 1.84, mu 1.222; nominal 1.91 and 1.251.
        The plan's nominal target of 1.2 is met for both.
    * - L3
      - Ic1 over I0 moved from 64 to 81 over the corners, so the gain spanned
@@ -165,11 +165,11 @@ unless the line says otherwise. They are the README's figures.
      - blocks three rows
      - Two reference units a stage; S11 and stability held by nominal margin.
      - ``power``, ``standby``, ``wakeup``
-     - Power 23.67 to 29.21 mW over 20 samples; standby 2.04 uA at fast and
-       125 C; wake-up 80.0 ns at slow_cold. Over 20 samples on the extracted
-       core the stage currents spread with sigmas of 5.8 to 11.3% and the
-       PTAT voltage with 3.6% (``make spread`` at commit 4b63a18), against
-       about 9% expected.
+     - Power 23.53 to 26.82 mW over 20 samples; standby 2.04 uA at fast and
+       125 C; wake-up 79.4 ns at slow_cold. Over 20 samples on the extracted
+       core the stage currents spread with sigmas of 5.5 to 9.7% and the
+       PTAT voltage with 2.9% (``make spread`` at commit dcaa038), against
+       about 8.5% expected.
    * - L5
      - Split devices lose their probes, so every guarded bench would print
        nothing on the extracted core.
@@ -187,7 +187,8 @@ unless the line says otherwise. They are the README's figures.
      - ``stage1_match``, ``sparam``
      - Both run with the leads. The extraction gave 0.23 fF between b1 and
        c1 after Q1's wiring was redrawn, against 1.21 fF in the first cut,
-       and 0.26 fF after the redraw for current density (commit 4b63a18).
+       and 0.26 fF after the redraws for current density and interdigitation
+       (commit 378f334).
    * - L7
      - Splitting detunes every collector.
      - blocks the mismatch rows
@@ -204,18 +205,19 @@ unless the line says otherwise. They are the README's figures.
      - Rows of our own on each stage's K and mu in place, 20 samples at fast
        and fast_slow_rc.
      - ``stage1_k`` to ``stage3_mu`` in ``signoff/caurix.toml``
-     - Worst stage 1 mu 1.057 (fast); every other stage figure at least
-       1.122.
+     - Worst stage 1 mu 1.087 (fast); every other stage figure at least
+       1.130.
 
 Crossings
 ---------
 
 ``make crossings`` ran the short benches once, without mismatch, at four
-crossings that the locked corners leave out, on 2026-12-23 at commit 4b63a18
-with the extracted core (the core as redrawn for current density, below).
-Every binding row held. The stretch noise figure missed at slow_fast_rc
-(6.62 dB), as it does at slow. The same run at commit 18deaa9, before the
-redraw, gave gain and S11 within 0.1 and 0.4 dB of these.
+crossings that the locked corners leave out, on 2026-12-23 at commit dcaa038
+with the extracted core (the core as redrawn for current density, below, and
+with its sources interdigitated). Every binding row held. The stretch noise
+figure missed at slow_fast_rc (6.62 dB), as it does at slow. The same run at
+commit 18deaa9, before both redraws, gave gain and S11 within 0.1 and 0.4 dB
+of these.
 
 .. list-table::
    :header-rows: 1
@@ -234,7 +236,7 @@ redraw, gave gain and S11 within 0.1 and 0.4 dB of these.
      - 4.72
      - 5.10, 1.326
      - 1.99
-     - 66.9
+     - 66.4
      - 0
    * - ff, 1.26 V, 125 C, bcs passives
      - 25.61
@@ -242,7 +244,7 @@ redraw, gave gain and S11 within 0.1 and 0.4 dB of these.
      - 4.68
      - 5.09, 1.326
      - 2.04
-     - 63.8
+     - 63.4
      - 0
    * - ss, 1.14 V, 125 C, bcs passives
      - 15.11
@@ -250,7 +252,7 @@ redraw, gave gain and S11 within 0.1 and 0.4 dB of these.
      - 6.62
      - 13.6, 1.338
      - 0.37
-     - 73.0
+     - 72.2
      - 0
    * - ss, 1.14 V, -40 C, bcs passives
      - 19.20
@@ -258,7 +260,7 @@ redraw, gave gain and S11 within 0.1 and 0.4 dB of these.
      - 4.38
      - 5.93, 1.324
      - 0.37
-     - 72.5
+     - 71.8
      - 0
 
 At the hot fast crossings the stages draw the most: Ic1 6.80 mA and Ic2 and
@@ -276,7 +278,7 @@ route of the drawn core that carries more than 0.5 mA with the maximum
 current densities of the SG13G2 Process Specification (section 2.15: 1 mA/um
 on metal1, 2 mA/um on metal2 to metal5, 0.4 mA a via). The currents are
 those of the fast crossing at 1.26 V and 125 C in the ``make crossings`` run
-at commit 4b63a18, the largest we found: Ic1 6.80 mA, and a reference
+at commit dcaa038, the largest we found: Ic1 6.80 mA, and a reference
 current of about a quarter of each stage current. The widths are those that
 ``layout/core.tcl`` draws. The figures below were worked by hand from these
 two sources. The first drawn core failed this comparison
@@ -317,20 +319,24 @@ two sources. The first drawn core failed this comparison
      - 1.70
      - metal3 and metal4, 1.25 um; 9 vias a layer
      - 2.5; 3.6
-   * - stage 2 source strap, pin side
-     - 2.06
+   * - ib1 strap along the source array, right of its column
+     - 1.42
      - metal3, 1.25 um
      - 2.5
-   * - stage 3 source strap, each half
-     - 1.28
+   * - ib2 strap, right of its pin
+     - 1.58
      - metal3, 1.25 um
      - 2.5
-   * - source tie, one stripe
-     - 0.18
+   * - ib3 strap, left of its pin
+     - 2.22
+     - metal3, 1.25 um
+     - 2.5
+   * - source tie, one stripe of two fingers
+     - 0.19
      - metal2, 0.2 um
      - 0.6
-   * - source drain via, one stripe
-     - 0.18
+   * - source drain via, one stripe of two fingers
+     - 0.19
      - 1 via
      - 0.4
    * - vdd rail at its pin
@@ -399,6 +405,6 @@ The best figure is 6.40 dB, 0.40 dB over the row. NFmin at slow moved only
 from 5.43 to 5.23 dB over that whole current range, and no network change
 can take the noise figure under NFmin, so we count the row out of reach on
 this device at 125 C. The design as built gives 6.51 dB at slow on the
-extracted core (``.ci/run`` at commit 1a166b3; 6.50 dB before the core was
+extracted core (``.ci/run`` at commit 378f334; 6.50 dB before the core was
 redrawn for current density), and the row stays in ``signoff/pending`` with
 that figure.

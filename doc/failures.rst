@@ -42,8 +42,8 @@ One-emitter reference spread every stage current by 15%
   samples S11 reached -6.5 dB at fast and the amplifier's mu 0.73 at
   fast_slow_rc. Every HBT is now a repeated ``Nx=1`` instance, as drawn, and
   each stage copies two reference units (ratio 4), which brings the stage
-  current sigma to about 9% (``make spread``: 5.8 to 11.3% over 20 samples
-  at each corner).
+  current sigma to about 8.5% (``make spread`` at commit dcaa038: 5.5 to
+  9.7% over 20 samples at each corner).
 
 Copy ratio moved 12% over the corners
   Ic1 over I0 ran from 64 (slow) to 81 (fast_slow_rc), so the stage currents
@@ -96,6 +96,21 @@ Core routes over the kit's current density
   via stack along each column, added 2.9 fF to c1 and cost 0.3 dB of gain;
   the stack at the column's middle adds 1.8 fF and costs 0.1 dB
   (``make shift`` while designing).
+
+Sources and PTAT pair drawn apart from the plan
+  The first drawn core placed the line diode and the three stage sources as
+  four separate blocks across 69 um, the PTAT mirror as three, and the PTAT
+  pair with no dummies, where the plan asked for interdigitated sources and
+  mirror and a dummied pair. A gradient across the row would then have moved
+  each stage current on its own, which the kit's mismatch model cannot show.
+  The sources are now one array whose drain stripes are dealt out by
+  ``interleave`` in ``layout/core.tcl``, the mirror another, and each PTAT
+  row has a dummy at both ends. The nominal RF figures on the extracted core
+  did not move, and the wake-up fell by 0.4 to 0.7 ns (``make shift``). The
+  extracted netlist names its devices anew, so the mismatch samples drew
+  again: the stage current sigmas went from 6.7, 10.7 and 9.8% to 9.4, 6.3
+  and 6.1% at typical (``make spread``), which shows how loosely 20 samples
+  fix a sigma.
 
 RF networks
 -----------

@@ -25,37 +25,37 @@ The macro has no clocked logic. The enable buffer is two inverters built from tr
 
 ## Results
 
-Every figure in this section comes from one run unless it says otherwise: `.ci/run` on a fresh clone of commit 1a166b3 on 2026-12-23, with an empty HOME, which took 1037 s on 8 cores. The commits after it changed only documents, the wording of `signoff/pending` and `scripts/shift.tcl`, which CI does not run. Its `signoff run signoff/caurix.toml` simulated the extracted core with stages 2 and 3 and the networks as schematic (the command labels such a netlist "schematic"), at the five corners of the locked limits, and ended SIGNOFF PASS. The same run's `signoff run signoff/core.toml` ended SIGNOFF PASS: zero DRC errors, an LVS match and the core's start-up row at every corner. Only SIGNOFF PASS is signed off. The stretch noise figure row is missed at slow and stands in `signoff/pending` with its best figure.
+Every figure in this section comes from one run unless it says otherwise: `.ci/run` on a fresh clone of commit 378f334 on 2026-12-23, with an empty HOME, which took 1117 s on 8 cores. The commit after it changed only documents. That run's `signoff run signoff/caurix.toml` simulated the extracted core with stages 2 and 3 and the networks as schematic (the command labels such a netlist "schematic"), at the five corners of the locked limits, and ended SIGNOFF PASS. The same run's `signoff run signoff/core.toml` ended SIGNOFF PASS: zero DRC errors, an LVS match and the core's start-up row at every corner. Only SIGNOFF PASS is signed off. The stretch noise figure row is missed at slow and stands in `signoff/pending` with its best figure.
 
 | row | limit | typical | slow | fast | slow_cold | fast_slow_rc |
 | --- | --- | --- | --- | --- | --- | --- |
 | gain, smallest S21 76 to 81 GHz (dB) | ≥ 12 | 22.42 | 14.98 | 29.11 | 18.64 | 28.41 |
 | input_match, largest S11 76 to 81 GHz (dB) | ≤ -10 | -19.56 | -17.83 | -19.40 | -20.58 | -18.66 |
-| input_match_mismatch, worst of 20 samples (dB) | ≤ -10 | -17.34 | -16.49 | -16.42 | -18.23 | -15.72 |
+| input_match_mismatch, worst of 20 samples (dB) | ≤ -10 | -16.86 | -15.73 | -16.18 | -17.54 | -15.37 |
 | noise_figure at 79 GHz (dB) | ≤ 8 | 4.37 | 6.51 | 3.01 | 4.33 | 2.96 |
 | stability_k, smallest K 1 to 200 GHz | ≥ 1.0001 | 4.67 | 10.4 | 2.36 | 4.87 | 1.91 |
-| stability_k_mismatch, worst of 20 samples | ≥ 1.0001 | 4.48 | 10.1 | 2.23 | 4.58 | 1.80 |
+| stability_k_mismatch, worst of 20 samples | ≥ 1.0001 | 4.56 | 10.0 | 2.27 | 4.71 | 1.84 |
 | stability_mu, smallest mu 1 to 200 GHz | ≥ 1.0001 | 1.307 | 1.279 | 1.271 | 1.299 | 1.251 |
-| stability_mu_mismatch, worst of 20 samples | ≥ 1.0001 | 1.285 | 1.278 | 1.254 | 1.278 | 1.226 |
-| supply_power (mW), 20 samples | ≤ 40 | 23.67 to 29.21 | | | | |
+| stability_mu_mismatch, worst of 20 samples | ≥ 1.0001 | 1.294 | 1.278 | 1.261 | 1.286 | 1.222 |
+| supply_power (mW), 20 samples | ≤ 40 | 23.53 to 26.82 | | | | |
 | standby_current at 125 C (uA) | ≤ 5 | 0.81 | 0.37 | 2.04 | 0.37 | 2.04 |
-| wakeup (ns) | ≤ 200 | 68.0 | 78.7 | 62.7 | 80.0 | 69.2 |
+| wakeup (ns) | ≤ 200 | 67.5 | 78.0 | 62.4 | 79.4 | 68.8 |
 | startup, worst stage current error (%) | ≤ 2 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| function_typical, tone gain (dB), 20 samples | ≥ 12 | 22.32 to 23.53 | | | | |
+| function_typical, tone gain (dB), 20 samples | ≥ 12 | 21.92 to 23.34 | | | | |
 | function, tone gain (dB) | ≥ 12 | 22.96 | 15.54 | 29.66 | 19.18 | 28.96 |
 | model_agreement, model against transistors at 79 GHz (dB) | ≤ 1 | 0.0845 | 0.0063 | 0.1461 | 0.0439 | 0.1212 |
 | noise_figure_stretch (dB), stretch | ≤ 6 | 4.37 | 6.51 (missed) | 3.01 | 4.33 | 2.96 |
 | compression_stretch, input 1 dB compression from the model (dBm), stretch | ≥ -30 | -20.92 | -14.03 | -27.30 | -21.21 | -27.56 |
 
-Since the previous CI run (commit c10c97f) the core was redrawn for current density (see Layout). Against that run the gain fell by 0.07 to 0.12 dB, the largest in-band S11 fell by 0.15 to 0.54 dB, the noise figure rose by at most 0.014 dB and the wake-up by at most 0.2 ns. The mismatch rows drew the same samples: each row's worst is the same sample as before.
+Since the CI run at commit c10c97f the core was redrawn twice (see Layout): for current density, then with its sources and PTAT mirror interdigitated and dummies beside the PTAT pair. Against that run the gain fell by 0.07 to 0.12 dB, the largest in-band S11 fell by 0.15 to 0.54 dB, the noise figure rose by at most 0.014 dB and the wake-up fell by 0.3 to 0.6 ns. A CI run at commit 1a166b3, between the two redraws, gave the same nominal figures as this one except the wake-up. The second redraw renamed the extracted devices, so the mismatch rows drew new samples. Their worst figures moved by up to 0.8 dB in S11, 0.13 in K and 0.01 in mu, with every sample still met.
 
 We hold each stage's own K and mu, with its neighbours in place, above 1 in every sample at the two fast corners, because a loop around one stage need not reach the ports. These are rows of our own in `signoff/caurix.toml`, and the same run gave these worst samples:
 
 | stage | K, fast | mu, fast | K, fast_slow_rc | mu, fast_slow_rc |
 | --- | --- | --- | --- | --- |
-| 1 | 1.489 | 1.057 | 1.581 | 1.084 |
-| 2 | 1.388 | 1.210 | 1.632 | 1.126 |
-| 3 | 1.231 | 1.139 | 1.212 | 1.122 |
+| 1 | 1.572 | 1.087 | 1.565 | 1.087 |
+| 2 | 1.544 | 1.215 | 1.662 | 1.130 |
+| 3 | 1.239 | 1.149 | 1.221 | 1.131 |
 
 The idle output peak that `power` prints stayed below 3e-7 mV in all 20 samples, so no stage oscillates after the enable edge. Three planted faults, each a patch applied to a copy, were caught. The start-up fault (`tests/faults/startup_sense_gate.patch`) left the bias dead at every corner. The stage-bias fault (`tests/faults/stage_bias.patch`, stage 2's source cut from 27 fingers to 7 in the schematic and the layout) failed the gain row. The layout fault (`tests/faults/core_mirror_swap.patch`) failed LVS in the core's run.
 
@@ -69,19 +69,19 @@ Stage currents at the collector feeds and the PTAT voltage, from the operating p
 | slow_cold | 2.79 | 4.15 | 4.17 | 42.2 |
 | fast_slow_rc | 3.28 | 4.94 | 4.97 | 42.6 |
 
-Over mismatch, `make spread` (20 samples at each corner on the extracted core, run on 2026-12-23 at commit 4b63a18) gives these sigmas, each relative to the mean of its samples. The same 100 samples are drawn in CI's mismatch rows:
+Over mismatch, `make spread` (20 samples at each corner on the extracted core, run on 2026-12-23 at commit dcaa038) gives these sigmas, each relative to the mean of its samples. CI's mismatch rows draw the same 100 samples:
 
 | corner | Ic1 | Ic2 | Ic3 | PTAT voltage, so I0 |
 | --- | --- | --- | --- | --- |
-| typical | 6.70% | 10.68% | 9.75% | 3.62% |
-| slow | 5.77% | 9.41% | 8.71% | 3.62% |
-| fast | 6.87% | 11.23% | 10.19% | 3.60% |
-| slow_cold | 6.76% | 10.93% | 9.92% | 3.71% |
-| fast_slow_rc | 6.87% | 11.32% | 10.24% | 3.59% |
+| typical | 9.43% | 6.30% | 6.14% | 2.87% |
+| slow | 8.65% | 5.67% | 5.47% | 2.88% |
+| fast | 9.71% | 6.54% | 6.50% | 2.86% |
+| slow_cold | 9.43% | 6.38% | 6.28% | 2.93% |
+| fast_slow_rc | 9.70% | 6.56% | 6.55% | 2.85% |
 
-The PTAT voltage is I0 times the PTAT resistor, a 2 by 6.9 um `rppd` whose own mismatch we leave out. The area draws of a stage's eight devices against its two-device reference give a ratio sigma of 7.9%, and the samples show about 3 to 5% that the three stages share (from the covariance of Ic2 and Ic3), mostly I0, so we expect about 9%. Twenty samples measure a sigma only to about ±16% of itself: the schematic core's own draws, in a run of the same benches made while designing, gave 9.2%, 9.9% and 8.2% for Ic1 to Ic3 at typical.
+The PTAT voltage is I0 times the PTAT resistor, a 2 by 6.9 um `rppd` whose own mismatch we leave out. The area draws of a stage's eight devices against its two-device reference give a ratio sigma of 7.9%, and I0 adds about 3% to every stage, so we expect about 8.5%. Twenty samples measure a sigma only to about ±16% of itself, and a redrawn core draws new samples, because the extraction names its devices anew: the same run at commit 4b63a18, before the sources were interdigitated, gave 6.70%, 10.68%, 9.75% and 3.62% at typical, and the schematic core's own draws, in a run made while designing, 9.2%, 9.9% and 8.2% for Ic1 to Ic3.
 
-`make shift` runs `sparam`, `noise`, `stability` and `wakeup` at the five corners without samples, once on the schematic core and once on the extracted core, and prints each row's figure on both. From its run on 2026-12-23 at commit 4b63a18, at typical and at each row's worst corner on the extracted core:
+`make shift` runs `sparam`, `noise`, `stability` and `wakeup` at the five corners without samples, once on the schematic core and once on the extracted core, and prints each row's figure on both. From its run on 2026-12-23 at commit dcaa038, at typical and at each row's worst corner on the extracted core:
 
 | figure | typical: schematic | extracted | shift | worst corner | schematic | extracted | shift |
 | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -90,9 +90,9 @@ The PTAT voltage is I0 times the PTAT resistor, a 2 by 6.9 um `rppd` whose own m
 | NF at 79 GHz (dB) | 4.40 | 4.37 | -0.03 | slow | 6.50 | 6.51 | +0.01 |
 | smallest K | 4.24 | 4.67 | +0.43 | fast_slow_rc | 1.65 | 1.91 | +0.26 |
 | smallest mu | 1.305 | 1.307 | +0.002 | fast_slow_rc | 1.247 | 1.251 | +0.004 |
-| wake-up (ns) | 62.9 | 68.0 | +5.1 | slow_cold | 73.3 | 80.0 | +6.7 |
+| wake-up (ns) | 62.9 | 67.5 | +4.6 | slow_cold | 73.3 | 79.4 | +6.1 |
 
-Over all five corners the extraction costs 0.47 to 0.75 dB of gain, moves the largest in-band S11 by -0.65 to +2.59 dB, moves the noise figure by -0.06 to +0.01 dB, raises K by 0.26 to 0.61, leaves mu within 0.004 and slows the wake-up by 3.3 to 8.1 ns. The extracted core adds wiring capacitance and resistance at Q1's pins and on the gate lines. We have not split the shifts among them.
+Over all five corners the extraction costs 0.47 to 0.75 dB of gain, moves the largest in-band S11 by -0.65 to +2.59 dB, moves the noise figure by -0.06 to +0.01 dB, raises K by 0.26 to 0.61, leaves mu within 0.004 and slows the wake-up by 2.9 to 7.4 ns. The extracted core adds wiring capacitance and resistance at Q1's pins and on the gate lines. We have not split the shifts among them.
 
 The gain spans 15.0 dB (slow) to 29.1 dB (fast), a spread of 14.1 dB. Most of that spread is the devices' own speed over process and temperature. A sweep made while designing, with every stage source scaled by 0.8 and by 1.2 on the schematic core, moved the in-band gain at typical only from 22.1 to 24.6 dB.
 
@@ -116,7 +116,7 @@ The input pad and its shunt inductor `L_pad` (58 pH) look like 50 ohm at 79 GHz.
 
 Between stages a T network matches each collector to the next base. The collector is fed through a shunt inductor to a supply node of its own, which has its own bank of small MIM units (near series resonance at 79 GHz), its own `rsil` feed and a series R-C damper. The next base is biased through a shunt inductor whose far end is bypassed. No resistor carries collector current.
 
-Every stage is eight unit npn13G2 (`Nx=1`), exactly as drawn, because the kit draws one area factor for each instance with a sigma of 10%. Each stage copies a reference of two unit devices (ratio 4), which drives the base through a ballast `R_b`, and a resistor of 4·R_b sits in the reference's own base lead, so both base-current drops cancel whatever beta is. The stage currents then spread with a sigma near 9% over mismatch (see Results).
+Every stage is eight unit npn13G2 (`Nx=1`), exactly as drawn, because the kit draws one area factor for each instance with a sigma of 10%. Each stage copies a reference of two unit devices (ratio 4), which drives the base through a ballast `R_b`, and a resistor of 4·R_b sits in the reference's own base lead, so both base-current drops cancel whatever beta is. The stage currents then spread with a sigma near 8.5% over mismatch (see Results).
 
 The PTAT cell is a 2:16 pair of unit devices under a PMOS mirror, with I0 = VT ln 8 / R near 60 uA at typical. A PMOS copy of I0 feeds a degenerated NMOS mirror of equal 5 um fingers, which sinks about 125 uA from the stage gate line. The line's diode and the three stage sources all use 18 um fingers, and the diode's drain sits one unit resistor above its gate, so its drain voltage is near the sources'. Together these hold the ratio of Ic1 to I0 within 63 to 74 over the five corners, against 64 to 81 before, in an operating-point run of the schematic made while designing. With `en` low both gate lines go to `vdd`, the start-up is cut and NMOS switches pull every reference node, and so every base, to `vss`. No switch sits in series with a collector.
 
@@ -126,7 +126,7 @@ Each bench reads a stage's current at the series inductor of its collector feed 
 
 ### Layout
 
-`layout/core.tcl` draws the core (88.4 by 76.9 um) from the kit's generators, with every npn13G2 taken from the kit's one-emitter cell. Q1 is a 2 by 4 block whose collectors rise to a metal5 bar that leaves at the left edge, while its base strips join at the far end, next to its reference pair, so b1 and c1 never cross (0.26 fF between them in the extraction at commit 4b63a18). Pin b1 therefore sits inside the core, at its reference pair, and is reached from above, as are the pins ib2 and ib3 on their sources' drain straps. Every route that carries more than 0.5 mA is sized for the process specification's current densities at the hottest and fastest crossing (`doc/design_review.rst`, Current density in the drawn core). The PTAT pair is a 3 by 6 array whose two centroids coincide, without dummies. The line diode and the three sources stand on one row under one gate line. `make layout` writes `build/layout/caurix_core.gds`.
+`layout/core.tcl` draws the core (101.8 by 76.9 um) from the kit's generators, with every npn13G2 taken from the kit's one-emitter cell. Q1 is a 2 by 4 block whose collectors rise to a metal5 bar that leaves at the left edge, while its base strips join at the far end, next to its reference pair, so b1 and c1 never cross (0.26 fF between them in the extraction at commit 4b63a18). Pin b1 therefore sits inside the core, at its reference pair, and is reached from above, as are the pins ib2 and ib3 on their sources' drain straps. Every route that carries more than 0.5 mA is sized for the process specification's current densities at the hottest and fastest crossing (`doc/design_review.rst`, Current density in the drawn core). The PTAT pair is a 3 by 6 array whose two centroids coincide, with a dummy device at each end of its three rows (base, collector and emitter at `vss`). The stage gate line's diode and the three stage sources are one interdigitated PMOS array of 74 fingers on one gate line: each drain stripe belongs to one device, the stripes spread evenly along the array, and each device's centroid lies within 1.1 um of the array's middle. The PTAT mirror and the I0 copy are one 12-finger array in the order copy, mpa, mpb, copy, mpb, mpa, copy. The NMOS mirror is not interdigitated, because its two devices share no terminal but the gate: each has its own source degeneration. `make layout` writes `build/layout/caurix_core.gds`.
 
 ## Use
 
