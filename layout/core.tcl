@@ -120,14 +120,16 @@ proc gate_bar {name {left 0} {right 0}} {
   }
   dict set ::device($name) bar [expr {($y1 + $y2) / 2.0}]
 }
-# metal3 strap across the device, via2 on one kind of stripe
-proc strap {name kind {dy 0} {w 0.4}} {
+# metal3 strap across the device at dy from its middle, via2 on the stripes at vias
+proc strap_over {name vias dy w} {
   set y [grid [expr {[at $name yc] + $dy}]]
   set xs [at $name xs]
   rect metal3 [expr {[lindex $xs 0] - 0.2}] [expr {$y - $w / 2.0}] [expr {[lindex $xs end] + 0.2}] [expr {$y + $w / 2.0}]
-  foreach x [stripes $name $kind] { rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}] }
+  foreach x $vias { rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}] }
   return $y
 }
+# strap with via2 on one kind of stripe
+proc strap {name kind {dy 0}} { return [strap_over $name [stripes $name $kind] $dy 0.4] }
 # drain stripes of an interdigitated array, left to right
 # The end stripes serve one finger each, so they go to the two devices with an odd finger count, or both
 # to the last device when none is odd. The rest spread evenly, mirrored about the middle on ties.
@@ -158,16 +160,9 @@ proc mos_array {name fingers w l x y pads} {
   set pattern [interleave $fingers]
   mos $name pmos $w $l [expr {2 * ([llength $pattern] - 1)}] $x $y $pads
   foreach device $pattern x [stripes $name D] { dict lappend ::device($name) $device $x }
-  return $pattern
 }
-# metal3 strap across an array at dy from its middle, via2 on one device's drain stripes
-proc net_strap {name device dy {w 0.4}} {
-  set y [grid [expr {[at $name yc] + $dy}]]
-  set xs [at $name xs]
-  rect metal3 [expr {[lindex $xs 0] - 0.2}] [expr {$y - $w / 2.0}] [expr {[lindex $xs end] + 0.2}] [expr {$y + $w / 2.0}]
-  foreach x [at $name $device] { rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}] }
-  return $y
-}
+# strap across an array with via2 on one device's drain stripes
+proc net_strap {name device dy {w 0.4}} { return [strap_over $name [at $name $device] $dy $w] }
 # one kind of stripe carried on metal2 to a rail at yr
 proc tie {name kind yr} {
   foreach x [stripes $name $kind] { rect metal2 [expr {$x - 0.1}] [at $name yc] [expr {$x + 0.1}] $yr }
