@@ -6,18 +6,9 @@ cd $scratch::root
 set out build/compression
 file mkdir $out
 
-proc value {path name} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    set found [regexp -all -inline -line "^$name = (\[-+0-9.eE\]+)\\s*$" $text]
-    if {[llength $found] == 0} { scratch::fail "no $name in $path" }
-    return [lindex $found end]
-}
-
 # the model's IP1dB
 scratch::simulate signoff/caurix.toml model typical 1 $out/model $out/model.log
-set ip1db [value $out/model/spec/model/typical/command.log ip1db_dbm]
+set ip1db [scratch::value $out/model/spec/model/typical/command.log ip1db_dbm]
 
 # the transistors at that drive
 scratch::config $out/check.toml model/compression.tcl typical {[[bench]]
@@ -36,7 +27,7 @@ about = "transistor gain compression at the model's IP1dB, 1 dB predicted"} \
 
 scratch::simulate $out/check.toml compression typical 1 $out/check $out/check.log
 set run [scratch::run $out/check compression typical]
-set compression [value $run/run.log compression_db]
+set compression [scratch::value $run/run.log compression_db]
 
 set result [format "model IP1dB %.2f dBm at typical; transistor compression there %.2f dB, model 1 dB" $ip1db $compression]
 set handle [open $out/result.txt w]

@@ -97,6 +97,17 @@ proc scratch::run {out bench run} {
     return $dir
 }
 
+# last "NAME = number" line that a run printed in the file at PATH
+proc scratch::value {path name} {
+    variable root
+    set handle [open [file join $root $path]]
+    set text [read $handle]
+    close $handle
+    set found [regexp -all -inline -line "^$name = (\[-+0-9.eE\]+)\\s*\$" $text]
+    if {[llength $found] == 0} { fail "no $name in $path" }
+    return [lindex $found end]
+}
+
 # data file with COLUMNS finite numbers on each of at least two lines
 proc scratch::curve {path columns} {
     variable root

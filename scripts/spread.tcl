@@ -17,16 +17,8 @@ puts [format "%-14s %-8s %9s %9s %9s %9s" corner figure mean sigma% least greate
 foreach corner $corners {
     foreach figure $figures { set list($figure) {} }
     for {set sample 1} {$sample <= $samples} {incr sample} {
-        set dir [scratch::run $out/sim sparam ${corner}_sample_$sample]
-        set handle [open [file join $dir run.log]]
-        set text [read $handle]
-        close $handle
-        foreach figure $figures {
-            if {![regexp "\\m$figure = (\\S+)" $text -> value] || ![string is double -strict $value]} {
-                scratch::fail "no $figure in [file join $dir run.log]"
-            }
-            lappend list($figure) $value
-        }
+        set log [file join [scratch::run $out/sim sparam ${corner}_sample_$sample] run.log]
+        foreach figure $figures { lappend list($figure) [scratch::value $log $figure] }
     }
     foreach figure $figures {
         set mean [expr {[tcl::mathop::+ {*}$list($figure)] / double($samples)}]
