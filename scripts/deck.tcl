@@ -57,6 +57,11 @@ proc deck::prepare {deckpath corner dir} {
     }
     puts $out ".temp [dict get $fields temp]"
     puts $out ".param vdd=[dict get $fields vdd]"
+    if {[dict exists $fields params]} {
+        foreach {- name value} [regexp -all -inline {(\w+)\s*=\s*([^,\s\}]+)} [dict get $fields params]] {
+            puts $out ".param $name=$value"
+        }
+    }
     foreach cell {inductor pad stage ptat startup enable core} {
         puts $out ".include [file join $root spice caurix_$cell.spice]"
     }
