@@ -155,9 +155,6 @@ if run_ok
   let s11_db = s11db[6]
   let s11_band_db = vecmax(s11db)
   print s11_db s11_band_db
-
-  let stub_ph = @l.xlna.xin.xstub.l1[inductance]*1e12
-  print stub_ph
 end
 .endc
 .end

@@ -153,6 +153,44 @@ Amplifier K under 1 near 125 GHz with the drawn core
   second bring K at fast_slow_rc back to 1.73 in the worst sample, for about
   0.4 dB of in-band gain.
 
+Oscillation near 34 GHz with a spiral's loss law
+  The inductor model had put all of its loss in a series resistance set
+  for Q 15 at 79 GHz, so its Q fell to 6.5 at 34 GHz, and that loss alone
+  held the stages below the band. With the loss law of a spiral (Q 20 at
+  34 GHz, the fast corners' law) the amplifier oscillated at 34.7 GHz at
+  fast: mu -0.34 for the whole amplifier and -0.55 for stage 1 in place
+  (``signoff sim`` of the schematic core while designing). The inductor now
+  follows the corner's law, and the damping below was redesigned for it.
+
+Supply loop behind the bond wire
+  The macro had no supply bypass, so vdd sat behind the 0.5 nH bond wire,
+  about 100 ohm at 30 GHz. The collector feeds and the PMOS bias sources all
+  hang on vdd, and in place stage 1's base-to-collector admittance read
+  -7.4 mS of real part at 31.7 GHz, four times what Cbc gives, with the
+  collector admittance negative. A 5 pF bypass took it to -0.14 mS and every
+  stage's mu above 1.1 at fast. ``caurix_bypass`` holds 5 pF direct and
+  20 pF through 5 ohm, which damps the bond wire's resonance with it near
+  2 GHz.
+
+Bypass banks that hid the dampers
+  Each return had four 0.28 pF units beside its R-C damper, so below the
+  band the bank, not the damper, set the return, and the return stayed a
+  near-lossless short down to 20 GHz. With one unit a return (still series
+  resonant near 79 GHz) and the damper resistors raised to 19 ohm at the
+  stub, 33 ohm at the feeds, 12 ohm at the base feeds and 60 ohm at the
+  output feed, the returns are resistive below the band. The in-band gain
+  moved by under 0.1 dB.
+
+No default law in the inductor file
+  A ``.param inductor_q_low=15`` in the inductor's own file would come after
+  the corner's parameter in every sign-off deck, because the command writes
+  the corner's parameters before the cells, and the last definition wins in
+  ngspice. The corners would then all have run the flat law. The inductor
+  now takes ``q_low`` from ``inductor_q_low`` and has no default, so a deck
+  without the parameter stops with an undefined parameter (the
+  ``inductor_no_law`` test) instead of picking a law. Our own decks outside
+  sign-off take it from the corner, like the supply.
+
 Measurement code
 ----------------
 

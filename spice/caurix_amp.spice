@@ -1,10 +1,12 @@
 * caurix_amp: the amplifier after its input network
 * caurix_lna and the stage 1 match bench both place it.
 .include caurix_frame.spice
+.include caurix_bypass.spice
 
 .subckt caurix_amp b1 nb1 rfout en vdd vss
-xframe b1 b1q c1q e1 c1 b2 c2 nb2 b3 c3 nb3 rfout vdd vss caurix_frame
-xcore b1q c1q e1 nb1 ib2 ib3 en vdd vss caurix_core
-xst2 b2 c2 vss ib2 nb2 vss caurix_stage
-xst3 b3 c3 vss ib3 nb3 vss caurix_stage
+xframe b1 b1q c1q e1 er1 c1 b2 c2 nb2 b3 c3 nb3 rfout vdd vss caurix_frame
+xcore b1q c1q e1 er1 nb1 ib2 ib3 en vdd vss caurix_core
+xst2 b2 c2 vss vss ib2 nb2 vss caurix_stage
+xst3 b3 c3 vss vss ib3 nb3 vss caurix_stage
+xbypass vdd vss caurix_bypass
 .ends caurix_amp

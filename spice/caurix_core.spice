@@ -1,5 +1,5 @@
 * caurix_core: stage 1, PTAT bias, start-up and power-down
-.subckt caurix_core b1 c1 e1 nb1 ib2 ib3 en vdd vss
+.subckt caurix_core b1 c1 e1 er1 nb1 ib2 ib3 en vdd vss
 
 * enable and reference
 xenable en en_b en_buf vdd vss caurix_enable
@@ -36,7 +36,7 @@ xms2 ib2 gate_s vdd vdd sg13_lv_pmos w=486u l=0.5u ng=27 as=95.04p ad=95.04p ps=
 xms3 ib3 gate_s vdd vdd sg13_lv_pmos w=486u l=0.5u ng=27 as=95.04p ad=95.04p ps=514.56u pd=514.56u
 
 * stage 1
-xq1 b1 c1 e1 ib1 nb1 vss caurix_stage
+xq1 b1 c1 e1 er1 ib1 nb1 vss caurix_stage
 
 * power-down
 xmgoff gate_s en_buf vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u

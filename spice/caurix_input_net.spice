@@ -24,13 +24,12 @@ xdc rfin b1 vss cap_rfcmim w=8u l=8u
 * with the extracted core's wiring at b1
 xstub b1 nb1 caurix_inductor l=130p
 
-* stub bypass, 4 x 0.28 pF
+* stub bypass, one 0.28 pF unit, series resonant near 79 GHz
+* One unit, so that below the band the damper and not the bank sets the
+* stub return.
 xbyp1 nb1 vss vss cap_rfcmim w=13.5u l=13.5u
-xbyp2 nb1 vss vss cap_rfcmim w=13.5u l=13.5u
-xbyp3 nb1 vss vss cap_rfcmim w=13.5u l=13.5u
-xbyp4 nb1 vss vss cap_rfcmim w=13.5u l=13.5u
 
-* damper at the stub return
-xrdamp nb1 damp vss rsil w=2u l=0.85u
+* damper at the stub return, 19 ohm into 4.7 pF
+xrdamp nb1 damp vss rsil w=2u l=4u
 xcdamp damp vss vss cap_rfcmim w=56.2u l=56.2u
 .ends caurix_input_net

@@ -3,7 +3,7 @@
 * overrides them on its instance line.
 .subckt caurix_interstage c b nb vdd vss
 + lseries=4p lfeed=400p lshunt_r=0.38u wblock=24u lbase=24p lbias=140p
-+ ldamp_r=1.4u wdamp=56.2u lbdamp_r=0.85u
++ ldamp_r=8u wdamp=56.2u lbdamp_r=2u
 
 xwc c vss cparasitic c=3f
 xwm mid vss cparasitic c=3f
@@ -21,14 +21,12 @@ xlfeed mid sup caurix_inductor l={lfeed}
 * below the band
 xrshunt mid sup vss rppd w=2u l={lshunt_r}
 
-* feed bypass, 4 x 0.28 pF, each series resonant near 79 GHz
+* feed bypass, one 0.28 pF unit, series resonant near 79 GHz
+* One unit, so that below the band the return is the damper, not the bank.
 xbyp1 sup vss vss cap_rfcmim w=13.5u l=13.5u
-xbyp2 sup vss vss cap_rfcmim w=13.5u l=13.5u
-xbyp3 sup vss vss cap_rfcmim w=13.5u l=13.5u
-xbyp4 sup vss vss cap_rfcmim w=13.5u l=13.5u
 * own 6.4 ohm feed from vdd
 xfeed vdd sup vss rsil w=4u l=2.4u
-* damper at the return, 9 ohm into 4.7 pF
+* damper at the return, 33 ohm into 4.7 pF
 xrdamp sup damp vss rsil w=2u l={ldamp_r}
 xcdamp damp vss vss cap_rfcmim w={wdamp} l={wdamp}
 
@@ -40,10 +38,7 @@ xlb dcout b caurix_inductor l={lbase}
 * lbias tunes out part of the base capacitance
 xlbias b nb caurix_inductor l={lbias}
 xbbyp1 nb vss vss cap_rfcmim w=13.5u l=13.5u
-xbbyp2 nb vss vss cap_rfcmim w=13.5u l=13.5u
-xbbyp3 nb vss vss cap_rfcmim w=13.5u l=13.5u
-xbbyp4 nb vss vss cap_rfcmim w=13.5u l=13.5u
-* damper at the bias end, 7 ohm into 4.7 pF
+* damper at the bias end, 12 ohm into 4.7 pF
 xrbdamp nb bdamp vss rsil w=2u l={lbdamp_r}
 xcbdamp bdamp vss vss cap_rfcmim w={wdamp} l={wdamp}
 .ends caurix_interstage

@@ -16,15 +16,12 @@ xlc c mid caurix_inductor l=16p
 xlfeed mid sup caurix_inductor l=130p
 * 290 ohm across the feed, so the output stage gains little below the band
 xrshunt mid sup vss rppd w=2u l=2u
-* 4 x 0.28 pF, each series resonant near 79 GHz
+* one 0.28 pF unit, series resonant near 79 GHz
 xbyp1 sup vss vss cap_rfcmim w=13.5u l=13.5u
-xbyp2 sup vss vss cap_rfcmim w=13.5u l=13.5u
-xbyp3 sup vss vss cap_rfcmim w=13.5u l=13.5u
-xbyp4 sup vss vss cap_rfcmim w=13.5u l=13.5u
 * own 6.4 ohm feed from vdd
 xfeed vdd sup vss rsil w=4u l=2.4u
-* damper, 9 ohm into 3.9 pF
-xrdamp sup damp vss rsil w=2u l=1.4u
+* damper, 60 ohm into 3.9 pF
+xrdamp sup damp vss rsil w=2u l=16u
 xcdamp damp vss vss cap_rfcmim w=50.8u l=50.8u
 
 * DC block and series arm to the pad
