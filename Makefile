@@ -2,22 +2,35 @@
 
 CONFIG := signoff/caurix.toml
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-BENCHES := sparam noise stability power standby wakeup startup function model
+# longest first, so that the parallel runs end together
+BENCHES := function power model startup wakeup standby stability noise sparam
+# the benches with mismatch rows
+SAMPLE_BENCHES := function power stability sparam
 MODEL := build/model/caurix_stage.osdi
 JOBS ?= 8
-# cores a bench, so the samples of power and function share the machine
-SIM_CORES ?= 4
 
-.PHONY: all benches table test tests signoff layout model compression stage1_match crossings shift spread plots touchstone clean
+.PHONY: all benches samples table test tests signoff layout model compression stage1_match crossings shift spread plots touchstone clean
 
-all: table
+all: benches
 
-benches: layout model
+# The old results of a bench go first, so that a run that fails early can't
+# leave them in the table.
+benches: layout model | build
+	@tclsh scripts/table.tcl
 	@printf '%s\n' $(BENCHES) | xargs -P $(JOBS) -I{} sh -c \
-	  'signoff sim -j $(SIM_CORES) $(CONFIG) {} --corner typical > build/sim_{}.log 2>&1 || echo "bench {} failed, see build/sim_{}.log"'
+	  'rm -rf build/signoff/caurix.sim.{}; \
+	   signoff sim -j 1 $(CONFIG) {} --corner typical --samples 0 > build/sim_{}.log 2>&1; \
+	   tclsh scripts/table.tcl -bare {}'
 
-table: | build
-	@$(MAKE) --no-print-directory benches
+samples: layout model | build
+	@tclsh scripts/table.tcl
+	@status=0; for bench in $(SAMPLE_BENCHES); do \
+	  rm -rf build/signoff/caurix.sim.$$bench; \
+	  signoff sim -j $(JOBS) $(CONFIG) $$bench --corner typical > build/sim_$$bench.log 2>&1; \
+	  tclsh scripts/table.tcl -bare $$bench || status=1; \
+	done; exit $$status
+
+table:
 	@tclsh scripts/table.tcl $(BENCHES)
 
 build:
@@ -47,7 +60,7 @@ $(MODEL): model/caurix_stage.va | build
 	@mkdir -p build/model
 	openvaf $< -o $@ > build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; rm -f $@; exit 1; }
 
-# the transistors at typical, driven at the model's IP1dB
+# the transistors at typical, fast and fast_slow_rc, driven at the model's IP1dB
 compression: layout model
 	tclsh model/compression.tcl
 
@@ -79,9 +92,9 @@ spread: layout
 plots: layout
 	tclsh scripts/plots.tcl
 
-# build/touchstone/caurix_CORNER.s2p for system simulation
+# build/touchstone/caurix_CORNER.s2p for system simulation, every corner or CORNERS
 touchstone: layout
-	tclsh scripts/touchstone.tcl
+	tclsh scripts/touchstone.tcl $(CORNERS)
 
 clean:
 	rm -rf build

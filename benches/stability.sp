@@ -64,11 +64,7 @@ if bias_ok
     let z21 = {$from_b}.zc
     let z12 = {$from_c}.zb
     let z22 = {$from_c}.zc
-    let den = (z11 + z0) * (z22 + z0) - z12 * z21
-    let s11 = ((z11 - z0) * (z22 + z0) - z12 * z21) / den
-    let s12 = 2 * z0 * z12 / den
-    let s21 = 2 * z0 * z21 / den
-    let s22 = ((z11 + z0) * (z22 - z0) - z12 * z21) / den
+    .include lib/z_to_s.inc
     .include lib/kmu.inc
     if kmu_ok
       let k_stage{$n} = k_low

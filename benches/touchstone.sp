@@ -22,8 +22,8 @@ op
 .include lib/guard.inc
 
 if bias_ok
-  * 174 a decade gives 401 points, the last at 199 GHz
-  sp dec 174 1G 200G
+  * 0.1 GHz steps, 1991 points
+  sp lin 1991 1G 200G
   wrs2p caurix.s2p
   let points = length(frequency)
   print points

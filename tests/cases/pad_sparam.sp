@@ -1,13 +1,16 @@
-* 3 dB resistive pad: S-parameters, K and mu
-* expect gain_min_db -3.0 0.02
-* expect s11_max_db < -30
-* expect k_min > 1
-* expect mu_min > 1
+* half-power resistive pad: S-parameters, K and mu
+* expect gain_min_db -3.0103 0.001
+* expect s11_max_db < -60
+* expect k_min 1.25 0.001
+* expect mu_min 2.0 0.001
+* Shunt arms 50(3 + 2 sqrt 2) and a series arm 25 sqrt 2 match 50 ohm and pass
+* half the power: S11 = S22 = 0, S21 = S12 = 1/sqrt 2, delta = -1/2.
+* K = (1 + 1/4)/(2 * 1/2) = 1.25 and mu = 1/(1/2) = 2.
 V1 in 0 dc 0 ac 1 portnum 1 z0 50
 V2 out 0 dc 0 ac 1 portnum 2 z0 50
-R1 in 0 292.4
-R2 in out 17.61
-R3 out 0 292.4
+R1 in 0 291.42136
+R2 in out 17.67767
+R3 out 0 291.42136
 
 .control
 sp lin 200 1G 200G
