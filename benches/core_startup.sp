@@ -15,7 +15,7 @@ xcore b1 c1 e1 er1 nb1 ib2 ib3 en vdd 0 caurix_core
 xlc1 sup1 c1 caurix_inductor l=160p
 xfeed1 vdd sup1 0 rsil w=4u l=2.4u
 xle1 e1 0 caurix_inductor l=2p
-xre1 er1 e1 rparasitic r=0.05
+xre1 er1 e1 rparasitic r=0.01
 xstub1 b1 nb1 caurix_inductor l=150p
 xbyp1 nb1 0 0 cap_rfcmim w=13.5u l=13.5u
 

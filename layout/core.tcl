@@ -183,6 +183,15 @@ proc vias {n x1 y1 x2 y2} {
   }
   rect via$n $x1 $y1 $x2 $y2
 }
+# metal from layer a to layer b over a rectangle, via arrays 0.15 um inside it
+# Slabs are joined edge to edge, never overlapped, because Magic cuts each via rectangle on its own grid.
+proc slab {a b x1 y1 x2 y2} {
+  global metal
+  foreach layer [lrange $metal [expr {$a - 1}] [expr {$b - 1}]] { rect $layer $x1 $y1 $x2 $y2 }
+  for {set n $a} {$n < $b} {incr n} {
+    rect via$n [expr {$x1 + 0.15}] [expr {$y1 + 0.15}] [expr {$x2 - 0.15}] [expr {$y2 - 0.15}]
+  }
+}
 proc pin {name layer x y} {
   box values [grid [expr {$x - 0.1}]] [grid [expr {$y - 0.1}]] [grid [expr {$x + 0.1}]] [grid [expr {$y + 0.1}]]
   label $name c $layer
@@ -205,23 +214,56 @@ for {set i 0} {$i < 4} {incr i} {
   npn [expr {$q1_x + $i * $pitch_x}] $y1 v
 }
 
-# emitter rows and the e1 strap
-# Shift the rows toward the collectors and start the strap clear of the last cells' strips, to keep e1 off b1 and c1.
-set e1_x [expr {$q1_right + 2.6}]
-# Metal3 doubles each row past its second cell, and the strap, for up to 7 mA at the hot crossings.
-foreach {ya yb} [list [expr {$y0 - 0.4}] [expr {$y0 + 0.77}] [expr {$y1 - 0.77}] [expr {$y1 + 0.4}]] {
-  rect metal2 [expr {$q1_x - 0.925}] $ya $e1_x $yb
-  vias 2 [expr {$q1_x + 2 * $pitch_x - 0.825}] [expr {$ya + 0.1}] [expr {$e1_x - 0.1}] [expr {$yb - 0.1}]
-}
-vias 2 [expr {$e1_x - 1.4}] [expr {$y0 - 0.3}] [expr {$e1_x - 0.1}] [expr {$y1 + 0.3}]
+# Q1's reference pair above the middle columns, its pSD abutting the top row's
+set ref_y [expr {$y1 + 6.66}]
+set ref_xs [list [expr {$q1_x + $pitch_x}] [expr {$q1_x + 2 * $pitch_x}]]
+foreach x $ref_xs { npn $x $ref_y }
 
-# base rows, joined right of the e1 strap
-# Keep b1 on metal1: carried on a higher metal, it couples more to e1 and c1 than it saves to the substrate.
-set b1_x [expr {$e1_x + 1.0}]
-foreach {y side} [list [expr {$y0 - 1.26}] 1 [expr {$y1 + 1.26}] -1] {
-  rect metal1 [expr {$q1_x - 0.965}] $y $b1_x [expr {$y + $side * 0.16}]
+# Q1's emitters: a band along each row, joined by a spine between the middle columns
+# The reference's emitter line comes down a gap in the top band to the top of the spine, where e1 and er1
+# meet in the frame, and each row sits within 0.2 mV of e1 at the hot crossings. Metal2 covers the
+# emitters only, and metal3 to metal5 spread out over the base strips instead of over c1's columns.
+set mid [expr {$q1_x + 1.5 * $pitch_x}]
+set kelvin_y [expr {$y1 - 2.26}]
+set band_left [expr {$q1_x - 0.925}]
+set band_right [expr {$q1_right + 0.925}]
+set band_in 0.77
+set band_out 1.2
+set er1_half 0.7
+slab 2 3 $band_left [expr {$y0 - 0.4}] $band_right [expr {$y0 + $band_in}]
+slab 3 4 $band_left [expr {$y0 - $band_out}] $band_right [expr {$y0 + $band_in}]
+slab 4 5 [expr {$q1_x + 0.6}] [expr {$y0 - $band_out}] $band_right [expr {$y0 + $band_in}]
+foreach {x1 x2} [list $band_left [expr {$mid - $er1_half - 0.3}] [expr {$mid + $er1_half + 0.3}] $band_right] {
+  slab 2 3 $x1 [expr {$y1 - $band_in}] $x2 [expr {$y1 + 0.4}]
+  slab 3 4 $x1 [expr {$y1 - $band_in}] $x2 [expr {$y1 + $band_out}]
+  slab 4 5 [expr {max($x1, $q1_x + 0.6)}] [expr {$y1 - $band_in}] $x2 [expr {$y1 + $band_out}]
 }
-rect metal1 [expr {$b1_x - 0.2}] [expr {$y0 - 1.26}] $b1_x [expr {$y1 + 1.26}]
+set spine_left [expr {$q1_x + $pitch_x + 1.3}]
+set spine_right [expr {$q1_x + 2 * $pitch_x - 1.3}]
+slab 2 4 $spine_left [expr {$y0 + $band_in}] $spine_right $kelvin_y
+foreach {x1 x2} [list $spine_left [expr {$mid - $er1_half - 0.3}] [expr {$mid + $er1_half + 0.3}] $spine_right] {
+  slab 2 4 $x1 $kelvin_y $x2 [expr {$y1 - $band_in}]
+}
+
+# base rows, 1.6 um of metal1 outside the base strips, joined by a bar right of the last column
+# Keep b1 on metal1: carried on a higher metal, it couples more to e1 and c1 than it saves to the substrate.
+set b1_x [expr {$q1_right + 3.4}]
+set b1_width 1.6
+set b1_low [expr {$y0 - 1.02 - $b1_width}]
+set b1_high [expr {$y1 + 1.02 + $b1_width}]
+foreach {ya yb} [list $b1_low [expr {$y0 - 1.02}] [expr {$y1 + 1.02}] $b1_high] {
+  rect metal1 [expr {$q1_x - 0.965}] $ya [expr {$b1_x + $b1_width}] $yb
+}
+rect metal1 $b1_x $b1_low [expr {$b1_x + $b1_width}] $b1_high
+
+# reference emitter line, metal2 to metal5, narrow in the gap and wider once clear of the bands and b1
+# Metal5 stops 0.8 um above c1's bar.
+set ref_left [expr {[lindex $ref_xs 0] - 0.925}]
+set ref_right [expr {[lindex $ref_xs 1] + 0.925}]
+slab 2 5 $ref_left [expr {$ref_y - 0.75}] $ref_right [expr {$ref_y + 0.75}]
+slab 2 5 [expr {$mid - 2.0}] [expr {$b1_high + 0.3}] [expr {$mid + 2.0}] [expr {$ref_y - 0.75}]
+slab 2 5 [expr {$mid - 1.2}] [expr {$y1 + $band_out + 0.3}] [expr {$mid + 1.2}] [expr {$b1_high + 0.3}]
+slab 2 5 [expr {$mid - $er1_half}] [expr {$kelvin_y + 0.3}] [expr {$mid + $er1_half}] [expr {$y1 + $band_out + 0.3}]
 
 # collector columns and the c1 bar
 # Each cell pair's collectors go up a column inside the cells, so that no c1 metal runs beside the base rows.
@@ -237,39 +279,29 @@ for {set i 0} {$i < 4} {incr i} {
   rect metal5 [expr {$i == 0 ? 0 : $x - $pitch_x}] [expr {$q1_mid - $w / 2.0}] [expr {$x + 0.3}] [expr {$q1_mid + $w / 2.0}]
 }
 
-# Q1 pins, b1 and c1 on opposite sides
+# Q1 pins, b1 and c1 on opposite sides, e1 and er1 on either side of the gap
 pin c1 metal5 0.25 $q1_mid
-pin b1 metal1 [expr {$b1_x - 0.1}] $q1_mid
-pin e1 metal2 [expr {$e1_x - 0.75}] $q1_mid
+pin b1 metal1 [expr {$b1_x + $b1_width / 2.0}] $q1_mid
+pin e1 metal2 $mid [expr {$kelvin_y - 0.3}]
+pin er1 metal2 $mid [expr {$kelvin_y + 0.5}]
 
-# Q1's reference pair, collectors facing on ib1, emitters out to vss
-set ref_x 36.4
-npn $ref_x $y0
-npn $ref_x $y1 v
-rect metal1 [expr {$ref_x - 0.925}] [expr {$y0 + 1.01}] [expr {$ref_x + 0.925}] [expr {$y1 - 1.01}]
-set refb_x [expr {$ref_x - 2.5}]
-foreach {ya yb} [list [expr {$y0 - 2.26}] [expr {$y0 - 1.02}] [expr {$y1 + 1.02}] [expr {$y1 + 2.26}]] {
-  rect metal1 [expr {$refb_x - 0.5}] $ya [expr {$ref_x + 0.975}] $yb
-  vias 1 [expr {$refb_x - 0.3}] [expr {$ya + 0.2}] [expr {$refb_x + 0.3}] [expr {$yb - 0.2}]
-  vias 2 [expr {$refb_x - 0.3}] [expr {$ya + 0.2}] [expr {$refb_x + 0.3}] [expr {$yb - 0.2}]
-}
-rect metal3 [expr {$refb_x - 0.5}] [expr {$y0 - 2.26}] [expr {$refb_x + 0.5}] [expr {$y1 + 2.26}]
-set ref_vss_x [expr {$ref_x + 4.0}]
-foreach y [list $y0 $y1] {
-  rect metal2 $ref_x [expr {$y - 0.5}] [expr {$ref_vss_x + 0.5}] [expr {$y + 0.5}]
-}
+# reference collectors on a metal1 bar above the pair, bases on one below it
+rect metal1 [expr {$ref_left + 0.05}] [expr {$ref_y + 1.01}] [expr {$ref_right - 0.05}] [expr {$ref_y + 2.21}]
+rect metal1 [expr {$ref_left - 0.05}] [expr {$ref_y - 1.5}] [expr {$ref_right + 2.0}] [expr {$ref_y - 1.02}]
 
-# PTAT pair, 3 by 6 unit cells, the two 1x cells at the ends of the middle row, a dummy at each row end
+# PTAT pair, 3 by 6 unit cells, the two 1x cells in the middle columns of the middle row, a dummy at each row end
 set ptat_x 53.1
 set ptat_right [expr {$ptat_x + 5 * $pitch_x}]
 # the right dummies' column; the pair's routes run right of it
 set ptat_edge [expr {$ptat_right + $pitch_x}]
-set single [list [list 1 0] [list 1 5]]
+set ptat_vss_x [expr {$ptat_edge + 6.8}]
+set emit8_x [expr {$ptat_vss_x + 0.4}]
+set single [list [list 1 2] [list 1 3]]
 for {set r 0} {$r < 3} {incr r} {
   set y [expr {$y0 + $r * $pitch_y}]
   rect metal1 [expr {$ptat_x - 2.8}] [expr {$y + 1.5}] [expr {$ptat_right + 0.925}] [expr {$y + 2.2}]
   rect metal1 [expr {$ptat_x - 1.4}] [expr {$y - 2.2}] [expr {$ptat_edge + 3.6}] [expr {$y - 1.5}]
-  horizontal metal3 $y [expr {$ptat_x - 0.5}] [expr {$ptat_edge + 5.3}] 0.6
+  horizontal metal3 $y [expr {$ptat_x - 0.5}] [expr {$emit8_x + 0.1}] 1.0
   # dummies: base tied to collector, both to the emitter's vss route on metal2
   foreach x [list [expr {$ptat_x - $pitch_x}] $ptat_edge] {
     npn $x $y
@@ -284,7 +316,7 @@ for {set r 0} {$r < 3} {incr r} {
       rect metal1 [expr {$x + 0.6}] [expr {$y - 1.26}] [expr {$x + 0.925}] [expr {$y + 1.25}]
     } else {
       rect metal1 [expr {$x - 0.925}] [expr {$y + 1.01}] [expr {$x + 0.925}] [expr {$y + 1.5}]
-      rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+      rect via2 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
     }
   }
 }
@@ -292,14 +324,24 @@ set y2 [expr {$y0 + 2 * $pitch_y}]
 rect metal1 [expr {$ptat_x - 2.8}] [expr {$y0 + 1.5}] [expr {$ptat_x - 2.1}] [expr {$y2 + 2.2}]
 set base_x [expr {$ptat_edge + 3.25}]
 rect metal1 [expr {$ptat_edge + 2.9}] [expr {$y0 - 2.2}] [expr {$ptat_edge + 3.6}] [expr {$y2 - 1.5}]
-set emit8_x [expr {$ptat_edge + 5.3}]
-rect metal3 [expr {$emit8_x - 0.3}] [expr {$y0 - 0.3}] [expr {$emit8_x + 0.3}] [expr {$y2 + 0.3}]
-# 1x emitters and the dummies to vss on metal2
-set ptat_vss_x [expr {$ptat_edge + 6.8}]
+# dummies to vss on metal2
+set dummy_vss_x 40.4
 foreach y [list $y0 $y1 $y2] {
-  rect metal2 $ref_vss_x [expr {$y - 0.5}] [expr {$y == $y1 ? $ptat_x : $ptat_x - $pitch_x + 1.0}] [expr {$y + 0.5}]
-  rect metal2 [expr {$y == $y1 ? $ptat_right : $ptat_edge - 0.8}] [expr {$y - 0.5}] [expr {$ptat_vss_x + 0.5}] [expr {$y + 0.5}]
+  rect metal2 $dummy_vss_x [expr {$y - 0.5}] [expr {$ptat_x - $pitch_x + 1.0}] [expr {$y + 0.5}]
+  rect metal2 [expr {$ptat_edge - 0.8}] [expr {$y - 0.5}] [expr {$ptat_vss_x + 0.75}] [expr {$y + 0.5}]
 }
+
+# 1x emitters on a route of their own to the right vss column, which meets the rail beside R0's foot
+# Nothing else returns through it, so the 1x emitters sit within 0.15 mV of R0's foot.
+set one_left [expr {$ptat_x + 2 * $pitch_x}]
+set one_right [expr {$ptat_x + 3 * $pitch_x}]
+set one_x [expr {($one_left + $one_right) / 2.0}]
+set line_y [expr {$y1 + $pitch_y / 2.0}]
+rect metal2 [expr {$one_left - 0.925}] [expr {$y1 - 0.5}] [expr {$one_right + 0.925}] [expr {$y1 + 0.5}]
+rect metal2 [expr {$one_x - 1.0}] $y1 [expr {$one_x + 1.0}] [expr {$line_y + 1.0}]
+slab 2 3 [expr {$one_x - 1.0}] [expr {$y1 + 0.9}] [expr {$one_x + 1.0}] [expr {$line_y - 1.0}]
+slab 2 3 [expr {$one_x - 1.0}] [expr {$line_y - 1.0}] [expr {$emit8_x - 0.9}] [expr {$line_y + 1.0}]
+rect metal2 [expr {$emit8_x - 1.0}] [expr {$line_y - 1.0}] [expr {$ptat_vss_x + 0.75}] [expr {$line_y + 1.0}]
 
 # bias rows: tap rails, NMOS row, channel of metal3 tracks, PMOS rows
 set vss_y 24.6
@@ -394,13 +436,13 @@ drop cdeg 70.7 [list [expr {[at mnc yc] - 1.25}] 3]
 
 # resistors of the row
 lassign $ref_res w l
-resistor rk $w $l [expr {$ref_x - 2.5}] $resistor_base
+resistor rk $w $l 33.9 $resistor_base
 lassign $ballast_res w l
-resistor rb $w $l [expr {$ref_x - 5.2}] [at rk top] top
+resistor rb $w $l 31.2 [at rk top] top
 lassign $unit_res w l
 foreach {name x} {rnc 76.5 rline 78.3 rnd1 80.8 rnd2 82.7} { resistor $name $w $l $x $resistor_base }
 lassign $ptat_res w l
-resistor r0 $w $l $emit8_x $resistor_base
+resistor r0 $w $l [expr {$ptat_edge + 5.3}] $resistor_base
 foreach name {rnc rnd2 r0} {
   rect metal2 [expr {[at $name x] - 0.43}] $vss_y [expr {[at $name x] + 0.43}] [at $name bottom]
 }
@@ -412,15 +454,21 @@ drop ndeg 80.8 [list [at rnd1 top] 2]
 horizontal metal2 [at rnd1 bottom] 80.8 81.75
 vertical metal2 81.75 [at rnd1 bottom] [at rnd2 top]
 horizontal metal2 [at rnd2 top] 81.75 82.7
-via 2 $emit8_x [at r0 top]
-vertical metal3 $emit8_x $y0 [at r0 top] 0.6
+
+# 8x emitters to R0's top pad: metal3 and metal4 beside R0, then a via array and metal2 onto the pad
+slab 3 4 [expr {$emit8_x - 0.6}] [expr {$y0 - 0.5}] [expr {$emit8_x + 0.6}] [expr {[at r0 top] + 0.7}]
+slab 2 3 [expr {$emit8_x - 0.8}] [expr {[at r0 top] - 1.2}] [expr {$emit8_x + 0.8}] [expr {[at r0 top] + 1.2}]
+rect metal2 [expr {[at r0 x] + 0.4}] [expr {[at r0 top] - 0.6}] $emit8_x [expr {[at r0 top] + 0.6}]
 
 # Q1's reference resistors: ib1 on the top pads, refb and nb1 below
-horizontal metal2 [at rk top] [at rb x] $ref_x
-drop ib1 $ref_x [list [expr {($y0 + $y1) / 2.0}] 1] [list [at rk top] 2 0.4]
-stack 3 4 $refb_x [expr {$y1 + 1.64}]
-stack 2 4 $refb_x [at rk bottom]
-vertical metal4 $refb_x [expr {$y1 + 1.64}] [at rk bottom]
+horizontal metal2 [at rk top] [at rb x] 36.4
+drop ib1 36.4 [list [at rk top] 2 0.4]
+drop ib1 $mid [list [expr {$ref_y + 1.7}] 1]
+set refb_y [expr {$ref_y - 1.26}]
+stack 1 3 [expr {$ref_right + 1.6}] $refb_y
+horizontal metal3 $refb_y [expr {$ref_right + 1.6}] [at rk x]
+vertical metal3 [at rk x] $refb_y [at rk bottom]
+stack 2 3 [at rk x] [at rk bottom]
 via 2 [at rb x] [at rb bottom]
 horizontal metal3 [at rb bottom] 0 [at rb x]
 pin nb1 metal3 0.3 [at rb bottom]
@@ -430,9 +478,9 @@ pin nb1 metal3 0.3 [at rb bottom]
 drop gate_p [lindex [stripes mkick D] 0] [list [expr {$y2 + 1.85}] 1]
 drop base $base_x [list [expr {$y2 - 1.85}] 1]
 
-# emitter returns to the vss rail
-rect metal2 [expr {$ref_vss_x - 0.5}] [expr {$y0 - 0.5}] [expr {$ref_vss_x + 0.5}] $vss_y
-rect metal2 [expr {$ptat_vss_x - 0.5}] [expr {$y0 - 0.5}] [expr {$ptat_vss_x + 0.5}] $vss_y
+# dummy and 1x emitter returns to the vss rail
+rect metal2 [expr {$dummy_vss_x - 0.5}] [expr {$y0 - 0.5}] [expr {$dummy_vss_x + 0.5}] $vss_y
+rect metal2 [expr {$ptat_vss_x - 0.75}] [expr {$y0 - 0.5}] [expr {$ptat_vss_x + 0.75}] $vss_y
 
 # small PMOS row, sources up to the vdd rail, diffusion bottoms aligned
 lassign $mirror_p w l
@@ -486,12 +534,27 @@ drop gate_s 63.6 [gate sources]
 # tap rails, and the well over both PMOS rows
 rail p 0 $right_edge $vss_y
 rail n 0.5 [expr {$right_edge - 0.5}] $vdd_y
-# Metal3 over the vdd rail carries the sources' current, up to 7.5 mA at the hot crossings, to the pin.
-vias 2 0.6 [expr {$vdd_y - 0.5}] [expr {$right_edge - 0.6}] [expr {$vdd_y + 0.5}]
-rect metal3 0.5 [expr {$vdd_y - 2.0}] [expr {$right_edge - 0.5}] [expr {$vdd_y + 2.0}]
 rect nwell 0 [expr {$row_b - 1.0}] $right_edge [expr {$row_a + $source_w + 0.6}]
 pin vss metal2 0.5 $vss_y
-pin vdd metal2 1.0 $vdd_y
+
+# metal3 to metal5 over the vdd rail, metal4 broken where a column crosses
+# The stack holds the rail's drop along the source array to 0.1 mV against the line diode, and the pin is
+# on metal5 so that the current reaches every source stripe through the same vias.
+set rail_low [expr {$vdd_y - 3.5}]
+set rail_high [expr {$vdd_y + 3.05}]
+vias 2 0.6 [expr {$vdd_y - 0.5}] [expr {$right_edge - 0.6}] [expr {$vdd_y + 0.5}]
+rect metal3 0.5 $rail_low [expr {$right_edge - 0.5}] $rail_high
+rect metal5 0.5 [expr {$vdd_y - 4.5}] [expr {$right_edge - 0.5}] [expr {$vdd_y + 4.5}]
+set x 0.5
+foreach c [lsort -real -index 0 $columns] {
+  lassign $c xc low high net w
+  if {$high < $rail_low - 0.6 || $low > $rail_high + 0.6} { continue }
+  set edge [expr {$xc - $w / 2.0 - 0.3}]
+  if {$edge - $x > 1.0} { slab 3 5 $x $rail_low $edge $rail_high }
+  set x [expr {max($x, $xc + $w / 2.0 + 0.3)}]
+}
+slab 3 5 $x $rail_low [expr {$right_edge - 0.5}] $rail_high
+pin vdd metal5 1.0 $vdd_y
 
 # channel tracks, each as long as its columns reach
 foreach net [array names reach] {

@@ -7,12 +7,22 @@
 .subckt caurix_frame b1 b1q c1q e1 er1 c1 b2 c2 nb2 b3 c3 nb3 rfout vdd vss
 
 * Q1 leads, estimated
-* The extraction gives no inductance, so these stay beside the core.
-xlb1 b1 b1q caurix_inductor l=6p
-xlc1 c1 c1q caurix_inductor l=6p
-xle1 e1 vss caurix_inductor l=2p
-* reference emitters to e1, Kelvin
-xre1 er1 e1 rparasitic r=0.05
+* The extraction gives neither inductance nor wiring resistance, so both stay
+* beside the core. Each resistance is the wiring's in effect, with Q1's eight
+* cells fed in parallel.
+* base rows and bar, estimated from the drawn geometry
+xlb1 b1 b1p caurix_inductor l=6p
+xrb1 b1p b1q rparasitic r=0.54
+* collector columns and bar, estimated from the drawn geometry
+xlc1 c1 c1p caurix_inductor l=6p
+xrc1 c1p c1q rparasitic r=1.9
+* emitter bands and spine, estimated from the drawn geometry
+xrwe1 e1 e1p rparasitic r=0.025
+xle1 e1p vss caurix_inductor l=2p
+* reference line and its join at e1's pin, estimated from the drawn geometry
+* The reference's emitters meet Q1's at e1p only (Kelvin).
+xrwr1 er1 er1p rparasitic r=0.11
+xre1 er1p e1p rparasitic r=0.01
 
 * stage 1 load
 * A 100 ohm feed shunt and short series arms keep the input reflection
