@@ -6,8 +6,9 @@ Rbond vsup vbond 0.1
 Lbond vbond vdd 0.5n
 Ven en 0 {vdd}
 
-* pin_dbm available from 50 ohm, a corner parameter
-.param drive={sqrt(8*50*1e-3*pow(10, pin_dbm/10))}
+* pin_dbm available from 50 ohm, set for each run
+.param pin={pin_dbm}
+.param drive={sqrt(8*50*1e-3*pow(10, pin/10))}
 Vsig sig 0 dc 0 sin(0 {drive} 79G 0)
 Rsig sig rfin 50 noisy=0
 Rload rfout 0 50 noisy=0

@@ -450,10 +450,20 @@ and Cμ, a collector to emitter capacitance that stands for the collector's
 substrate junction, and a collector current exponential in the base-emitter
 voltage, so that a stage compresses. The collector current follows the
 junction voltage through a first-order lag of τ, the stage's transit delay.
-Its noise is the shot noise of both currents and the thermal noise of the
-three resistances. ``model/caurix_lna_model.spice`` places three stages in
-the same input, interstage and output networks as the transistor amplifier,
-with each stage's bias as a Thevenin source at its bias node.
+Below a knee in the collector-emitter voltage the current bends over as a
+hyperbolic tangent, so that a stage driven past compression saturates and
+the amplifier's output levels off near what its 1.2 V supply allows. The
+knee is the thermal voltage plus 7.5 ohm times the exponential's current.
+It is not fitted. With the fitted resistances of stages 2 and 3 it matches
+the knee of the kit's unit npn13G2 at typical, without self-heating, within
+0.02 V at one to three times their current density. At the bias point it
+changes no current or Y-parameter by more than 0.1%. The stage's noise is
+the shot noise of both currents and the thermal noise of the three
+resistances. ``model/caurix_lna_model.spice`` places three stages in the
+same input, interstage and output networks and supply bypass as the
+transistor amplifier, with each stage's bias as a Thevenin source at its
+bias node. The bench stops if the transistor amplifier places a block that
+the model does not.
 
 The ``model`` bench (``model/characterise.tcl``) runs at each corner. It
 reads each stage's bias and its Y-parameters at 79 GHz from the transistor
@@ -539,9 +549,22 @@ gave:
 The fit holds rc of stages 2 and 3 at zero, its lower bound, at every
 corner, so their collector resistance is folded into re and the network.
 Stage 1's Ccs carries the extracted wiring of Q1's collector in the core.
-The model is fitted at 79 GHz only. It is a stand-in for system work
-across the band, not for stability, which the transistor benches check up
-to 200 GHz.
+
+The model is fitted at 79 GHz only, so the bench also compares the gains at
+76 and 81 GHz, away from the fit, and prints ``gain_error_76ghz_db`` and
+``gain_error_81ghz_db``. Own rows hold both within 1 dB at the five corners,
+and a third holds the model's own gain at 79 GHz (``gain_model_db``) at
+12 dB or more. The planted stage-bias fault is run against that row as well
+as against the transistors' gain, so a fault in the circuit is seen to move
+a figure of the model.
+
+The model is valid up to its input 1 dB compression point. Past it the
+knee only keeps the output near what the supply allows, and the bench
+prints the largest output of its sweep as ``output_max_dbm``. The
+shape of a saturated waveform, the rise of the bias currents under drive and
+the base current of a saturated stage are not fitted. The model is a
+stand-in for system work across the band, not for stability, which the
+transistor benches check up to 200 GHz.
 
 System simulation
 -----------------

@@ -3,15 +3,20 @@
 * model/characterise.tcl writes for the corner.
 .include ../spice/caurix_input_net.spice
 .include ../spice/caurix_frame.spice
+.include ../spice/caurix_bypass.spice
 
 .subckt caurix_lna_model rfin rfout vdd vss
 xin rfin b1 nb1 vss caurix_input_net
-xframe b1 b1q c1q e1 c1 b2 c2 nb2 b3 c3 nb3 rfout vdd vss caurix_frame
+xframe b1 b1q c1q e1 er1 c1 b2 c2 nb2 b3 c3 nb3 rfout vdd vss caurix_frame
+xbypass vdd vss caurix_bypass
 
-* stages
-n1 c1q b1q e1 caurix_stage1
-n2 c2 b2 vss caurix_stage2
-n3 c3 b3 vss caurix_stage3
+* stages, each collector through a sense source
+n1 c1s b1q e1 caurix_stage1
+vsense1 c1q c1s 0
+n2 c2s b2 vss caurix_stage2
+vsense2 c2 c2s 0
+n3 c3s b3 vss caurix_stage3
+vsense3 c3 c3s 0
 
 * bias, as the core's Thevenin source at each bias node
 vbias1 th1 vss {vth1}

@@ -1,5 +1,5 @@
 // caurix_stage: one common-emitter stage as a hybrid-pi about its bias
-// Every value is fitted per corner by model/characterise.tcl.
+// Every value but rsat is fitted per corner by model/characterise.tcl.
 
 `include "constants.vams"
 `include "disciplines.vams"
@@ -28,7 +28,10 @@ module caurix_stage(c, b, e);
     // transit delay of the collector current
     parameter real tau = 0.2e-12 from [0:inf);
 
-    real vt, ic, ib;
+    // saturation resistance of the collector knee
+    parameter real rsat = 7.5 from (0:inf);
+
+    real vt, iforward, ic, ib;
 
     analog begin
         vt = n*$vt;
@@ -37,7 +40,11 @@ module caurix_stage(c, b, e);
         I(drive) <+ V(drive) - V(bi, ei);
         I(drive) <+ tau*ddt(V(drive));
 
-        ic = ic0*limexp((V(drive) - vbe0)/vt);
+        // The collector current bends over below a knee of vt + rsat*iforward,
+        // so a hard-driven stage saturates and its output levels off near
+        // what the supply allows. Above the knee it is the plain exponential.
+        iforward = ic0*limexp((V(drive) - vbe0)/vt);
+        ic = iforward*tanh(V(ci, ei)/(vt + rsat*iforward));
         ib = ic0/bf*limexp((V(bi, ei) - vbe0)/vt);
 
         // intrinsic device
@@ -54,7 +61,7 @@ module caurix_stage(c, b, e);
         I(c, e) <+ ccs*ddt(V(c, e));
 
         // noise
-        I(ci, ei) <+ white_noise(2*`P_Q*ic, "collector shot");
+        I(ci, ei) <+ white_noise(2*`P_Q*abs(ic), "collector shot");
         I(bi, ei) <+ white_noise(2*`P_Q*ib, "base shot");
         I(b, bi) <+ white_noise(4*`P_K*$temperature/rb, "rb");
         I(ei, e) <+ white_noise(4*`P_K*$temperature/re, "re");

@@ -6,6 +6,14 @@ source [file join $root model fit.tcl]
 set osdi [file join $root build model caurix_stage.osdi]
 set kit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
 set fsig 79e9
+# gains compared at the band edges too, away from the fit
+set band {76 79 81}
+# Every stage is eight unit npn13G2. At typical and without self-heating, the
+# kit's unit device falls to 0.76 of its flat current at 0.12 V at the bias
+# density of stages 2 and 3 and at 0.24 V at three times it. A 7.5 ohm knee
+# with their fitted re of about 5 ohm gives both within 0.02 V, so the value
+# is fixed, not fitted.
+set saturation_resistance 7.5
 
 proc fail {message} {
     puts stderr "model: $message"
@@ -30,6 +38,18 @@ foreach model {psp103 psp103_nqs r3_cmc mosvar} {
 }
 puts $out "osdi '$osdi'"
 close $out
+
+# ac runs at each band frequency, printing NAME_GHZ = db(2*V) for each pair
+proc band_gains {pairs} {
+    set text ""
+    foreach ghz $::band {
+        append text "ac lin 1 ${ghz}e9 ${ghz}e9\n"
+        foreach {name node} $pairs {
+            append text "let ${name}_$ghz = db(2*$node)\nprint ${name}_$ghz\n"
+        }
+    }
+    return $text
+}
 
 proc write {file text} {
     set out [open $file w]
@@ -63,8 +83,109 @@ proc printed_all {text name} {
     return [regexp -all -inline -line "^$name = (\[-+0-9.eE\]+)\\s*$" $text]
 }
 
+# lines of a spice file with continuations joined, without comments
+proc spice_lines {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set lines {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string match {\**} $line]} { continue }
+        if {[string match +* $line] && [llength $lines]} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    return $lines
+}
+
+# port names of a subcircuit in spice/
+proc ports {cell} {
+    foreach line [spice_lines [file join $::root spice $cell.spice]] {
+        if {[lindex $line 0] eq ".subckt" && [lindex $line 1] eq $cell} {
+            return [lsearch -all -inline -not [lrange $line 2 end] *=*]
+        }
+    }
+    fail "no .subckt $cell in spice/$cell.spice"
+}
+
+# caurix_amp's instances at the top level, its ports on the nodes given and
+# its own nodes renamed amp_*, with a zero-volt source at each stage's base,
+# collector and emitter (NODE becomes b1q, c1q, e1q and so on). Fills
+# emitter(N), the emitter voltage of stage N, and bias(N), its bias node.
+proc sensed_amp {outer} {
+    global emitter bias
+    set terminals(caurix_core) [ports caurix_core]
+    set terminals(caurix_stage) [ports caurix_stage]
+    set stage_ports {caurix_core {b1 c1 e1 nb1} caurix_stage {b c e nb}}
+    set text ""
+    set inside 0
+    set n 0
+    foreach line [spice_lines [file join $::root spice caurix_amp.spice]] {
+        set head [string tolower [lindex $line 0]]
+        if {$head eq ".subckt" && [lindex $line 1] eq "caurix_amp"} {
+            foreach port [lrange $line 2 end] node $outer { dict set map $port $node }
+            set inside 1
+            continue
+        }
+        if {!$inside || [string match .* $head]} {
+            if {$head eq ".ends"} { set inside 0 }
+            continue
+        }
+        set nodes [lsearch -all -inline -not [lrange $line 1 end] *=*]
+        set cell [lindex $nodes end]
+        set nodes [lrange $nodes 0 end-1]
+        set renamed {}
+        foreach node $nodes {
+            lappend renamed [expr {[dict exists $map $node] ? [dict get $map $node] : "amp_$node"}]
+        }
+        if {[dict exists $stage_ports $cell]} {
+            incr n
+            foreach terminal {b c e} port [lrange [dict get $stage_ports $cell] 0 2] {
+                set index [lsearch -exact $terminals($cell) $port]
+                set node [lindex $renamed $index]
+                if {$terminal eq "e" && $node eq "0"} {
+                    set emitter($n) 0
+                    continue
+                }
+                append text "V$terminal$n $node $terminal${n}q 0\n"
+                lset renamed $index $terminal${n}q
+                if {$terminal eq "e"} { set emitter($n) "v(e${n}q)" }
+            }
+            set bias($n) [lindex $renamed [lsearch -exact $terminals($cell) [lindex [dict get $stage_ports $cell] 3]]]
+        }
+        append text "[string trimright "[lindex $line 0] $renamed $cell [lsearch -all -inline [lrange $line 1 end] *=*]"]\n"
+    }
+    if {$n != 3} { fail "$n stages in caurix_amp, the model has 3" }
+    return $text
+}
+
+# cells placed inside one subcircuit of a file
+proc placed {path cell} {
+    set cells {}
+    set inside 0
+    foreach line [spice_lines $path] {
+        set head [string tolower [lindex $line 0]]
+        if {$head eq ".subckt"} { set inside [expr {[lindex $line 1] eq $cell}]; continue }
+        if {$head eq ".ends"} { set inside 0; continue }
+        if {$inside && [string match x* $head]} {
+            lappend cells [lindex [lsearch -all -inline -not $line *=*] end]
+        }
+    }
+    return [lsort -unique $cells]
+}
+
+# The model places its own networks, so a block added to caurix_amp would be
+# missing from the model without a word.
+foreach cell [placed [file join $root spice caurix_amp.spice] caurix_amp] {
+    if {$cell ni {caurix_core caurix_stage} && $cell ni [placed [file join $root model caurix_lna_model.spice] caurix_lna_model]} {
+        fail "caurix_amp places $cell, which model/caurix_lna_model.spice does not"
+    }
+}
+
 # transistors: the reference amplifier and the same one with sensed stages
-set emitter {1 v(e1q) 2 0 3 0}
 set deck "* caurix model: stage extraction from the transistors
 .include $header
 .include $netlist
@@ -87,23 +208,12 @@ Lbonds vbonds vdds 0.5n
 Vsrcs srcs 0 dc 0 ac 1
 Rsrcs srcs rfins 50
 Rloads rfouts 0 50
-xins rfins b1 nb1 0 caurix_input_net
-xframe b1 b1f c1f e1f c1 b2f c2f nb2 b3f c3f nb3 rfouts vdds 0 caurix_frame
-Vb1 b1f b1q 0
-Vc1 c1f c1q 0
-Ve1 e1f e1q 0
-xcore b1q c1q e1q nb1 ib2 ib3 en vdds 0 caurix_core
-Vb2 b2f b2q 0
-Vc2 c2f c2q 0
-xst2 b2q c2q 0 ib2 nb2 0 caurix_stage
-Vb3 b3f b3q 0
-Vc3 c3f c3q 0
-xst3 b3q c3q 0 ib3 nb3 0 caurix_stage
-
+xins rfins b1s nb1s 0 caurix_input_net
+[sensed_amp {b1s nb1s rfouts en vdds 0}]
 * test currents
 "
 foreach n {1 2 3} {
-    append deck "Itb$n 0 b${n}q dc 0 ac 0\nItc$n 0 c${n}q dc 0 ac 0\nItn$n 0 nb$n dc 0 ac 0\n"
+    append deck "Itb$n 0 b${n}q dc 0 ac 0\nItc$n 0 c${n}q dc 0 ac 0\nItn$n 0 $bias($n) dc 0 ac 0\n"
 }
 append deck "
 .control
@@ -111,25 +221,22 @@ optran 1 1 1 0 0 0
 op
 "
 foreach n {1 2 3} {
-    set ve [dict get $emitter $n]
+    set ve $emitter($n)
     append deck "let ic$n = i(Vc$n)
 let ib$n = i(Vb$n)
 let vbe$n = v(b${n}q) - $ve
 let vce$n = v(c${n}q) - $ve
-let vnb$n = v(nb$n)
+let vnb$n = v($bias($n))
 print ic$n ib$n vbe$n vce$n vnb$n
 "
 }
 append deck "
-ac lin 1 $fsig $fsig
-let gain_reference = db(2*v(rfout))
-let gain_sensed = db(2*v(rfouts))
-print gain_reference gain_sensed
+[band_gains {gain_reference v(rfout) gain_sensed v(rfouts)}]
 alter Vsrc acmag = 0
 alter Vsrcs acmag = 0
 "
 foreach n {1 2 3} {
-    set ve [dict get $emitter $n]
+    set ve $emitter($n)
     foreach port {b c} {
         set other [expr {$port eq "b" ? "c" : "b"}]
         append deck "
@@ -150,7 +257,7 @@ alter @It$port$n\[acmag\] = 0
     append deck "
 alter @Itn$n\[acmag\] = 1
 ac lin 1 1k 1k
-let rth$n = real(v(nb$n)/(1 - i(Vb$n)))
+let rth$n = real(v($bias($n))/(1 - i(Vb$n)))
 print rth$n
 alter @Itn$n\[acmag\] = 0
 "
@@ -159,10 +266,12 @@ append deck ".endc\n.end\n"
 write transistors.sp $deck
 set log [simulate transistors.sp]
 
-set gain_reference [printed $log gain_reference]
-set gain_sensed [printed $log gain_sensed]
-if {abs($gain_reference - $gain_sensed) > 0.01} {
-    fail "the sensed amplifier gives [format %.3f $gain_sensed] dB, caurix_lna [format %.3f $gain_reference] dB"
+foreach ghz $band {
+    set gain_reference($ghz) [printed $log gain_reference_$ghz]
+    set gain_sensed [printed $log gain_sensed_$ghz]
+    if {abs($gain_reference($ghz) - $gain_sensed) > 0.01} {
+        fail "the sensed amplifier gives [format %.3f $gain_sensed] dB at $ghz GHz, caurix_lna [format %.3f $gain_reference($ghz)] dB"
+    }
 }
 
 # fit each stage at the corner's temperature
@@ -198,8 +307,8 @@ foreach n {1 2 3} {
     # the exponential's centre, so the model sits at the transistors' bias
     set vbe0 [expr {$vbe - $ib*$rb - ($ic + $ib)*$re}]
     set bf [expr {$ic/$ib}]
-    append cards [format ".model caurix_stage%d caurix_stage ic0=%.6e vbe0=%.6f n=1 bf=%.4g rb=%.4g re=%.4g rc=%.4g cpi=%.4g cmu=%.4g ccs=%.4g tau=%.4g\n" \
-        $n $ic $vbe0 $bf $rb $re $rc $cpi $cmu $ccs $tau]
+    append cards [format ".model caurix_stage%d caurix_stage ic0=%.6e vbe0=%.6f n=1 bf=%.4g rb=%.4g re=%.4g rc=%.4g cpi=%.4g cmu=%.4g ccs=%.4g tau=%.4g rsat=%.4g\n" \
+        $n $ic $vbe0 $bf $rb $re $rc $cpi $cmu $ccs $tau $saturation_resistance]
     append cards [format ".param vth%d=%.6f rth%d=%.4g\n" $n [expr {$vnb + $ib*$rth}] $n $rth]
     set stage_ic($n) $ic
 
@@ -239,14 +348,11 @@ xmodel rfin rfout vdd 0 caurix_lna_model
 .control
 optran 1 1 1 0 0 0
 op
-let model_ic1 = -@l.xmodel.xframe.xis1.xlc.l1\[i\]
-let model_ic2 = -@l.xmodel.xframe.xis2.xlc.l1\[i\]
-let model_ic3 = -@l.xmodel.xframe.xout.xlc.l1\[i\]
+let model_ic1 = @v.xmodel.vsense1\[i\]
+let model_ic2 = @v.xmodel.vsense2\[i\]
+let model_ic3 = @v.xmodel.vsense3\[i\]
 print model_ic1 model_ic2 model_ic3
-ac lin 1 $fsig $fsig
-let gain_model = db(2*v(rfout))
-print gain_model
-"
+[band_gains {gain_model v(rfout)}]"
 foreach power $powers {
     set amplitude [expr {sqrt(8*50*1e-3*pow(10, $power/10.0))}]
     append deck "
@@ -271,7 +377,12 @@ foreach n {1 2 3} {
         fail "model stage $n sits at [format %.3f [expr {$model_ic*1e3}]] mA, the transistors at [format %.3f [expr {$stage_ic($n)*1e3}]] mA"
     }
 }
-set gain_model [printed $log gain_model]
+foreach ghz $band {
+    set gain_model($ghz) [printed $log gain_model_$ghz]
+    if {[catch {gain_error $gain_model($ghz) $gain_reference($ghz)} errors($ghz)]} {
+        fail "$errors($ghz) at $ghz GHz"
+    }
+}
 
 set gains {}
 foreach {line gain} [printed_all $log gain_db] { lappend gains $gain }
@@ -286,7 +397,15 @@ foreach power $powers gain $gains {
 set ip1db [ip1db $powers $gains]
 if {$ip1db eq ""} { fail "no 1 dB compression up to [lindex $powers end] dBm" }
 
-puts [format "gain_transistor_db = %.4f" $gain_reference]
-puts [format "gain_model_db = %.4f" $gain_model]
-puts [format "gain_error_db = %.4f" [expr {abs($gain_model - $gain_reference)}]]
+if {[catch {output_max $powers $gains} output]} { fail $output }
+
+puts [format "gain_transistor_db = %.4f" $gain_reference(79)]
+puts [format "gain_model_db = %.4f" $gain_model(79)]
+puts [format "gain_error_db = %.4f" $errors(79)]
+foreach ghz {76 81} {
+    puts [format "gain_transistor_${ghz}ghz_db = %.4f" $gain_reference($ghz)]
+    puts [format "gain_model_${ghz}ghz_db = %.4f" $gain_model($ghz)]
+    puts [format "gain_error_${ghz}ghz_db = %.4f" $errors($ghz)]
+}
 puts [format "ip1db_dbm = %.2f" $ip1db]
+puts [format "output_max_dbm = %.2f" $output]

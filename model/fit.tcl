@@ -197,3 +197,31 @@ proc ip1db {powers gains} {
     }
     return ""
 }
+
+# a finite number, or an error that names it
+proc finite {value what} {
+    if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+        error "$what is \"$value\", not a number"
+    }
+    return $value
+}
+
+# model against transistors, in dB either way
+proc gain_error {model transistor} {
+    finite $model "model gain"
+    finite $transistor "transistor gain"
+    expr {abs($model - $transistor)}
+}
+
+# largest output power of a sweep, input power plus gain
+proc output_max {powers gains} {
+    if {[llength $powers] == 0 || [llength $powers] != [llength $gains]} {
+        error "[llength $gains] gains for [llength $powers] input powers"
+    }
+    set largest ""
+    foreach power $powers gain $gains {
+        set output [expr {[finite $power "input power"] + [finite $gain "gain at $power dBm"]}]
+        if {$largest eq "" || $output > $largest} { set largest $output }
+    }
+    return $largest
+}

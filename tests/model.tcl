@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
-# Tests of the model's fit and compression point, and of the Verilog-A stage
-# against the fit's own equations. Misses are listed in tests/misses.
+# Tests of the model's fit, compression point and figures, and of the Verilog-A
+# stage against the fit's own equations and its collector knee. Misses are
+# listed in tests/misses.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root model fit.tcl]
@@ -30,13 +31,79 @@ set powers {-50 -30 -20 -10}
 result ip1db_between [expr {abs([ip1db $powers {20 19.8 19.4 17.4}] + 18) < 1e-9 ? {} : {"wrong interpolation"}}]
 result ip1db_none [expr {[ip1db $powers {20 20.1 20.3 20.2}] eq "" ? {} : {"a point without compression"}}]
 
-# Verilog-A stage against stage_y, biased exactly at ic0
-proc va_stage {} {
-    global root osdi omega
-    if {![file exists $osdi]} { return [list "no $osdi, run make model"] }
-    set dir [file join $root build tests model_stage]
+# a figure against its known value, or the error it must raise
+proc known {name command wanted} {
+    if {[catch {uplevel #0 $command} value]} {
+        result $name [list "error: $value"]
+    } elseif {abs($value - $wanted) > 1e-9} {
+        result $name [list "[format %.6g $value], wanted $wanted"]
+    } else {
+        result $name {}
+    }
+}
+proc refused {name command} {
+    if {[catch {uplevel #0 $command} value]} {
+        result $name {}
+    } else {
+        result $name [list "gave $value from a bad input"]
+    }
+}
+
+# gain error, either way round
+known gain_error_model_high {gain_error 23.5 22.0} 1.5
+known gain_error_model_low {gain_error 22.0 23.5} 1.5
+refused gain_error_empty {gain_error "" 22.0}
+refused gain_error_nan {gain_error 23.5 nan}
+refused gain_error_garbled {gain_error 23.5 1.2.3}
+
+# largest output power, first or last in the sweep
+known output_max_last {output_max {-30 -20 -10} {20 19 17}} 7
+known output_max_last_reversed {output_max {-10 -20 -30} {17 19 20}} 7
+known output_max_first {output_max {-30 -20} {40 18}} 10
+known output_max_first_reversed {output_max {-20 -30} {18 40}} 10
+refused output_max_short {output_max {-30 -20 -10} {20 19}}
+refused output_max_empty {output_max {} {}}
+refused output_max_garbled {output_max {-30 -20} {20 x}}
+
+# one ngspice deck with the compiled stage in build/tests/NAME; its log, or
+# an error
+proc va_run {name deck} {
+    global root osdi
+    if {![file exists $osdi]} { error "no $osdi, run make model" }
+    set dir [file join $root build tests $name]
     file delete -force $dir
     file mkdir $dir
+    set out [open [file join $dir .spiceinit] w]
+    puts $out "set num_threads=1\nset numdgt=10\nosdi '$osdi'"
+    close $out
+    set out [open [file join $dir run.sp] w]
+    puts $out $deck
+    close $out
+    if {[catch {exec sh -c "cd '$dir' && ngspice -b run.sp > run.log 2>&1"}]} {
+        error "ngspice failed, see $dir/run.log"
+    }
+    set handle [open [file join $dir run.log]]
+    set log [read $handle]
+    close $handle
+    return $log
+}
+
+# printed values of NAMES in a log, or an error
+proc va_values {log names} {
+    set values {}
+    foreach name $names {
+        if {![regexp -line "^[string map {( \\( ) \\)} $name] = (\\S+)\\s*$" $log -> value]
+            || ![string is double -strict $value]} {
+            error "no $name in the log"
+        }
+        lappend values $value
+    }
+    return $values
+}
+
+# Verilog-A stage against stage_y, biased exactly at ic0
+proc va_stage {} {
+    global omega
     set p {7 5 1 100e-15 14e-15 4e-15 0.2e-12}
     lassign $p rb re rc cpi cmu ccs tau
     set ic0 6e-3
@@ -47,11 +114,7 @@ proc va_stage {} {
     set ib [expr {$ic0/$bf}]
     set vb [expr {$vbe0 + $ib*$rb + ($ic0 + $ib)*$re}]
 
-    set out [open [file join $dir .spiceinit] w]
-    puts $out "set num_threads=1\nset numdgt=10\nosdi '$osdi'"
-    close $out
-    set out [open [file join $dir run.sp] w]
-    puts $out "* caurix_stage Y at 79 GHz
+    set deck "* caurix_stage Y at 79 GHz
 .model stage caurix_stage ic0=$ic0 vbe0=$vbe0 n=1 bf=$bf rb=$rb re=$re rc=$rc cpi=$cpi cmu=$cmu ccs=$ccs tau=$tau
 .temp $temp
 Vb b 0 dc $vb ac 0
@@ -74,19 +137,8 @@ let y22 = -i(Vc)
 print real(y12) imag(y12) real(y22) imag(y22)
 .endc
 .end"
-    close $out
-    if {[catch {exec sh -c "cd '$dir' && ngspice -b run.sp > run.log 2>&1"}]} {
-        return [list "ngspice failed, see $dir/run.log"]
-    }
-    set handle [open [file join $dir run.log]]
-    set log [read $handle]
-    close $handle
-    set values {}
-    foreach name {ic real(y11) imag(y11) real(y21) imag(y21) real(y12) imag(y12) real(y22) imag(y22)} {
-        if {![regexp -line "^[string map {( \\( ) \\)} $name] = (\\S+)\\s*$" $log -> value]} {
-            return [list "no $name in $dir/run.log"]
-        }
-        lappend values $value
+    if {[catch {va_values [va_run model_stage $deck] {ic real(y11) imag(y11) real(y21) imag(y21) real(y12) imag(y12) real(y22) imag(y22)}} values]} {
+        return [list $values]
     }
     lassign $values ic y11r y11i y21r y21i y12r y12i y22r y22i
     set problems {}
@@ -101,6 +153,49 @@ print real(y12) imag(y12) real(y22) imag(y22)
     return $problems
 }
 result va_stage [va_stage]
+
+# Collector knee at DC: Ic = iforward tanh(Vce / (vt + rsat iforward)), at the
+# bias below, at and above the knee, reversed, and driven 60 mV harder. The
+# base current and the access resistances are made negligible.
+proc va_knee {} {
+    set ic0 6e-3
+    set vbe0 0.85
+    set rsat 7.5
+    set temp 27
+    set vt [expr {1.380649e-23*($temp + 273.15)/1.602176634e-19}]
+    set knee [expr {$vt + $rsat*$ic0}]
+    set points [list 0 [expr {$knee/2}] 0 $knee 0 [expr {3*$knee}] 0 [expr {-$knee}] 0.06 0.2]
+
+    set deck "* caurix_stage collector knee
+.model stage caurix_stage ic0=$ic0 vbe0=$vbe0 n=1 bf=1e9 rb=7 re=1e-4 rc=1e-4 cpi=1e-13 cmu=1e-14 ccs=4e-15 tau=2e-13 rsat=$rsat
+.temp $temp
+Vb b 0 dc $vbe0
+Vc c 0 dc 1
+n1 c b 0 stage
+.control
+"
+    set names {}
+    set expected {}
+    foreach {drive vce} $points {
+        set n [expr {[llength $names] + 1}]
+        append deck "alter Vb dc = [expr {$vbe0 + $drive}]\nalter Vc dc = $vce\nop\nlet ic$n = -i(Vc)\nprint ic$n\n"
+        lappend names ic$n
+        set forward [expr {$ic0*exp($drive/$vt)}]
+        lappend expected [expr {$forward*tanh($vce/($vt + $rsat*$forward))}]
+    }
+    append deck ".endc\n.end"
+    if {[catch {va_values [va_run model_knee $deck] $names} values]} {
+        return [list $values]
+    }
+    set problems {}
+    foreach {drive vce} $points name $names a $values b $expected {
+        if {abs($a - $b) > 1e-3*abs($b)} {
+            lappend problems "$name at [format %.4f $vce] V: [format %.5g $a] A, wanted [format %.5g $b] A"
+        }
+    }
+    return $problems
+}
+result va_knee [va_knee]
 
 puts "model tests: $count cases, $failed failed, $missed listed misses"
 exit [expr {$failed > 0}]
