@@ -212,12 +212,12 @@ Crossings
 ---------
 
 ``make crossings`` ran the short benches once, without mismatch, at four
-crossings that the locked corners leave out, on 2026-12-23 at commit dcaa038
-with the extracted core (the core as redrawn for current density, below, and
-with its sources interdigitated). Every binding row held. The stretch noise
-figure missed at slow_fast_rc (6.62 dB), as it does at slow. The same run at
-commit 18deaa9, before both redraws, gave gain and S11 within 0.1 and 0.4 dB
-of these.
+crossings that the locked corners leave out, on 2026-12-23 at commit 986e7c7
+with the extracted core and the rest as schematic. The inductors take the
+locked corners' edges there: Q 20 at 34 GHz where the HBTs are fast, 10 where
+they are slow. Every binding row held. The stretch noise figure missed at
+slow_fast_rc (6.98 dB), as it does at slow. The last column gives the
+smallest mu of any stage in place, which no row reads at these crossings.
 
 .. list-table::
    :header-rows: 1
@@ -230,41 +230,46 @@ of these.
      - standby at 125 C (uA)
      - wake-up (ns)
      - start-up error (%)
+     - stage mu
    * - ff, 1.14 V, 125 C, bcs passives
-     - 24.90
-     - -18.95
-     - 4.72
-     - 5.10, 1.326
+     - 24.25
+     - -17.38
+     - 4.98
+     - 5.38, 1.184
      - 1.99
-     - 66.4
+     - 66.5
      - 0
+     - 1.215
    * - ff, 1.26 V, 125 C, bcs passives
-     - 25.61
-     - -18.68
-     - 4.68
-     - 5.09, 1.326
+     - 24.96
+     - -17.14
+     - 4.94
+     - 5.35, 1.184
      - 2.04
-     - 63.4
+     - 63.6
      - 0
+     - 1.212
    * - ss, 1.14 V, 125 C, bcs passives
-     - 15.11
-     - -19.25
-     - 6.62
-     - 13.6, 1.338
+     - 14.50
+     - -17.60
+     - 6.98
+     - 17.3, 1.102
      - 0.37
-     - 72.2
+     - 72.1
      - 0
+     - 1.346
    * - ss, 1.14 V, -40 C, bcs passives
-     - 19.20
-     - -21.36
-     - 4.38
-     - 5.93, 1.324
+     - 18.70
+     - -18.60
+     - 4.54
+     - 7.04, 1.100
      - 0.37
-     - 71.8
+     - 71.2
      - 0
+     - 1.242
 
-At the hot fast crossings the stages draw the most: Ic1 6.80 mA and Ic2 and
-Ic3 10.1 to 10.2 mA at 1.26 V, 0.85 mA and 1.28 mA an emitter, because I0
+At the hot fast crossings the stages draw the most: Ic1 6.88 mA and Ic2 and
+Ic3 10.3 mA at 1.26 V, 0.86 mA and 1.29 mA an emitter, because I0
 rises with temperature and the bcs resistor. The kit's process
 specification (SG13G2 Process Specification, section 3.1, npn13g2) gives a
 maximum collector current of 3.5 mA for the unit device, so the densest
@@ -280,7 +285,11 @@ on metal1, 2 mA/um on metal2 to metal5, 0.4 mA a via). The currents are
 those of the fast crossing at 1.26 V and 125 C in the ``make crossings`` run
 at commit dcaa038, the largest we found: Ic1 6.80 mA, and a reference
 current of about a quarter of each stage current. The widths are those that
-``layout/core.tcl`` draws. The figures below were worked by hand from these
+``layout/core.tcl`` draws since Q1's reference got its own emitter line (commit
+8dd4617), and Q1's emitters now run in bands and a spine to ``e1`` in place of
+rows and a strap. Each of Q1's cells enters its band on metal2 and reaches the
+upper layers through via arrays along the whole band, so no via carries more
+than a few tens of microamps. The figures below were worked by hand from these
 two sources. The first drawn core failed this comparison
 (``doc/failures.rst``, Core routes over the kit's current density).
 
@@ -303,21 +312,29 @@ two sources. The first drawn core failed this comparison
      - k × 1.70
      - k × 1.0 um
      - k × 2.0
-   * - Q1 emitter row, up to its second cell
+   * - Q1 emitter band, from two cells into the spine or a leg
      - 1.70
-     - metal2, 1.17 um
-     - 2.34
-   * - Q1 emitter row, at the strap
+     - metal2 1.17 um, metal3 to metal5 1.97 um
+     - 14.2
+   * - Q1 emitter spine, the bottom row's current
      - 3.40
-     - metal2 and metal3, 1.17 um
-     - 4.68
-   * - e1 strap, each half
-     - 3.40
-     - metal2 and metal3, 1.5 um
-     - 6.0
-   * - ib1 from its source to Q1's reference
+     - metal2 to metal4, 4.1 um
+     - 24.6
+   * - Q1 emitter leg, each
      - 1.70
-     - metal3 and metal4, 1.25 um; 9 vias a layer
+     - metal2 to metal4, 1.05 um
+     - 6.3
+   * - Q1 reference emitter line, at its narrowest
+     - 1.70
+     - metal2 to metal5, 1.4 um
+     - 11.2
+   * - Q1 reference collector bar, each half
+     - 0.85
+     - metal1, 1.2 um
+     - 1.2
+   * - ib1 from its track down to Q1's reference
+     - 1.70
+     - metal4, 1.25 um; 9 vias a layer
      - 2.5; 3.6
    * - ib1 strap along the source array, right of its column
      - 1.42
@@ -341,14 +358,10 @@ two sources. The first drawn core failed this comparison
      - 0.4
    * - vdd rail at its pin
      - about 7.3
-     - metal1 0.6 um, metal2 1.2 um, metal3 4.0 um
-     - 11.0
-   * - Q1 reference emitters to the vss rail
-     - 1.70
-     - metal2, 1.0 um
-     - 2.0
+     - metal1 0.6, metal2 1.2, metal3 6.55, metal4 6.55 and metal5 9.0 um
+     - 47
    * - vss rail at its pin
-     - about 2.4
+     - about 0.5
      - metal1 0.6 um, metal2 1.2 um
      - 3.0
 
@@ -359,6 +372,63 @@ years at 105 C, and we have not derated them to 125 C, because the
 amplifier's mission profile is not part of the specification. The kit's
 npn13G2 cell itself, the MOS cells' contacts, and the ``rsil`` collector
 feeds of stages 2 and 3, which are not drawn, were not compared.
+
+Drops inside the drawn core
+---------------------------
+
+An extraction of capacitance only merges each route into its net, so a drop
+along a route inside the core shows in no run. We summed current times
+resistance along each route that sets a copy ratio, from the widths and
+lengths that ``layout/core.tcl`` draws at commit 8dd4617 and the kit's typical
+sheet resistances (0.110 ohm a square on metal1, 0.088 on metal2 to metal5, 9
+ohm a via cut). The currents are those of the fast crossing at 1.26 V and
+125 C (Ic1 6.80 mA, Q1's reference 1.70 mA, I0 taken as 90 uA). At 125 C the
+metal is about 35% more resistive, but VT is 33% larger, so each drop stays
+near the same fraction of current. A drop of 0.25 mV moves an HBT's current
+by about 1%, and every drop below stays under it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 16
+
+   * - route
+     - current (mA)
+     - drop (mV)
+   * - Q1's bottom row to ``e1``, mean of four cells (farthest)
+     - 3.40
+     - 0.19 (0.23)
+   * - Q1's top row to ``e1``, mean of four cells (farthest)
+     - 3.40
+     - 0.17 (0.20)
+   * - Q1's reference, each cell to ``er1``
+     - 1.70
+     - 0.18
+   * - ``vdd`` rail, ms1, ms2 and ms3 against the line diode
+     - 7.2
+     - 0.08, 0.11, 0.07
+   * - PTAT 1x emitters to R0's foot
+     - 0.09
+     - 0.14
+   * - PTAT 8x emitters to R0's top, in series with R0
+     - 0.09
+     - 0.20
+   * - PTAT loop, 8x side and R0's foot less the 1x side
+     - 0.09
+     - 0.07
+   * - NMOS mirror feet, against 0.2 V of degeneration
+     - 0.27
+     - 0.09
+
+Before the redraw the reference's emitters returned through the ``vss`` rail
+and sat about 3.7 mV above Q1's, the ``vdd`` rail drops were 0.28 to 0.44 mV,
+and Q1's farthest cell was 17 ohm from ``b1`` on 0.16 um rows.
+
+Q1's reference and Q1 meet at the frame's node ``e1p`` only. The frame holds
+the wiring that remains, as estimates from the drawn geometry with the cells
+fed in parallel: 0.54 ohm at ``b1`` (1.6 um rows and bar), 1.9 ohm at ``c1``
+(1.5 ohm of it in the four columns' via stacks of six cuts a layer), 0.025
+ohm from ``e1`` to ``e1p``, 0.11 ohm along the reference's line to ``er1`` and
+0.01 ohm from ``er1`` to ``e1p``.
 
 Noise stretch
 -------------
