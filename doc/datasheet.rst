@@ -13,7 +13,8 @@ The core (Q1, its reference, the PTAT generator, start-up, enable buffer,
 stage sources and power-down switches) is drawn in Magic and used as
 extracted. Stages 2 and 3 stay schematic, and the stub, the pad compensation
 and the T networks between stages are lumped models outside the core, with a
-Q of 15 at 79 GHz for every inductor and 30 fF for each pad. The macro has no clocked logic.
+Q of 15 at 79 GHz for every inductor, a Q at 34 GHz from 10 to 20 that each
+corner sets, and 30 fF for each pad. The macro has no clocked logic.
 
 Ports
 -----
@@ -107,10 +108,10 @@ specification:
 Results
 -------
 
-These figures come from ``.ci/run`` on a fresh clone of commit 378f334 on
+These figures come from ``.ci/run`` on a fresh clone of commit 694ad49 on
 2026-12-23, whose ``signoff run`` simulated the extracted core with stages 2
-and 3 and the networks as schematic and ended SIGNOFF PASS. Mismatch rows
-take the worst of 20 samples.
+and 3 and the networks as schematic, at each corner with its inductor loss
+law, and ended SIGNOFF PASS. Mismatch rows take the worst of 20 samples.
 
 .. list-table:: Small-signal figures, extracted core
    :header-rows: 1
@@ -122,99 +123,148 @@ take the worst of 20 samples.
      - fast
      - slow_cold
      - fast_slow_rc
+   * - inductor Q at 34 GHz (``inductor_q_low``)
+     -
+     - 15
+     - 10
+     - 20
+     - 15
+     - 20
    * - smallest S21, 76 to 81 GHz (dB)
      - ≥ 12
-     - 22.42
-     - 14.98
-     - 29.11
-     - 18.64
-     - 28.41
+     - 21.84
+     - 14.35
+     - 28.59
+     - 18.09
+     - 27.85
    * - largest S21, 76 to 81 GHz (dB)
      -
-     - 23.94
-     - 16.47
-     - 30.74
-     - 20.14
-     - 30.07
+     - 23.47
+     - 15.92
+     - 30.37
+     - 19.72
+     - 29.66
    * - largest S11, 76 to 81 GHz (dB)
      - ≤ -10
-     - -19.56
-     - -17.83
-     - -19.40
-     - -20.58
-     - -18.66
+     - -17.50
+     - -16.05
+     - -17.81
+     - -17.90
+     - -17.24
    * - largest S11 with mismatch (dB)
      - ≤ -10
-     - -16.86
-     - -15.73
-     - -16.18
-     - -17.54
-     - -15.37
+     - -15.22
+     - -14.36
+     - -14.53
+     - -15.76
+     - -13.92
    * - largest S22, 76 to 81 GHz (dB)
      -
-     - -7.53
-     - -9.31
-     - -5.69
-     - -8.20
-     - -6.66
+     - -7.63
+     - -9.29
+     - -5.87
+     - -8.26
+     - -6.85
    * - NF at 79 GHz (dB)
      - ≤ 8
-     - 4.37
-     - 6.51
-     - 3.01
-     - 4.33
-     - 2.96
+     - 4.54
+     - 6.84
+     - 3.11
+     - 4.46
+     - 3.04
    * - NF, 76 to 81 GHz (dB)
      -
-     - 4.30 to 4.52
-     - 6.51 to 6.56
-     - 2.92 to 3.19
-     - 4.28 to 4.45
-     - 2.88 to 3.13
+     - 4.51 to 4.64
+     - 6.83 to 6.88
+     - 3.05 to 3.24
+     - 4.45 to 4.52
+     - 2.99 to 3.15
    * - smallest K, 1 to 200 GHz
      - ≥ 1.0001
-     - 4.67
-     - 10.4
-     - 2.36
-     - 4.87
-     - 1.91
+     - 5.09
+     - 13.0
+     - 2.32
+     - 5.03
+     - 1.80
    * - smallest K with mismatch
      - ≥ 1.0001
-     - 4.56
-     - 10.0
-     - 2.27
-     - 4.71
-     - 1.84
+     - 4.94
+     - 12.7
+     - 2.25
+     - 4.87
+     - 1.75
    * - smallest mu, 1 to 200 GHz
      - ≥ 1.0001
-     - 1.307
-     - 1.279
-     - 1.271
-     - 1.299
-     - 1.251
+     - 1.202
+     - 1.098
+     - 1.263
+     - 1.200
+     - 1.183
    * - smallest mu with mismatch
      - ≥ 1.0001
-     - 1.294
-     - 1.278
+     - 1.201
+     - 1.095
      - 1.261
-     - 1.286
-     - 1.222
+     - 1.199
+     - 1.182
    * - 79 GHz tone gain in a transient after enable (dB)
      - ≥ 12
-     - 22.96
-     - 15.54
-     - 29.66
-     - 19.18
-     - 28.96
+     - 22.43
+     - 14.93
+     - 29.20
+     - 18.68
+     - 28.46
 
 The S22 row and the band edges of S21 and NF are read from the same runs'
 ``sparam`` and ``noise`` curves, and no limit applies to them. The output
 match is set for stability and gain, not for a return loss, so the next
 block should not rely on a 50 ohm source. At typical the tone gain over the
-20 mismatch samples spans 21.92 to 23.34 dB. The gain falls from fast to
-slow by 14.1 dB, most of which is the devices' own speed over process and
+20 mismatch samples spans 21.66 to 23.06 dB. The gain falls from fast to
+slow by 14.2 dB, most of which is the devices' own speed over process and
 temperature (a sweep of every stage current by 0.8 and 1.2 on the schematic
 core, made while designing, moved the typical gain only from 22.1 to 24.6 dB).
+
+Each stage's own K and mu with its neighbours in place, rows of our own held
+above 1 in every sample at the two fast corners, from the same run:
+
+.. list-table:: Stages in place, extracted core
+   :header-rows: 1
+
+   * - stage
+     - K, fast
+     - mu, fast
+     - K, fast_slow_rc
+     - mu, fast_slow_rc
+   * - 1, nominal
+     - 2.044
+     - 1.127
+     - 2.048
+     - 1.129
+   * - 1, worst of 20 samples
+     - 1.854
+     - 1.117
+     - 1.836
+     - 1.117
+   * - 2, nominal
+     - 2.126
+     - 1.235
+     - 1.938
+     - 1.135
+   * - 2, worst of 20 samples
+     - 2.009
+     - 1.221
+     - 1.617
+     - 1.118
+   * - 3, nominal
+     - 1.376
+     - 1.201
+     - 1.359
+     - 1.210
+   * - 3, worst of 20 samples
+     - 1.357
+     - 1.192
+     - 1.340
+     - 1.190
 
 .. list-table:: Bias and supply, extracted core
    :header-rows: 1
@@ -226,23 +276,23 @@ core, made while designing, moved the typical gain only from 22.1 to 24.6 dB).
      - slow_cold
      - fast_slow_rc
    * - Ic1 (mA)
-     - 4.28
-     - 4.70
-     - 3.93
-     - 2.79
-     - 3.28
+     - 4.32
+     - 4.74
+     - 3.98
+     - 2.81
+     - 3.31
    * - Ic2 (mA)
-     - 6.39
-     - 6.94
-     - 5.91
-     - 4.15
-     - 4.94
-   * - Ic3 (mA)
-     - 6.42
-     - 6.96
-     - 5.96
+     - 6.45
+     - 7.00
+     - 5.98
      - 4.17
-     - 4.97
+     - 4.98
+   * - Ic3 (mA)
+     - 6.45
+     - 7.00
+     - 5.99
+     - 4.18
+     - 4.98
    * - PTAT voltage (mV)
      - 55.5
      - 74.8
@@ -250,12 +300,15 @@ core, made while designing, moved the typical gain only from 22.1 to 24.6 dB).
      - 42.2
      - 42.6
 
-Supply power while enabled, at typical over 20 mismatch samples, is 23.53 to
-26.82 mW against a limit of 40 mW. The stage currents are read at the
-series inductor of each collector feed in the ``sparam`` runs.
+Supply power while enabled, at typical over 20 mismatch samples, is 23.35 to
+27.50 mW against a limit of 40 mW. The stage currents are read at the
+series inductor of each collector feed in the ``sparam`` runs. Q1's reference
+returns its emitters on a line of its own (pin ``er1``), so the reference
+copies Q1's own emitter potential; the simulated Ic1 moved by about 1% with
+that change, because no run saw the old shared return's drop.
 
 Over mismatch the stage currents and I0 spread as below, from ``make
-spread`` on 2026-12-23 at commit dcaa038: 20 samples at each corner on the
+spread`` on 2026-12-23 at commit 694ad49: 20 samples at each corner on the
 extracted core, each sigma relative to the mean of its samples. I0 is read
 as the PTAT voltage across its resistor, whose own mismatch we leave out.
 Twenty samples give a sigma only to about ±16% of itself, and from the
@@ -271,29 +324,29 @@ kit's area draws we expect about 8.5% for each stage current.
      - slow_cold
      - fast_slow_rc
    * - Ic1
-     - 9.43
-     - 8.65
-     - 9.71
-     - 9.43
-     - 9.70
+     - 7.15
+     - 6.46
+     - 7.43
+     - 7.27
+     - 7.46
    * - Ic2
-     - 6.30
-     - 5.67
-     - 6.54
-     - 6.38
-     - 6.56
+     - 7.48
+     - 6.62
+     - 7.84
+     - 7.68
+     - 7.90
    * - Ic3
-     - 6.14
-     - 5.47
-     - 6.50
-     - 6.28
-     - 6.55
+     - 6.77
+     - 6.03
+     - 7.11
+     - 6.91
+     - 7.14
    * - I0
-     - 2.87
-     - 2.88
-     - 2.86
-     - 2.93
-     - 2.85
+     - 3.33
+     - 3.33
+     - 3.31
+     - 3.40
+     - 3.30
 
 Noise parameters of the first stage
 -----------------------------------
@@ -317,41 +370,44 @@ from the table above.
      - typical
      - slow
    * - Q1 collector current (mA)
-     - 4.29
-     - 4.71
+     - 4.32
+     - 4.74
    * - NFmin (dB)
-     - 3.03
-     - 5.29
+     - 3.19
+     - 5.57
    * - Rn (ohm)
-     - 24.7
-     - 43.2
+     - 25.5
+     - 45.2
    * - optimum source admittance (mS)
-     - 17.0 - j16.1
-     - 20.6 - j18.5
+     - 17.4 - j15.8
+     - 20.9 - j18.0
    * - Γopt
-     - 0.406 ∠ 103.0°
-     - 0.415 ∠ 116.2°
+     - 0.396 ∠ 103.5°
+     - 0.402 ∠ 116.7°
    * - loaded input Γin
-     - 0.561 ∠ -141.4°
-     - 0.563 ∠ -139.2°
+     - 0.549 ∠ -141.7°
+     - 0.544 ∠ -139.7°
    * - source admittance the stub gives (mS)
-     - 35.3 - j22.7
-     - 33.6 - j24.0
+     - 35.5 - j22.6
+     - 33.7 - j23.9
    * - VSWR circle of Γopt about that source
-     - 2.17
-     - 1.70
+     - 2.14
+     - 1.69
    * - NF with that source (dB)
-     - 4.40
-     - 6.50
+     - 4.56
+     - 6.78
    * - S11 at 79 GHz (dB)
-     - -25.3
-     - -24.9
+     - -25.0
+     - -23.9
 
-These come from ``make stage1_match`` on 2026-12-23 at commit c10c97f. At
-slow Q1's NFmin alone is 5.29 dB, which is why the 6 dB stretch row is
-missed there (``doc/design_review.rst``, Noise stretch). The source sits
-nearer the input match than the noise match on purpose, so that S11 keeps
-its margin over mismatch at the fast corners.
+These come from ``make stage1_match`` on 2026-12-23 on a fresh clone of
+commit 694ad49. They sit at Q1's base behind the frame's estimated base
+wiring resistance (0.54 ohm), which is why NFmin is 0.16 to 0.28 dB above the
+3.03 and 5.29 dB that the same bench gave before that estimate stood in the
+frame (commit c10c97f). At slow Q1's NFmin is 5.57 dB, which is why the 6 dB
+stretch row is missed there (``doc/design_review.rst``, Noise stretch). The
+source sits nearer the input match than the noise match on purpose, so that
+S11 keeps its margin over mismatch at the fast corners.
 
 Compression
 -----------
@@ -371,28 +427,47 @@ same ``signoff run`` printed:
      - slow_cold
      - fast_slow_rc
    * - IP1dB (dBm)
-     - -20.92
-     - -14.03
-     - -27.30
-     - -21.21
-     - -27.56
+     - -20.25
+     - -13.74
+     - -26.65
+     - -20.61
+     - -26.78
 
-The output 1 dB point (IP1dB plus the gain, less 1 dB) stays between +0.4
-and +1.3 dBm at four corners and falls to -3.0 dBm at slow_cold, where the
-stage currents are lowest. The last stage therefore sets it, and the input
-point falls as the gain rises. All five corners meet the -30 dBm of the
-stretch row.
+The input point falls as the gain rises, because the last stage sets it.
+All five corners meet the -30 dBm of the stretch row, fast_slow_rc by the
+least (3.2 dB).
 
-Before we trusted the model for compression, ``make compression`` drove the
-transistor amplifier (extracted core) at typical with a 79 GHz tone at the
-model's IP1dB, in a transient of the same length. On 2026-12-23, at commit
-4b63a18, the model's IP1dB at typical was -20.92 dBm and the transistors
-compressed there by 0.76 dB against the model's 1 dB, within the 1 dB we
-asked of the model. The same check at commit c10c97f, before the core was
-redrawn for current density, gave 0.76 dB at -21.01 dBm. The later redraw
-that interdigitated the sources left every nominal RF figure and the model
-rows unchanged (``.ci/run`` at commit 378f334), so we did not run it again. The check runs at
-typical only. It is not a CI row.
+``make compression`` checks the model against the transistors: it drives
+the transistor amplifier (extracted core, the rest as schematic) with a 79
+GHz tone at the model's IP1dB, in a transient of the same length, at
+typical, fast and fast_slow_rc, and requires between 0.5 and 1.5 dB of
+compression there. Its run on 2026-12-23 at commit b0cd415 (the circuit and
+model of commit 694ad49) gave:
+
+.. list-table:: Transistor compression at the model's IP1dB, extracted core
+   :header-rows: 1
+
+   * - corner
+     - model's IP1dB (dBm)
+     - transistor compression (dB)
+     - result
+   * - typical
+     - -20.25
+     - 0.75
+     - within 0.5 to 1.5 dB
+   * - fast
+     - -26.65
+     - 0.79
+     - within 0.5 to 1.5 dB
+   * - fast_slow_rc
+     - -26.78
+     - 0.82
+     - within 0.5 to 1.5 dB
+
+The transistors compress a little less than the model says, so the model's
+IP1dB is on the safe side by about 0.2 dB of compression. The check is not
+a CI row; slow and slow_cold were not run, because the stretch limit is
+nearest at the fast corners.
 
 Power-down and wake-up
 ----------------------
@@ -421,11 +496,11 @@ supply current is leakage only.
      - 2.04
    * - wake-up (ns)
      - ≤ 200
-     - 67.5
-     - 78.0
-     - 62.4
-     - 79.4
-     - 68.8
+     - 67.0
+     - 77.5
+     - 61.8
+     - 78.2
+     - 67.7
    * - stage current error after a slow supply ramp (%)
      - ≤ 2
      - 0.0
@@ -482,29 +557,47 @@ gave:
      - slow_cold
      - fast_slow_rc
    * - transistor gain (dB)
-     - 23.01
-     - 15.58
-     - 29.74
-     - 19.23
-     - 29.04
+     - 22.48
+     - 14.98
+     - 29.28
+     - 18.73
+     - 28.54
    * - model gain (dB)
-     - 22.93
-     - 15.58
-     - 29.59
-     - 19.18
-     - 28.92
+     - 22.41
+     - 15.00
+     - 29.15
+     - 18.70
+     - 28.44
    * - gain error (dB), limit 1
-     - 0.0845
-     - 0.0063
-     - 0.1461
-     - 0.0439
-     - 0.1212
+     - 0.0654
+     - 0.0243
+     - 0.1314
+     - 0.0235
+     - 0.0974
+   * - gain error at 76 GHz (dB), limit 1
+     - 0.0874
+     - 0.0048
+     - 0.1544
+     - 0.0488
+     - 0.1173
+   * - gain error at 81 GHz (dB), limit 1
+     - 0.0533
+     - 0.0415
+     - 0.1194
+     - 0.0086
+     - 0.0878
    * - worst fit error of a stage's Y (%)
      - 0.42
-     - 0.67
+     - 0.69
      - 0.26
-     - 0.50
+     - 0.57
      - 0.27
+   * - largest output of the power sweep (dBm)
+     - 6.88
+     - 6.20
+     - 7.50
+     - 6.08
+     - 7.54
 
 .. list-table:: Stage parameters at typical
    :header-rows: 1
@@ -519,48 +612,51 @@ gave:
      - Ccs (fF)
      - τ (ps)
    * - 1
-     - 4.28
-     - 4.75
-     - 5.16
-     - 4.10
-     - 79.8
-     - 14.8
-     - 15.3
-     - 0.244
+     - 4.32
+     - 2.82
+     - 5.21
+     - 11.41
+     - 72.5
+     - 14.7
+     - 19.7
+     - 0.279
    * - 2
-     - 6.39
-     - 6.90
-     - 4.84
-     - 0
-     - 105.0
-     - 14.5
-     - 3.9
-     - 0.198
-   * - 3
-     - 6.42
+     - 6.45
      - 6.89
-     - 4.84
+     - 4.85
      - 0
-     - 105.4
+     - 105.6
      - 14.4
      - 3.8
-     - 0.198
+     - 0.197
+   * - 3
+     - 6.45
+     - 6.89
+     - 4.85
+     - 0
+     - 105.7
+     - 14.4
+     - 3.8
+     - 0.197
 
 The fit holds rc of stages 2 and 3 at zero, its lower bound, at every
 corner, so their collector resistance is folded into re and the network.
-Stage 1's Ccs carries the extracted wiring of Q1's collector in the core.
+Stage 1's Ccs carries the extracted wiring of Q1's collector in the core,
+and its rc the frame's estimated collector wiring (1.9 ohm) and leads.
 
 The model is fitted at 79 GHz only, so the bench also compares the gains at
 76 and 81 GHz, away from the fit, and prints ``gain_error_76ghz_db`` and
 ``gain_error_81ghz_db``. Own rows hold both within 1 dB at the five corners,
 and a third holds the model's own gain at 79 GHz (``gain_model_db``) at
-12 dB or more. The planted stage-bias fault is run against that row as well
+12 dB or more (15.00 dB at slow). The planted stage-bias fault is run against that row as well
 as against the transistors' gain, so a fault in the circuit is seen to move
-a figure of the model.
+a figure of the model: in the same CI run it took the model's gain to 10.33
+dB at slow, and the transistors' to 9.60 dB.
 
 The model is valid up to its input 1 dB compression point. Past it the
 knee only keeps the output near what the supply allows, and the bench
-prints the largest output of its sweep as ``output_max_dbm``. The
+prints the largest output of its sweep as ``output_max_dbm`` (6.1 to 7.5
+dBm at 0 dBm in, where the design review measured +16.6 dBm at typical before the knee). The
 shape of a saturated waveform, the rise of the bias currents under drive and
 the base current of a saturated stage are not fitted. The model is a
 stand-in for system work across the band, not for stability, which the
@@ -571,7 +667,7 @@ System simulation
 
 ``make touchstone`` writes ``build/touchstone/caurix_CORNER.s2p`` for each of
 the five corners: the S-parameters of the whole amplifier (extracted core,
-enabled, 50 ohm ports) from 1 to 200 GHz in 401 points, from an ``.ac`` run
+enabled, 50 ohm ports) from 1 to 200 GHz in 0.1 GHz steps (1991 points), from an ``.ac`` run
 of ``benches/touchstone.sp``. The files are not committed. They hold no
 noise parameters, so a system simulation takes the noise figure from the
 table above.
@@ -582,7 +678,7 @@ Comparison
 The W-band LNA of "A W-band LNA in 0.18-um SiGe BiCMOS" (Sections III and
 IV) is a five-stage amplifier with the same first-stage method. Its figures
 are measured on silicon. Ours are simulated at typical in the CI run at
-commit 378f334 named above (the IP1dB from the model bench of that run), so
+commit 694ad49 named above (the IP1dB from the model bench of that run), so
 the table shows where the design stands, not a like-for-like result.
 
 .. list-table::
@@ -596,24 +692,24 @@ the table shows where the design stands, not a like-for-like result.
      - 3
    * - gain
      - 19 dB peak at 80 GHz
-     - 22.4 to 23.9 dB over 76 to 81 GHz
+     - 21.8 to 23.5 dB over 76 to 81 GHz
    * - noise figure
      - 9 dB minimum, at 90 GHz
-     - 4.3 to 4.5 dB over 76 to 81 GHz
+     - 4.5 to 4.6 dB over 76 to 81 GHz
    * - input return loss
      - better than 12 dB, 70 to 110 GHz
-     - better than 19 dB, 76 to 81 GHz
+     - better than 17 dB, 76 to 81 GHz
    * - input 1 dB compression
      - -35 dBm at 80 GHz
-     - -20.9 dBm at 79 GHz (model)
+     - -20.3 dBm at 79 GHz (model)
    * - supply
      - 35 mA from 1.8 V (63 mW)
-     - 20 to 22 mA from 1.2 V (23.5 to 26.8 mW over 20 samples)
+     - 19 to 23 mA from 1.2 V (23.4 to 27.5 mW over 20 samples)
    * - power-down
      - none described
-     - 0.81 uA at 125 C, wake-up 67.5 ns
+     - 0.81 uA at 125 C, wake-up 67.0 ns
 
-Our networks are lumped models with a Q of 15 and no EM simulation, where
+Our networks are lumped models with a Q of 15 at 79 GHz and no EM simulation, where
 the reference used slow-wave coplanar lines, and our noise figure comes
 from the kit's device noise in ``.noise``. Silicon would lose some of the
 advantage in both gain and noise.
@@ -622,20 +718,25 @@ What these figures leave out
 ----------------------------
 
 - The stub, the pad compensation and the networks between stages are
-  lumped models with a Q of 15 at 79 GHz. No EM simulation of their
-  layout was run, and the extraction of the core gives no inductance, so
-  Q1's leads are estimates (6, 6 and 2 pH at base, collector and emitter).
+  lumped models with a Q of 15 at 79 GHz and one of three loss laws below
+  and above the band, set by the corner. No EM simulation of their layout
+  was run, and the extraction of the core gives neither inductance nor
+  resistance, so Q1's leads (6, 6 and 2 pH) and its wiring resistances
+  (0.54, 1.9 and 0.025 ohm at base, collector and emitter) are estimates
+  from the drawn geometry.
+- The inductor loss has no temperature coefficient, the pad model does not
+  follow the capacitor corners, and every bench has an ideal ground.
 - Stages 2 and 3 are simulated from their schematic with estimated wire
   capacitances. Only the core is drawn.
-- The stretch noise figure of 6 dB is missed at slow (6.51 dB), after three
+- The stretch noise figure of 6 dB is missed at slow (6.84 dB), after three
   recorded attempts (``doc/design_review.rst``, Noise stretch).
 - At fast and fast_slow_rc the kit's resistor model prints current density
   warnings (jmax) for the ``rsil`` collector feeds, and at slow voltage
   warnings (vmax) for some resistors, during the operating-point search.
   Typical draws more collector current than fast and prints none, so we
   take them to come from iterates of the gmin stepping. The feeds are not
-  drawn, and we have not checked their current density, which whoever
-  draws stages 2 and 3 must do: at the hot fast crossings each feed carries
+  drawn, and we have not checked their current density, which the drawing of
+  stages 2 and 3 must do: at the hot fast crossings each feed carries
   about 10 mA (``make crossings`` at commit dcaa038,
   ``doc/design_review.rst``, Crossings). The routes of the drawn core were
   compared by hand with the kit's current densities at that crossing
@@ -646,7 +747,8 @@ Plots
 -----
 
 ``make plots`` draws these from ``signoff sim`` runs of the benches at the
-five corners (extracted core) and from the drawn core.
+five corners (extracted core) and from the drawn core. They were drawn on
+2026-12-23 on a fresh clone of commit 694ad49.
 
 .. image:: plots/sparam.png
 .. image:: plots/noise.png

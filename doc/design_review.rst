@@ -208,6 +208,184 @@ unless the line says otherwise. They are the README's figures.
      - Worst stage 1 mu 1.087 (fast); every other stage figure at least
        1.130.
 
+Review of the second landing
+----------------------------
+
+The second landing was run again from a fresh clone and its netlists,
+benches, model and layout were read once more. Eight findings came out (M1 to
+M8), and the revised plan drew three more that bear on this landing (P1, P3
+and P5). Figures in the last column come from ``.ci/run`` on a fresh clone of
+commit 694ad49 on 2026-12-23, which simulated the extracted core with the
+rest as schematic, unless the line says otherwise. They are the README's
+figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 10 25 15 25
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - run
+     - measured
+   * - M1
+     - The inductor had all of its loss in a series resistance set for Q 15
+       at 79 GHz, so its Q fell to 6.5 at 34 GHz, and that loss alone held
+       the stages below the band. With a spiral's law (Q near 14 at 34 GHz)
+       mu fell to 0.27 at fast and stage 1 in place to -0.73.
+     - can oscillate
+     - ``caurix_inductor`` follows the corner's ``inductor_q_low`` (DC
+       resistance, a two-section skin-effect ladder, a parallel loss where
+       Q must fall above the band); a supply bypass of 5 pF, and 20 pF
+       through 5 ohm, on ``vdd``; one bypass unit a return, so the dampers
+       (19, 33, 12 and 60 ohm) set the returns below the band
+       (``doc/failures.rst``, Oscillation near 34 GHz with a spiral's loss
+       law; Supply loop behind the bond wire; Bypass banks that hid the
+       dampers).
+     - the inductor tests (``inductor_q10``, ``inductor_q15``,
+       ``inductor_q20``, ``inductor_known``); ``stability`` with 20 samples
+       at the five corners
+     - Whole amplifier K and mu 2.32 and 1.263 at fast, 1.80 and 1.183 at
+       fast_slow_rc; worst of 20 samples K 1.748 (fast_slow_rc) and mu 1.095
+       (slow). Each stage in place, nominal at fast and fast_slow_rc: stage
+       1 K 2.04 and 2.05, mu 1.127 and 1.129; stage 2 K 2.13 and 1.94, mu
+       1.235 and 1.135; stage 3 K 1.38 and 1.36, mu 1.201 and 1.210. Worst
+       samples: stage 1 mu 1.117, stage 2 mu 1.118 (fast_slow_rc), stage 3
+       K 1.340 and mu 1.190 (fast_slow_rc). The smallest in-band gain fell by
+       0.58 dB at typical and 0.63 dB at slow against commit 378f334
+       (22.42 to 21.84 and 14.98 to 14.35 dB), so the slow gain stays above
+       14 dB and no fourth stage was added.
+   * - M2
+     - Q1's base rows were 0.16 um metal1, its farthest cell 17 ohm from
+       ``b1``, and the extraction sees no resistance.
+     - about 0.2 dB of NF at typical
+     - Base rows of 1.6 um; the wiring resistance that remains stands in
+       the frame beside the lead inductances as estimates from the drawn
+       geometry: 0.54 ohm at ``b1``, 1.9 ohm at ``c1``, 0.025 ohm at
+       ``e1``.
+     - ``noise``, ``make shift``
+     - NF at 79 GHz 4.54 dB at typical and 6.84 dB at slow. With the base
+       wiring resistance set to 1 mohm it reads 4.45 and 6.69 dB, and with
+       the 4.3 ohm in effect of the old 0.16 um rows 5.19 and 7.82 dB
+       (``signoff sim noise`` on copies of commit 694ad49 with that one
+       value changed), so the wide rows saved 0.64 dB at typical and 0.98 dB
+       at slow, more than the 0.2 dB first estimated.
+   * - M3
+     - The reference's emitters returned through the shared ``vss`` rail,
+       about 3.7 mV above Q1's, so Ic1 sat about 15% high.
+     - shifts Ic1 by more than its mismatch sigma, invisible to every run
+     - Pin ``er1`` carries the reference's emitters on a line of their own;
+       the frame joins it to ``e1`` at one node through 0.11 and 0.01 ohm.
+       ``caurix_stage`` gets the same pin ``er``, joined to ``e`` at its
+       instance.
+     - ``sparam`` prints Ic1 at every corner; Drops inside the drawn core
+       below
+     - Ic1 4.32, 4.74, 3.98, 2.81 and 3.31 mA at typical, slow, fast,
+       slow_cold and fast_slow_rc, against 4.28, 4.70, 3.93, 2.79 and 3.28 mA
+       before. No run saw the old rail drop, so the simulated Ic1 moved by
+       about 1% only (the redrawn wiring); the shift of about 15% that the
+       Kelvin line takes away was worked by hand and never simulated. The
+       largest drop left between Q1 and its reference inside the core is
+       0.23 mV (farthest cell).
+   * - M4
+     - No planted fault moved a figure of the model.
+     - a requirement unmet
+     - Own row ``model_gain`` (at least 12 dB at 79 GHz at the five
+       corners) and a second fault entry with the stage-bias patch that
+       must fail it.
+     - the faults in ``signoff run``
+     - ``model_gain`` 15.00 dB at slow, 22.41 dB at typical. The fault
+       ``stage_bias_model`` was caught by it: 10.33 dB at slow. The gain
+       row caught ``stage_bias`` with 9.60 dB at slow.
+   * - M5
+     - The model was compared only at 79 GHz, where it was fitted, had no
+       collector-voltage limit, and the compression check ran at typical
+       only with a window that passes 0 dB.
+     - degrades trust in the model
+     - Gain error at 76 and 81 GHz on own rows (at most 1 dB); a soft
+       collector knee in the model stage (7.5 ohm); ``make compression`` at
+       typical, fast and fast_slow_rc, requiring 0.5 to 1.5 dB.
+     - ``model``; ``make compression``
+     - Model against transistors within 0.154 dB at 76 GHz, 0.131 dB at 79
+       GHz and 0.119 dB at 81 GHz (all at fast). ``make compression`` at
+       commit b0cd415 on 2026-12-23: 0.75, 0.79 and 0.82 dB of transistor
+       compression at the model's IP1dB of -20.25, -26.65 and -26.78 dBm at
+       typical, fast and fast_slow_rc, all three inside the window.
+   * - M6
+     - The stage-in-place conversion, ``stage_z.inc`` and ``restart.inc`` had
+       no known-answer tests, and the pad case asked only K > 1.
+     - a slip in eight rows would pass
+     - Known-answer cases: the 3 dB pad with K 1.25 and mu 2.0 to 0.001, in
+       place of a stage too; an active two-port with K 0.8 and mu 0.875,
+       and with its ports exchanged (mu 29/31); ``restart.inc`` with stage 2
+       and with stage 3 the worst, a short cycle, a stuck bias and a dead
+       bias.
+     - ``tests/run.tcl``
+     - 31 cases, none failed and none listed as a miss.
+   * - M7
+     - Stages 2 and 3 carry 3 fF of estimated wiring and no emitter lead,
+       against the drawn stage 1's extracted 10 to 12 fF and its leads.
+     - degrades margin where it is smallest
+     - Draw the gain stage and sign the amplifier off with it extracted.
+     - not built
+     - Not built in this landing. It stands in ``signoff/pending``
+       (``stage_stability``).
+   * - M8
+     - ``make`` ran for a quarter of an hour and printed nothing; the tables
+       called every figure "schematic"; the Touchstone files had five points
+       in the band.
+     - minor
+     - ``make`` runs every bench at typical without samples, eight at a time
+       with one ngspice thread each, and prints each bench as it ends;
+       ``make samples`` runs the mismatch rows; each table names its source;
+       Touchstone files in 0.1 GHz steps from 1 to 200 GHz.
+     - ``make``, ``make touchstone``
+     - ``make`` took 124 s on 8 cores at commit 8cc833b on 2026-12-23,
+       printing each bench as it ended; 1991 points a Touchstone file.
+   * - P1
+     - The phase-balance formula of the differential variant reads 360°
+       for a perfect balun.
+     - the row fails or passes by chance
+     - abs(180° − abs(arg(S_p1 / S_n1))), with its known-answer cases.
+     - not built
+     - The differential variant is not built in this landing; it stands in
+       ``signoff/pending`` (``caurix_lna_diff``).
+   * - P3
+     - A capacitance-only extraction merges a Kelvin line with its stage's
+       emitters, so a drop inside the cell shows in no run.
+     - a shift like M3's can come back with every run passing
+     - The reference's emitters leave the core on ``er1``; the drops left
+       inside the core are worked by hand from the drawn geometry and kept
+       under 0.25 mV at the hottest crossing.
+     - Drops inside the drawn core, below
+     - Largest drop 0.20 mV (Q1's bottom row, farthest cell 0.23 mV), worked
+       by hand at commit 8dd4617.
+   * - P5
+     - One inductor law, inside a band of laws wider than the stability
+       margin.
+     - can oscillate
+     - The lock's corners carry ``inductor_q_low``: 10 at slow, 15 at
+       typical and slow_cold, 20 at fast and fast_slow_rc, and the
+       crossings take 20 where the HBTs are fast and 10 where they are slow.
+     - the inductor tests; every bench at its corner's law
+     - Q at 20, 34, 79, 150 and 200 GHz: 10.1, 10.0, 15.0, 20.0, 18.1
+       (law 10), 14.9, 15.0, 15.0, 15.0, 15.0 (law 15), 17.9, 20.0, 15.0,
+       10.9, 10.0 (law 20); the Q taken at twice its value fails every case.
+
+The review's lesser points were taken as follows. The PTAT pair's 1x cells
+now sit in the middle columns of their row. ``doc/plots/core.png`` was not
+redrawn in this landing and is still too small to judge the matching. The pad model does not follow the capacitor corners, the inductor
+loss has no temperature coefficient, every bench has an ideal ground, and
+no row reads the in-band S22: none of these was changed or measured in this
+landing. The small-signal benches' bias guard still withholds the figures only when
+a stage draws under 1 mA, so a stage at a sixth to a quarter of its current
+would pass the guard; the rows on gain and noise would then have to fail
+instead, which no planted fault shows. The ``rsil`` feeds of the stages carry
+more than the kit model's default current limit would allow, and ngspice
+warns of it; the kit sets no limit, and we have not checked these feeds
+against the process specification.
+
 Crossings
 ---------
 
@@ -474,7 +652,11 @@ attempts, each recorded with its figures.
 The best figure is 6.40 dB, 0.40 dB over the row. NFmin at slow moved only
 from 5.43 to 5.23 dB over that whole current range, and no network change
 can take the noise figure under NFmin, so we count the row out of reach on
-this device at 125 C. The design as built gives 6.51 dB at slow on the
-extracted core (``.ci/run`` at commit 378f334; 6.50 dB before the core was
-redrawn for current density), and the row stays in ``signoff/pending`` with
-that figure.
+this device at 125 C. The design as built gives 6.84 dB at slow on the
+extracted core (``.ci/run`` at commit 694ad49), against 6.51 dB at commit
+378f334. Of the 0.33 dB, 0.15 dB is the estimated base wiring resistance that
+now stands beside the core (6.69 dB with it set to 1 mohm); the rest came
+with the new damping, the single bypass units and the inductor's loss law at
+slow, which we have not split. The three attempts were made on the earlier
+circuit and were not repeated. The row stays in ``signoff/pending`` with the
+figure as built.

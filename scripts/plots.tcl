@@ -19,6 +19,8 @@ proc need {command package} {
     if {[catch {exec sh -c "apt-get update && apt-get install -y $package" >@ stdout 2>@ stderr} message]} {
         puts "apt-get: $message"
     }
+    # auto_execok remembers a command it did not find
+    auto_reset
     if {[auto_execok $command] eq ""} {
         scratch::fail "$command is missing and $package did not install"
     }

@@ -13,6 +13,7 @@ The macro has no clocked logic. The enable buffer is two inverters built from tr
           R ∥ C      nb1       e1 (lead to vss)      │                    │                               R ∥ C
                       └── ib1 (Q1 ref)      ib2 (Q2 ref) ── nb2     ib3 (Q3 ref) ── nb3
                                   └──────── PTAT, start-up, enable, stage sources ◄── en
+ Q1's reference emitters leave on er1 and meet e1 in the frame (Kelvin); vdd ─ caurix_bypass (5 pF, 20 pF + 5 ohm) ─ vss
 ```
 
 | port | direction | description |
@@ -25,78 +26,92 @@ The macro has no clocked logic. The enable buffer is two inverters built from tr
 
 ## Results
 
-Every figure in this section comes from one run unless it says otherwise: `.ci/run` on a fresh clone of commit 378f334 on 2026-12-23, with an empty HOME, which took 1117 s on 8 cores. The commits after it changed documents, and restructured `layout/core.tcl` (the same GDS geometry, compared layer by layer) and the scripts' figure parsing (`make spread` and `make compression` printed the same figures). That run's `signoff run signoff/caurix.toml` simulated the extracted core with stages 2 and 3 and the networks as schematic (the command labels such a netlist "schematic"), at the five corners of the locked limits, and ended SIGNOFF PASS. The same run's `signoff run signoff/core.toml` ended SIGNOFF PASS: zero DRC errors, an LVS match and the core's start-up row at every corner. Only SIGNOFF PASS is signed off. The stretch noise figure row is missed at slow and stands in `signoff/pending` with its best figure.
+Every figure in this section comes from one run unless it says otherwise: `.ci/run` on a fresh clone of commit 694ad49 on 2026-12-23, with an empty HOME, which took 1383 s on 8 cores. That run's `signoff run signoff/caurix.toml` simulated the extracted core with stages 2 and 3 and the networks as schematic (the command labels such a netlist "schematic"), at the five corners of the locked limits, each with its inductor loss law, and ended SIGNOFF PASS. The same run's `signoff run signoff/core.toml` ended SIGNOFF PASS: zero DRC errors, an LVS match and the core's start-up row at every corner. Only SIGNOFF PASS is signed off. The stretch noise figure row is missed at slow and stands in `signoff/pending` with its best figure, as do the drawn gain stage and the differential variant, which are not built yet.
 
 | row | limit | typical | slow | fast | slow_cold | fast_slow_rc |
 | --- | --- | --- | --- | --- | --- | --- |
-| gain, smallest S21 76 to 81 GHz (dB) | ≥ 12 | 22.42 | 14.98 | 29.11 | 18.64 | 28.41 |
-| input_match, largest S11 76 to 81 GHz (dB) | ≤ -10 | -19.56 | -17.83 | -19.40 | -20.58 | -18.66 |
-| input_match_mismatch, worst of 20 samples (dB) | ≤ -10 | -16.86 | -15.73 | -16.18 | -17.54 | -15.37 |
-| noise_figure at 79 GHz (dB) | ≤ 8 | 4.37 | 6.51 | 3.01 | 4.33 | 2.96 |
-| stability_k, smallest K 1 to 200 GHz | ≥ 1.0001 | 4.67 | 10.4 | 2.36 | 4.87 | 1.91 |
-| stability_k_mismatch, worst of 20 samples | ≥ 1.0001 | 4.56 | 10.0 | 2.27 | 4.71 | 1.84 |
-| stability_mu, smallest mu 1 to 200 GHz | ≥ 1.0001 | 1.307 | 1.279 | 1.271 | 1.299 | 1.251 |
-| stability_mu_mismatch, worst of 20 samples | ≥ 1.0001 | 1.294 | 1.278 | 1.261 | 1.286 | 1.222 |
-| supply_power (mW), 20 samples | ≤ 40 | 23.53 to 26.82 | | | | |
+| inductor Q at 34 GHz (`inductor_q_low`, from the corner) | | 15 | 10 | 20 | 15 | 20 |
+| gain, smallest S21 76 to 81 GHz (dB) | ≥ 12 | 21.84 | 14.35 | 28.59 | 18.09 | 27.85 |
+| input_match, largest S11 76 to 81 GHz (dB) | ≤ -10 | -17.50 | -16.05 | -17.81 | -17.90 | -17.24 |
+| input_match_mismatch, worst of 20 samples (dB) | ≤ -10 | -15.22 | -14.36 | -14.53 | -15.76 | -13.92 |
+| noise_figure at 79 GHz (dB) | ≤ 8 | 4.54 | 6.84 | 3.11 | 4.46 | 3.04 |
+| stability_k, smallest K 1 to 200 GHz | ≥ 1.0001 | 5.09 | 13.0 | 2.32 | 5.03 | 1.80 |
+| stability_k_mismatch, worst of 20 samples | ≥ 1.0001 | 4.94 | 12.7 | 2.25 | 4.87 | 1.75 |
+| stability_mu, smallest mu 1 to 200 GHz | ≥ 1.0001 | 1.202 | 1.098 | 1.263 | 1.200 | 1.183 |
+| stability_mu_mismatch, worst of 20 samples | ≥ 1.0001 | 1.201 | 1.095 | 1.261 | 1.199 | 1.182 |
+| supply_power (mW), 20 samples | ≤ 40 | 23.35 to 27.50 | | | | |
 | standby_current at 125 C (uA) | ≤ 5 | 0.81 | 0.37 | 2.04 | 0.37 | 2.04 |
-| wakeup (ns) | ≤ 200 | 67.5 | 78.0 | 62.4 | 79.4 | 68.8 |
+| wakeup (ns) | ≤ 200 | 67.0 | 77.5 | 61.8 | 78.2 | 67.7 |
 | startup, worst stage current error (%) | ≤ 2 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| function_typical, tone gain (dB), 20 samples | ≥ 12 | 21.92 to 23.34 | | | | |
-| function, tone gain (dB) | ≥ 12 | 22.96 | 15.54 | 29.66 | 19.18 | 28.96 |
-| model_agreement, model against transistors at 79 GHz (dB) | ≤ 1 | 0.0845 | 0.0063 | 0.1461 | 0.0439 | 0.1212 |
-| noise_figure_stretch (dB), stretch | ≤ 6 | 4.37 | 6.51 (missed) | 3.01 | 4.33 | 2.96 |
-| compression_stretch, input 1 dB compression from the model (dBm), stretch | ≥ -30 | -20.92 | -14.03 | -27.30 | -21.21 | -27.56 |
+| function_typical, tone gain (dB), 20 samples | ≥ 12 | 21.66 to 23.06 | | | | |
+| function, tone gain (dB) | ≥ 12 | 22.43 | 14.93 | 29.20 | 18.68 | 28.46 |
+| model_agreement, model against transistors at 79 GHz (dB) | ≤ 1 | 0.065 | 0.024 | 0.131 | 0.024 | 0.097 |
+| model_agreement_76ghz, at 76 GHz (dB), own row | ≤ 1 | 0.087 | 0.005 | 0.154 | 0.049 | 0.117 |
+| model_agreement_81ghz, at 81 GHz (dB), own row | ≤ 1 | 0.053 | 0.042 | 0.119 | 0.009 | 0.088 |
+| model_gain, the model's gain at 79 GHz (dB), own row | ≥ 12 | 22.41 | 15.00 | 29.15 | 18.70 | 28.44 |
+| noise_figure_stretch (dB), stretch | ≤ 6 | 4.54 | 6.84 (missed) | 3.11 | 4.46 | 3.04 |
+| compression_stretch, input 1 dB compression from the model (dBm), stretch | ≥ -30 | -20.25 | -13.74 | -26.65 | -20.61 | -26.78 |
 
-Since the CI run at commit c10c97f the core was redrawn twice (see Layout): for current density, then with its sources and PTAT mirror interdigitated and dummies beside the PTAT pair. Against that run the gain fell by 0.07 to 0.12 dB, the largest in-band S11 fell by 0.15 to 0.54 dB, the noise figure rose by at most 0.014 dB and the wake-up fell by 0.3 to 0.6 ns. A CI run at commit 1a166b3, between the two redraws, gave the same nominal figures as this one except the wake-up. The second redraw renamed the extracted devices, so the mismatch rows drew new samples. Their worst figures moved by up to 0.8 dB in S11, 0.13 in K and 0.01 in mu, with every sample still met.
-
-We hold each stage's own K and mu, with its neighbours in place, above 1 in every sample at the two fast corners, because a loop around one stage need not reach the ports. These are rows of our own in `signoff/caurix.toml`, and the same run gave these worst samples:
+The whole amplifier holds K and mu of at least 1.1 at fast and fast_slow_rc before mismatch (2.32 and 1.263, 1.80 and 1.183). We also hold each stage's own K and mu, with its neighbours in place, above 1 in every sample at the two fast corners, because a loop around one stage need not reach the ports. These are rows of our own in `signoff/caurix.toml`. The same run gave, nominal and worst of 20 samples:
 
 | stage | K, fast | mu, fast | K, fast_slow_rc | mu, fast_slow_rc |
 | --- | --- | --- | --- | --- |
-| 1 | 1.572 | 1.087 | 1.565 | 1.087 |
-| 2 | 1.544 | 1.215 | 1.662 | 1.130 |
-| 3 | 1.239 | 1.149 | 1.221 | 1.131 |
+| 1, nominal | 2.044 | 1.127 | 2.048 | 1.129 |
+| 1, worst sample | 1.854 | 1.117 | 1.836 | 1.117 |
+| 2, nominal | 2.126 | 1.235 | 1.938 | 1.135 |
+| 2, worst sample | 2.009 | 1.221 | 1.617 | 1.118 |
+| 3, nominal | 1.376 | 1.201 | 1.359 | 1.210 |
+| 3, worst sample | 1.357 | 1.192 | 1.340 | 1.190 |
 
-The idle output peak that `power` prints stayed below 3e-7 mV in all 20 samples, so no stage oscillates after the enable edge. Three planted faults, each a patch applied to a copy, were caught. The start-up fault (`tests/faults/startup_sense_gate.patch`) left the bias dead at every corner. The stage-bias fault (`tests/faults/stage_bias.patch`, stage 2's source cut from 27 fingers to 7 in the schematic and the layout) failed the gain row. The layout fault (`tests/faults/core_mirror_swap.patch`) failed LVS in the core's run.
+Four planted faults, each a patch applied to a copy, were caught. The start-up fault (`tests/faults/startup_sense_gate.patch`) left the bias dead at every corner. The stage-bias fault (`tests/faults/stage_bias.patch`, stage 2's source cut from 27 fingers to 7 in the schematic and the layout) failed the gain row (9.60 dB at slow) and, as a second entry, the model's own gain row (10.33 dB at slow), because the model is fitted to the transistors under the fault. The layout fault (`tests/faults/core_mirror_swap.patch`) failed LVS in the core's run.
 
-Stage currents at the collector feeds and the PTAT voltage, from the operating point of the same run's `sparam` bench:
+Stage currents at the collector feeds and the PTAT voltage, from the operating point of the same run's `sparam` bench. Ic1 before Q1's reference got its own emitter line (`.ci/run` at commit 378f334) is beside it. No run saw the drop on the old shared return, so the simulated Ic1 moved by about 1% only; the shift of about 15% that the line takes away in silicon was worked by hand (`doc/design_review.rst`, M3):
 
-| corner | Ic1 (mA) | Ic2 (mA) | Ic3 (mA) | PTAT voltage (mV) |
-| --- | --- | --- | --- | --- |
-| typical | 4.28 | 6.39 | 6.42 | 55.5 |
-| slow | 4.70 | 6.94 | 6.96 | 74.8 |
-| fast | 3.93 | 5.91 | 5.96 | 42.6 |
-| slow_cold | 2.79 | 4.15 | 4.17 | 42.2 |
-| fast_slow_rc | 3.28 | 4.94 | 4.97 | 42.6 |
+| corner | Ic1 (mA) | Ic1 before (mA) | Ic2 (mA) | Ic3 (mA) | PTAT voltage (mV) |
+| --- | --- | --- | --- | --- | --- |
+| typical | 4.32 | 4.28 | 6.45 | 6.45 | 55.5 |
+| slow | 4.74 | 4.70 | 7.00 | 7.00 | 74.8 |
+| fast | 3.98 | 3.93 | 5.98 | 5.99 | 42.6 |
+| slow_cold | 2.81 | 2.79 | 4.17 | 4.18 | 42.2 |
+| fast_slow_rc | 3.31 | 3.28 | 4.98 | 4.98 | 42.6 |
 
-Over mismatch, `make spread` (20 samples at each corner on the extracted core, run on 2026-12-23 at commit dcaa038) gives these sigmas, each relative to the mean of its samples. CI's mismatch rows draw the same 100 samples:
+Over mismatch, `make spread` (20 samples at each corner on the extracted core, run on 2026-12-23 at commit 694ad49) gives these sigmas, each relative to the mean of its samples. CI's mismatch rows draw the same 100 samples:
 
 | corner | Ic1 | Ic2 | Ic3 | PTAT voltage, so I0 |
 | --- | --- | --- | --- | --- |
-| typical | 9.43% | 6.30% | 6.14% | 2.87% |
-| slow | 8.65% | 5.67% | 5.47% | 2.88% |
-| fast | 9.71% | 6.54% | 6.50% | 2.86% |
-| slow_cold | 9.43% | 6.38% | 6.28% | 2.93% |
-| fast_slow_rc | 9.70% | 6.56% | 6.55% | 2.85% |
+| typical | 7.15% | 7.48% | 6.77% | 3.33% |
+| slow | 6.46% | 6.62% | 6.03% | 3.33% |
+| fast | 7.43% | 7.84% | 7.11% | 3.31% |
+| slow_cold | 7.27% | 7.68% | 6.91% | 3.40% |
+| fast_slow_rc | 7.46% | 7.90% | 7.14% | 3.30% |
 
-The PTAT voltage is I0 times the PTAT resistor, a 2 by 6.9 um `rppd` whose own mismatch we leave out. The area draws of a stage's eight devices against its two-device reference give a ratio sigma of 7.9%, and I0 adds about 3% to every stage, so we expect about 8.5%. Twenty samples measure a sigma only to about ±16% of itself, and a redrawn core draws new samples, because the extraction names its devices anew: the same run at commit 4b63a18, before the sources were interdigitated, gave 6.70%, 10.68%, 9.75% and 3.62% at typical, and the schematic core's own draws, in a run made while designing, 9.2%, 9.9% and 8.2% for Ic1 to Ic3.
+The PTAT voltage is I0 times the PTAT resistor, a 2 by 6.9 um `rppd` whose own mismatch we leave out. The area draws of a stage's eight devices against its two-device reference give a ratio sigma of 7.9%, and I0 adds about 3% to every stage, so we expect about 8.5%. Twenty samples measure a sigma only to about ±16% of itself, and a redrawn core draws new samples, because the extraction names its devices anew.
 
-`make shift` runs `sparam`, `noise`, `stability` and `wakeup` at the five corners without samples, once on the schematic core and once on the extracted core, and prints each row's figure on both. From its run on 2026-12-23 at commit dcaa038, at typical and at each row's worst corner on the extracted core:
+`make shift` runs `sparam`, `noise`, `stability` and `wakeup` at the five corners without samples, once on the schematic core and once on the extracted core, and prints each row's figure on both. From its run on 2026-12-23 at commit 986e7c7 (the circuit of commit 694ad49), at typical and at each row's worst corner on the extracted core:
 
 | figure | typical: schematic | extracted | shift | worst corner | schematic | extracted | shift |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| gain, smallest S21 (dB) | 23.02 | 22.42 | -0.60 | slow | 15.45 | 14.98 | -0.47 |
-| input match, largest S11 (dB) | -21.58 | -19.56 | +2.02 | slow | -20.42 | -17.83 | +2.59 |
-| NF at 79 GHz (dB) | 4.40 | 4.37 | -0.03 | slow | 6.50 | 6.51 | +0.01 |
-| smallest K | 4.24 | 4.67 | +0.43 | fast_slow_rc | 1.65 | 1.91 | +0.26 |
-| smallest mu | 1.305 | 1.307 | +0.002 | fast_slow_rc | 1.247 | 1.251 | +0.004 |
-| wake-up (ns) | 62.9 | 67.5 | +4.6 | slow_cold | 73.3 | 79.4 | +6.1 |
+| gain, smallest S21 (dB) | 22.66 | 21.84 | -0.82 | slow | 15.03 | 14.35 | -0.68 |
+| input match, largest S11 (dB) | -21.58 | -17.50 | +4.08 | slow | -20.27 | -16.05 | +4.22 |
+| NF at 79 GHz (dB) | 4.56 | 4.54 | -0.02 | slow | 6.78 | 6.84 | +0.06 |
+| smallest K | 4.40 | 5.09 | +0.69 | fast_slow_rc | 1.47 | 1.80 | +0.33 |
+| wake-up (ns) | 62.2 | 67.0 | +4.7 | slow_cold | 72.1 | 78.2 | +6.1 |
 
-Over all five corners the extraction costs 0.47 to 0.75 dB of gain, moves the largest in-band S11 by -0.65 to +2.59 dB, moves the noise figure by -0.06 to +0.01 dB, raises K by 0.26 to 0.61, leaves mu within 0.004 and slows the wake-up by 2.9 to 7.4 ns. The extracted core adds wiring capacitance and resistance at Q1's pins and on the gate lines. We have not split the shifts among them.
+Over all five corners the extraction with its wiring estimates costs 0.68 to 0.96 dB of gain, raises the largest in-band S11 by 0.9 to 5.2 dB, moves the noise figure by -0.08 to +0.06 dB, raises K by 0.33 to 1.39 and slows the wake-up by 2.9 to 7.5 ns. The schematic core has none of the frame's wiring resistances, which the extracted core needs beside it, so part of each shift is theirs; we have not split the shifts among them.
 
-The gain spans 15.0 dB (slow) to 29.1 dB (fast), a spread of 14.1 dB. Most of that spread is the devices' own speed over process and temperature. A sweep made while designing, with every stage source scaled by 0.8 and by 1.2 on the schematic core, moved the in-band gain at typical only from 22.1 to 24.6 dB.
+The noise figure depends on Q1's base wiring. With the frame's 0.54 ohm at `b1` set to 1 mohm, NF reads 4.45 dB at typical and 6.69 dB at slow, and with the 4.3 ohm in effect of the 0.16 um base rows drawn before, 5.19 and 7.82 dB (`signoff sim noise` on copies of commit 694ad49 with that one value changed). The 1.6 um rows saved 0.64 dB at typical and 0.98 dB at slow.
 
-Q1 sizing at 79 GHz from `make stage1_match`, run on 2026-12-23 at commit c10c97f (documents changed only). The bench simulates the schematic core (Q1 of eight unit devices at 0.54 mA each, stub 130 pH), without the core's extracted wiring, so its NF and S11 differ slightly from the rows above:
+The gain spans 14.4 dB (slow) to 28.6 dB (fast). Most of that spread is the devices' own speed over process and temperature. A sweep made while designing, with every stage source scaled by 0.8 and by 1.2 on the schematic core, moved the in-band gain at typical only from 22.1 to 24.6 dB. The slow gain stays above 14 dB, so the amplifier has three stages.
+
+`make compression` drives the transistor amplifier at the model's IP1dB at typical, fast and fast_slow_rc and requires between 0.5 and 1.5 dB of compression there. Its run on 2026-12-23 at commit b0cd415 (the same circuit and model) gave:
+
+| corner | model's IP1dB (dBm) | transistor compression there (dB) | result |
+| --- | --- | --- | --- |
+| typical | -20.25 | 0.75 | within the window |
+| fast | -26.65 | 0.79 | within the window |
+| fast_slow_rc | -26.78 | 0.82 | within the window |
+
+Q1 sizing at 79 GHz from `make stage1_match`, run on 2026-12-23 at commit c10c97f, before the inductor law, the new damping and the Kelvin line; it has not been run since. The bench simulates the schematic core (Q1 of eight unit devices at 0.54 mA each, stub 130 pH), without the core's extracted wiring, so its NF and S11 differ from the rows above:
 
 | figure | typical | slow |
 | --- | --- | --- |
@@ -108,25 +123,27 @@ Q1 sizing at 79 GHz from `make stage1_match`, run on 2026-12-23 at commit c10c97
 | NF at the chosen stub (dB) | 4.40 | 6.50 |
 | S11 at 79 GHz, at the chosen stub (dB) | -25.3 | -24.9 |
 
-`make crossings` runs the short benches once at four crossings that the locked corners leave out (fast devices hot at 1.14 V and at 1.26 V, slow devices with fast passives hot and cold). Its results are in `doc/design_review.rst`.
+`make crossings` runs the short benches once at four crossings that the locked corners leave out (fast devices hot at 1.14 V and at 1.26 V, slow devices with fast passives hot and cold), each with the inductor law of its devices' edge. Its results are in `doc/design_review.rst`.
 
 ## Design
 
 The input pad and its shunt inductor `L_pad` (58 pH) look like 50 ohm at 79 GHz. `L_pad` returns to ground through 50 ohm in parallel with a capacitor bank, so the port stays resistive below 10 GHz and mu keeps its margin there. After a 0.11 pF DC block, one shunt stub `L_stub1` (130 pH) at Q1's base sets the source admittance. We sized Q1 by the method of Gilreath, Jain and Heydari ("A W-band LNA in 0.18-um SiGe BiCMOS", Section II), with Q1 loaded by its real interstage and stage 2: first the current density for the lowest NFmin, then the emitter count, so that the optimum source reflection coefficient lies inside a constant-VSWR circle near 2.5:1 while the unmatched input lies on the same conductance circle. We placed the pad inductor and the stub about 0.15 dB of NF away from the lowest NF that our sweeps of the extracted amplifier found, so S11 keeps 4 dB of margin in every mismatch sample. `benches/stage1_match.sp` prints the numbers (`make stage1_match`).
 
-Between stages a T network matches each collector to the next base. The collector is fed through a shunt inductor to a supply node of its own, which has its own bank of small MIM units (near series resonance at 79 GHz), its own `rsil` feed and a series R-C damper. The next base is biased through a shunt inductor whose far end is bypassed. No resistor carries collector current.
+Between stages a T network matches each collector to the next base. The collector is fed through a shunt inductor to a supply node of its own, which has one 0.28 pF MIM unit (series resonant near 79 GHz), its own `rsil` feed and a series R-C damper. The next base is biased through a shunt inductor whose far end has the same unit and damper. No resistor carries collector current.
+
+The stages have their most gain below the band, near 30 to 35 GHz, where a drawn spiral keeps a Q of 10 to 20. The damping is set for the whole range of inductor loss laws that the corners carry, so no stage relies on its inductors' loss there. Each return has one bypass unit and not a bank, so below the band the damper's resistor sets the return: 19 ohm at the stub, 33 ohm at the collector feeds of stages 1 and 2, 12 ohm at the base feeds and 60 ohm at the output feed, each into 3.9 to 4.7 pF. A resistor across each collector feed inductor (100, 84 and 290 ohm) keeps the stages from gaining below the band. `caurix_bypass` holds `vdd` at the macro with 5 pF, and 20 pF through 5 ohm against the bond wire's resonance with it near 2 GHz; without it `vdd` sat behind the 0.5 nH bond wire, and the stage feeds and bias sources closed a loop through it near 32 GHz (`doc/failures.rst`).
 
 Every stage is eight unit npn13G2 (`Nx=1`), exactly as drawn, because the kit draws one area factor for each instance with a sigma of 10%. Each stage copies a reference of two unit devices (ratio 4), which drives the base through a ballast `R_b`, and a resistor of 4·R_b sits in the reference's own base lead, so both base-current drops cancel whatever beta is. The stage currents then spread with a sigma near 8.5% over mismatch (see Results).
 
 The PTAT cell is a 2:16 pair of unit devices under a PMOS mirror, with I0 = VT ln 8 / R near 60 uA at typical. A PMOS copy of I0 feeds a degenerated NMOS mirror of equal 5 um fingers, which sinks about 125 uA from the stage gate line. The line's diode and the three stage sources all use 18 um fingers, and the diode's drain sits one unit resistor above its gate, so its drain voltage is near the sources'. Together these hold the ratio of Ic1 to I0 within 63 to 74 over the five corners, against 64 to 81 before, in an operating-point run of the schematic made while designing. With `en` low both gate lines go to `vdd`, the start-up is cut and NMOS switches pull every reference node, and so every base, to `vss`. No switch sits in series with a collector.
 
-Every inductor is the lumped model `caurix_inductor` (Q of 15 at 79 GHz, series loss) and every pad is `caurix_pad` (30 fF). Capacitors are the kit's `cap_rfcmim`, resistors `rppd` or `rsil`, and each RF net outside the core carries an estimated wire capacitance. Q1's base, collector and emitter reach the networks through estimated leads of 6, 6 and 2 pH, because the extraction gives no inductance.
+Every inductor is the lumped model `caurix_inductor` and every pad is `caurix_pad` (30 fF). The inductor has a Q of 15 at 79 GHz, and its Q at 34 GHz is the corner's `inductor_q_low`: 10 for a skin-effect law (Q rising with frequency), 15 for a flat law and 20 for a spiral whose Q peaks below the band. It is built from a DC resistance, a skin-effect ladder of two R ∥ L sections, a parallel loss and a winding capacitance, with the coefficients of the three laws blended linearly, and its inductance at 79 GHz is its value. Every deck sets `inductor_q_low` from its corner; the file has no default, because a `.param` in it would come after the corner's and win, so a deck without it stops with an undefined parameter (`doc/failures.rst`, No default law in the inductor file). Capacitors are the kit's `cap_rfcmim`, resistors `rppd` or `rsil`, and each RF net outside the core carries an estimated wire capacitance. Q1's base, collector and emitter reach the networks through estimated leads of 6, 6 and 2 pH, because the extraction gives no inductance, and through the wiring resistance the extraction does not give either, estimated from the drawn widths and lengths with the eight cells fed in parallel: 0.54 ohm at `b1`, 1.9 ohm at `c1` and 0.025 ohm at `e1`. Q1's reference returns its emitters on the core's own pin `er1`, and the frame joins it to Q1's emitter node through 0.11 and 0.01 ohm, so the reference copies Q1's emitter potential and not that of a shared `vss` rail (Kelvin). `caurix_stage` has the same pin `er`, joined to `e` at each instance.
 
 Each bench reads a stage's current at the series inductor of its collector feed and the PTAT voltage at the core's net `ptat`, so the same probes read the schematic and the extracted core.
 
 ### Layout
 
-`layout/core.tcl` draws the core (101.8 by 76.9 um) from the kit's generators, with every npn13G2 taken from the kit's one-emitter cell. Q1 is a 2 by 4 block whose collectors rise to a metal5 bar that leaves at the left edge, while its base strips join at the far end, next to its reference pair, so b1 and c1 never cross (0.26 fF between them in the extraction at commit 4b63a18). Pin b1 therefore sits inside the core, at its reference pair, and is reached from above, as are the pins ib2 and ib3 on their sources' drain straps. Every route that carries more than 0.5 mA is sized for the process specification's current densities at the hottest and fastest crossing (`doc/design_review.rst`, Current density in the drawn core). The PTAT pair is a 3 by 6 array whose two centroids coincide, with a dummy device at each end of its three rows (base, collector and emitter at `vss`). The stage gate line's diode and the three stage sources are one interdigitated PMOS array of 74 fingers on one gate line: each drain stripe belongs to one device, the stripes spread evenly along the array, and each device's centroid lies within 1.1 um of the array's middle. The PTAT mirror and the I0 copy are one 12-finger array in the order copy, mpa, mpb, copy, mpb, mpa, copy. The NMOS mirror is not interdigitated, because its two devices share no terminal but the gate: each has its own source degeneration. `make layout` writes `build/layout/caurix_core.gds`.
+`layout/core.tcl` draws the core (101.8 by 76.9 um) from the kit's generators, with every npn13G2 taken from the kit's one-emitter cell. Q1 is a 2 by 4 block whose collectors rise to a metal5 bar that leaves at the left edge, while its base strips join at the far end, next to its reference pair, so b1 and c1 never cross (0.26 fF between them in the extraction at commit 4b63a18). Pin b1 therefore sits inside the core, at its reference pair, and is reached from above, as are the pins ib2 and ib3 on their sources' drain straps. Every route that carries more than 0.5 mA is sized for the process specification's current densities at the hottest and fastest crossing (`doc/design_review.rst`, Current density in the drawn core). Q1's base rows are 1.6 um wide, and its reference's emitters leave on a line of their own to `er1`. The drops left along the routes that set a copy ratio are under 0.25 mV at the hottest crossing, by hand from the drawn geometry (`doc/design_review.rst`, Drops inside the drawn core). The PTAT pair is a 3 by 6 array whose two centroids coincide, with the two 1x cells in the middle columns of the middle row, where a gradient from Q1's heat weighs least, and a dummy device at each end of its three rows (base, collector and emitter at `vss`). The stage gate line's diode and the three stage sources are one interdigitated PMOS array of 74 fingers on one gate line: each drain stripe belongs to one device, the stripes spread evenly along the array, and each device's centroid lies within 1.1 um of the array's middle. The PTAT mirror and the I0 copy are one 12-finger array in the order copy, mpa, mpb, copy, mpb, mpa, copy. The NMOS mirror is not interdigitated, because its two devices share no terminal but the gate: each has its own source degeneration. `make layout` writes `build/layout/caurix_core.gds`.
 
 ## Use
 
@@ -134,7 +151,8 @@ Two commands do all the set-up and checking on a fresh clone:
 
 | command | what it does |
 | --- | --- |
-| `make` | runs every bench at the typical corner through `signoff sim`, the model bench included, and prints the results table |
+| `make` | runs every bench at the typical corner without mismatch samples through `signoff sim`, eight at a time with one ngspice thread each, the model bench included, and prints each bench's figures as it ends, naming what they came from (a few minutes) |
+| `make samples` | runs the benches with mismatch rows (`function`, `power`, `stability`, `sparam`) with their 20 samples at typical |
 | `make test` | compiles the model, runs the tests of the measurement code and of the model fit (`tests/run.tcl`, `tests/model.tcl`), draws the core, runs `signoff run` on `signoff/caurix.toml` and `signoff/core.toml`, then prints `signoff/pending` |
 | `make layout` | draws the core into `build/layout/` |
 | `make stage1_match` | the Q1 sizing bench at typical and slow |
@@ -142,11 +160,11 @@ Two commands do all the set-up and checking on a fresh clone:
 | `make model` | compiles the Verilog-A stage with OpenVAF into `build/model/` |
 | `make shift` | runs `sparam`, `noise`, `stability` and `wakeup` at the five corners on the schematic and on the extracted core, and prints each row's figure on both (under a minute on 8 cores, outside CI) |
 | `make spread` | runs `sparam` with 20 mismatch samples at each corner and prints the sigma of each stage current and the PTAT voltage (under a minute, outside CI) |
-| `make compression` | drives the transistor amplifier at typical at the model's IP1dB and prints the compression (about 3 minutes, outside CI) |
+| `make compression` | drives the transistor amplifier at the model's IP1dB at typical, fast and fast_slow_rc and requires 0.5 to 1.5 dB of compression (outside CI) |
 | `make plots` | redraws `doc/plots/` from `signoff sim` runs and the drawn core, installing gnuplot if it is missing |
-| `make touchstone` | writes `build/touchstone/caurix_CORNER.s2p`, 1 to 200 GHz, for system simulation |
+| `make touchstone` | writes `build/touchstone/caurix_CORNER.s2p`, 1 to 200 GHz in 0.1 GHz steps, for system simulation |
 
-`make` took 14 min 51 s on 8 cores on 2026-12-23, most of it in the 20 mismatch samples of `function` and `power` at typical, and its table included both model rows. Each bench now takes 4 cores (`SIM_CORES`), so that the samples of the two long benches share the machine. Since that change we ran one bench this way (`sparam`), not the whole table.
+`make` took 126 s on 8 cores on a fresh clone of commit 694ad49 on 2026-12-23 (after `.ci/run` had compiled the model there), printing each bench as it ended; the longest bench, `function`, ends last.
 
 The project needs `signoff`, the sign-off command of this design flow, with ngspice 45, Magic, OpenVAF, Tcl and the IHP SG13G2 kit under `$PDK_ROOT`. `make plots` also needs gnuplot and the KLayout Python module under `$PYTHON_EXE`. The last line `signoff` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints. `.ci/run` installs what it uses and calls `make test`.
 
