@@ -35,8 +35,23 @@ xms1 ib1 gate_s vdd vdd sg13_lv_pmos w=324u l=0.5u ng=18 as=66.96p ad=61.56p ps=
 xms2 ib2 gate_s vdd vdd sg13_lv_pmos w=486u l=0.5u ng=27 as=95.04p ad=95.04p ps=514.56u pd=514.56u
 xms3 ib3 gate_s vdd vdd sg13_lv_pmos w=486u l=0.5u ng=27 as=95.04p ad=95.04p ps=514.56u pd=514.56u
 
-* stage 1
-xq1 b1 c1 e1 er1 ib1 nb1 vss caurix_stage
+* stage 1, eight unit devices as drawn
+* The same cell as caurix_stage, drawn here because a listed parent would
+* hide a listed child's layout.
+xq1a c1 b1 e1 vss npn13G2 Nx=1
+xq1b c1 b1 e1 vss npn13G2 Nx=1
+xq1c c1 b1 e1 vss npn13G2 Nx=1
+xq1d c1 b1 e1 vss npn13G2 Nx=1
+xq1e c1 b1 e1 vss npn13G2 Nx=1
+xq1f c1 b1 e1 vss npn13G2 Nx=1
+xq1g c1 b1 e1 vss npn13G2 Nx=1
+xq1h c1 b1 e1 vss npn13G2 Nx=1
+
+* stage 1 reference, copy ratio 4, emitters on er1 (Kelvin)
+xqr1a ib1 refb1 er1 vss npn13G2 Nx=1
+xqr1b ib1 refb1 er1 vss npn13G2 Nx=1
+xrk1 ib1 refb1 vss rppd w=1u l=2.48u
+xrb1 ib1 nb1 vss rppd w=1u l=0.62u
 
 * power-down
 xmgoff gate_s en_buf vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
