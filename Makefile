@@ -1,9 +1,11 @@
 # Caurix 79 GHz LNA
 
 CONFIG := signoff/caurix.toml
+# the drawn gain stage's own row
+STAGE_CONFIG := signoff/stage.toml
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 # longest first, so that the parallel runs end together
-BENCHES := function power model startup wakeup standby stability noise sparam
+BENCHES := function power model startup wakeup standby stability stage noise sparam
 # the benches with mismatch rows
 SAMPLE_BENCHES := function power stability sparam
 MODEL := build/model/caurix_stage.osdi
@@ -18,8 +20,9 @@ all: benches
 benches: layout model | build
 	@tclsh scripts/table.tcl
 	@printf '%s\n' $(BENCHES) | xargs -P $(JOBS) -I{} sh -c \
-	  'rm -rf build/signoff/caurix.sim.{}; \
-	   signoff sim -j 1 $(CONFIG) {} --corner typical --samples 0 > build/sim_{}.log 2>&1; \
+	  'config=$(CONFIG); [ {} = stage ] && config=$(STAGE_CONFIG); \
+	   rm -rf build/signoff/caurix.sim.{}; \
+	   signoff sim -j 1 $$config {} --corner typical --samples 0 --out build/signoff/caurix.sim.{} > build/sim_{}.log 2>&1; \
 	   tclsh scripts/table.tcl -bare {}'
 
 samples: layout model | build
@@ -46,13 +49,16 @@ tests: model
 
 # Magic exits 0 after a script error, so the GDS written last is the proof of a run.
 layout: | build
-	@rm -f build/layout/caurix_core.gds
+	@rm -f build/layout/caurix_core.gds build/layout/caurix_stage.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > build/layout.log 2>&1
 	@test -s build/layout/caurix_core.gds || { tail -20 build/layout.log; echo "layout failed, see build/layout.log"; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/stage.tcl < /dev/null > build/layout_stage.log 2>&1
+	@test -s build/layout/caurix_stage.gds || { tail -20 build/layout_stage.log; echo "layout failed, see build/layout_stage.log"; exit 1; }
 
 signoff: layout model
 	signoff run $(CONFIG)
 	signoff run signoff/core.toml
+	signoff run $(STAGE_CONFIG)
 
 model: $(MODEL)
 

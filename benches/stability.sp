@@ -47,30 +47,7 @@ if bias_ok
   * matrix with the rest of the amplifier in place. Each run's plot name is
   * kept, and {$name}.vector reads a vector back from that plot.
   foreach n 1 2 3
-    alter @Itb{$n}[acmag] = 1
-    ac dec 200 1G 200G
-    .include lib/stage_z.inc
-    set from_b = $curplot
-    alter @Itb{$n}[acmag] = 0
-    alter @Itc{$n}[acmag] = 1
-    ac dec 200 1G 200G
-    .include lib/stage_z.inc
-    set from_c = $curplot
-    alter @Itc{$n}[acmag] = 0
-
-    * Z to S at 50 ohm, then K and mu of the stage
-    let z0 = 50
-    let z11 = {$from_b}.zb
-    let z21 = {$from_b}.zc
-    let z12 = {$from_c}.zb
-    let z22 = {$from_c}.zc
-    .include lib/z_to_s.inc
-    .include lib/kmu.inc
-    if kmu_ok
-      let k_stage{$n} = k_low
-      let mu_stage{$n} = mu_low
-      print k_stage{$n} mu_stage{$n}
-    end
+    .include lib/stage_kmu.inc
   end
 end
 .endc

@@ -181,6 +181,20 @@ Bypass banks that hid the dampers
   output feed, the returns are resistive below the band. The in-band gain
   moved by under 0.1 dB.
 
+Slow gain near its limit with the stages drawn
+  Drawing stages 2 and 3 gave each its leads (6, 6 and 2 pH), its wiring
+  resistance and 14 to 15 fF at base and collector in place of 3 fF, and the
+  slow gain fell from 14.35 to 12.22 dB, 0.22 dB above the row. With Q1's
+  wiring resistances as a first guess the collector's 1.9 ohm alone cost 0.8
+  dB over the two stages, so the stage's collector columns got twelve vias a
+  layer (0.98 ohm). The resistors across the interstage feed inductors (84
+  and 100 ohm) loaded every collector in the band, and with the new dampers
+  they were no longer needed below it: at about 230 ohm the slow gain is
+  13.66 dB, and every stage's mu in place stays at least 1.12 over 20
+  samples at fast and fast_slow_rc (``signoff sim`` while designing). Lower
+  first-interstage inductors (lbias 70 pH, lfeed 130 pH) gave 0.4 dB more
+  but took stage 3 to mu 0.85 at fast_slow_rc, and were backed out.
+
 No default law in the inductor file
   A ``.param inductor_q_low=15`` in the inductor's own file would come after
   the corner's parameter in every sign-off deck, because the command writes

@@ -7,16 +7,16 @@
 
 .subckt caurix_lna_model rfin rfout vdd vss
 xin rfin b1 nb1 vss caurix_input_net
-xframe b1 b1q c1q e1 er1 c1 b2 c2 nb2 b3 c3 nb3 rfout vdd vss caurix_frame
+xframe b1 b1q c1q e1 er1 c1 b2 b2q c2q e2 er2 c2 nb2 b3 b3q c3q e3 er3 c3 nb3 rfout vdd vss caurix_frame
 xbypass vdd vss caurix_bypass
 
 * stages, each collector through a sense source
 n1 c1s b1q e1 caurix_stage1
 vsense1 c1q c1s 0
-n2 c2s b2 vss caurix_stage2
-vsense2 c2 c2s 0
-n3 c3s b3 vss caurix_stage3
-vsense3 c3 c3s 0
+n2 c2s b2q e2 caurix_stage2
+vsense2 c2q c2s 0
+n3 c3s b3q e3 caurix_stage3
+vsense3 c3q c3s 0
 
 * bias, as the core's Thevenin source at each bias node
 vbias1 th1 vss {vth1}

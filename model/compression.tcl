@@ -71,7 +71,7 @@ set commit [string trim [exec git rev-parse HEAD]]
 if {[string trim [exec git status --porcelain --untracked-files=no]] ne ""} {
     append commit " with uncommitted changes"
 }
-set netlist [expr {$options eq "" ? "extracted core" : "schematic core"}]
+set netlist [expr {$options eq "" ? "extracted core and stage" : "schematic core and stage"}]
 set lines [list [format "make compression at %s, %s, %s; window %s to %s dB" \
     [clock format [clock seconds] -format {%Y-%m-%d %H:%M} -gmt 1] $commit $netlist {*}$window]]
 set failed 0

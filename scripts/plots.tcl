@@ -32,9 +32,6 @@ if {[auto_execok signoff] eq ""} {
 if {![info exists env(PYTHON_EXE)] || [catch {exec $env(PYTHON_EXE) -c "import klayout.lay"}]} {
     scratch::fail "no klayout module under \$PYTHON_EXE"
 }
-if {![file exists build/layout/caurix_core.gds]} {
-    scratch::fail "no build/layout/caurix_core.gds, run make layout"
-}
 file mkdir $out $plots
 
 # bench runs
@@ -183,15 +180,20 @@ gnuplot gain_samples [list $band \
     "set xlabel 'frequency (GHz)'" "set ylabel 'S21 (dB)'" "set xrange \[70:90\]" \
     "plot '$out/gain_spread.dat' using (\$1/1e9):2:3 with filledcurves fc rgb '#9fbfe8' fs solid title '$samples samples', '[dict get $sparam typical]' using (\$1/1e9):2 with lines lw 2 lc rgb '#000000' title 'typical'"]
 
-# drawn core
+# drawn blocks
 # Magic's PNM plot takes its colours from the display styles, which -dnull
-# does not load, so it draws the contacts alone; KLayout renders the core.
+# does not load, so it draws the contacts alone; KLayout renders the blocks.
 set lyp [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech klayout tech sg13g2.lyp]
 if {![file exists $lyp]} {
     scratch::fail "no KLayout layer properties $lyp"
 }
-file delete $plots/core.png
-if {[catch {exec $env(PYTHON_EXE) -c {
+proc layout_plot {gds png width height} {
+    global env lyp
+    if {![file exists $gds]} {
+        scratch::fail "no $gds, run make layout"
+    }
+    file delete $png
+    if {[catch {exec $env(PYTHON_EXE) -c {
 import sys
 import klayout.lay as lay
 view = lay.LayoutView()
@@ -202,12 +204,16 @@ view.load_layout(sys.argv[1])
 view.load_layer_props(sys.argv[2])
 view.max_hier()
 view.zoom_fit()
-view.save_image(sys.argv[3], 640, 400)
-} build/layout/caurix_core.gds $lyp $plots/core.png 2>@1} message] || ![file exists $plots/core.png]} {
-    scratch::fail "core plot failed: $message"
+view.save_image(sys.argv[3], int(sys.argv[4]), int(sys.argv[5]))
+} $gds $lyp $png $width $height 2>@1} message] || ![file exists $png]} {
+        scratch::fail "layout plot $png failed: $message"
+    }
 }
+# large enough to tell the cells of a matched group apart
+layout_plot build/layout/caurix_core.gds $plots/core.png 1280 960
+layout_plot build/layout/caurix_stage.gds $plots/stage.png 1024 768
 
-foreach name {sparam noise stability wakeup gain_samples core} {
+foreach name {sparam noise stability wakeup gain_samples core stage} {
     set path [file join $plots $name.png]
     puts "$path: [file size $path] bytes"
 }

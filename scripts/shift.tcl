@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Shift of the nominal figures from the schematic core to the extracted core
+# Shift of the nominal figures from the schematic blocks to the extracted core and stage
 
 source [file join [file dirname [info script]] scratch.tcl]
 cd $scratch::root

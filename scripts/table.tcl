@@ -30,7 +30,7 @@ if {[llength $drawn] == 0} {
 
 # row -> figure
 set row_figures {}
-foreach path {signoff/caurix.limits.toml signoff/caurix.toml} {
+foreach path {signoff/caurix.limits.toml signoff/caurix.toml signoff/stage.limits.toml} {
     foreach block [scratch::blocks $path {[[spec]]}] {
         if {[regexp -line {^name\s*=\s*"(\w+)"} $block -> row] && [regexp -line {^figure\s*=\s*"([\w.]+)"} $block -> figure]} {
             dict set row_figures $row $figure

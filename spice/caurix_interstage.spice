@@ -2,13 +2,11 @@
 * Defaults are the stage 2 to stage 3 values. The stage 1 to stage 2 network
 * overrides them on its instance line.
 .subckt caurix_interstage c b nb vdd vss
-+ lseries=4p lfeed=400p lshunt_r=0.38u wblock=24u lbase=24p lbias=140p
++ lseries=4p lfeed=400p lshunt_r=1.5u wblock=24u lbase=24p lbias=140p
 + ldamp_r=8u wdamp=56.2u lbdamp_r=2u
 
-xwc c vss cparasitic c=3f
 xwm mid vss cparasitic c=3f
 xwx dcout vss cparasitic c=3f
-xwb b vss cparasitic c=3f
 
 * series arm, little more than the wire to the feed
 xlc c mid caurix_inductor l={lseries}
@@ -17,8 +15,8 @@ xlc c mid caurix_inductor l={lseries}
 * lfeed carries the collector current and, with the shunt resistor, sets
 * the gain below the band
 xlfeed mid sup caurix_inductor l={lfeed}
-* about 84 ohm across the feed (100 ohm for stage 1), so no stage gains
-* below the band
+* about 230 ohm across the feed, which leaves the dampers to hold the
+* stages below the band and costs little gain in it
 xrshunt mid sup vss rppd w=2u l={lshunt_r}
 
 * feed bypass, one 0.28 pF unit, series resonant near 79 GHz

@@ -1,7 +1,6 @@
 * caurix_output_net: stage 3 collector feed and output T match
 .subckt caurix_output_net c rfout vdd vss
 
-xwc c vss cparasitic c=3f
 xwm mid vss cparasitic c=3f
 xwx dcout vss cparasitic c=3f
 xwout rfout vss cparasitic c=3f
