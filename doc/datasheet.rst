@@ -10,9 +10,9 @@ the enable pin powers the whole amplifier down between chirps, so that it
 draws a few microamperes in standby and wakes within 80 ns.
 
 The core (Q1, its reference, the PTAT generator, start-up, enable buffer,
-stage sources and power-down switches) is drawn in Magic and used as
-extracted. Stages 2 and 3 stay schematic, and the stub, the pad compensation
-and the T networks between stages are lumped models outside the core, with a
+stage sources and power-down switches) and the gain stage, placed twice as
+stages 2 and 3, are drawn in Magic and used as extracted. The stub, the pad
+compensation and the T networks between stages are lumped models, with a
 Q of 15 at 79 GHz for every inductor, a Q at 34 GHz from 10 to 20 that each
 corner sets, and 30 fF for each pad. The macro has no clocked logic.
 
@@ -61,8 +61,8 @@ Operating conditions
      - rail to rail, driven in the benches through 100 ohm with a 0.1 ns edge
 
 Every figure below is simulated, and each table says whether it comes from
-the extracted core (with stages 2 and 3 and the networks as schematic), the
-schematic core or the behavioural model. The corners are those of the
+the extracted blocks (the core and the gain stage, with the networks as
+schematic), the schematic blocks or the behavioural model. The corners are those of the
 specification:
 
 .. list-table::
@@ -721,13 +721,16 @@ What these figures leave out
   lumped models with a Q of 15 at 79 GHz and one of three loss laws below
   and above the band, set by the corner. No EM simulation of their layout
   was run, and the extraction of the core gives neither inductance nor
-  resistance, so Q1's leads (6, 6 and 2 pH) and its wiring resistances
-  (0.54, 1.9 and 0.025 ohm at base, collector and emitter) are estimates
-  from the drawn geometry.
+  resistance, so every stage's leads (6, 6 and 2 pH) and the wiring
+  resistances (0.54, 1.9 and 0.025 ohm at Q1's base, collector and emitter,
+  0.56, 0.98 and 0.015 ohm at the gain stage's) are estimates from the drawn
+  geometry.
 - The inductor loss has no temperature coefficient, the pad model does not
   follow the capacitor corners, and every bench has an ideal ground.
-- Stages 2 and 3 are simulated from their schematic with estimated wire
-  capacitances. Only the core is drawn.
+- The drops inside the drawn blocks were worked by hand. A numerical solve
+  made while designing found the farthest emitters up to 0.5 mV above
+  their pin, twice the hand figures (``doc/design_review.rst``, The drawn
+  gain stage).
 - The stretch noise figure of 6 dB is missed at slow (6.84 dB), after three
   recorded attempts (``doc/design_review.rst``, Noise stretch).
 - At fast and fast_slow_rc the kit's resistor model prints current density
@@ -735,12 +738,13 @@ What these figures leave out
   warnings (vmax) for some resistors, during the operating-point search.
   Typical draws more collector current than fast and prints none, so we
   take them to come from iterates of the gmin stepping. The feeds are not
-  drawn, and we have not checked their current density, which the drawing of
-  stages 2 and 3 must do: at the hot fast crossings each feed carries
+  drawn, and we have not checked their current density: at the hot fast
+  crossings each feed carries
   about 10 mA (``make crossings`` at commit dcaa038,
-  ``doc/design_review.rst``, Crossings). The routes of the drawn core were
-  compared by hand with the kit's current densities at that crossing
-  (``doc/design_review.rst``, Current density in the drawn core).
+  ``doc/design_review.rst``, Crossings). The routes of the drawn core and
+  gain stage were compared by hand with the kit's current densities at that
+  crossing (``doc/design_review.rst``, Current density in the drawn core,
+  The drawn gain stage).
 - We make no claim about self-heating.
 
 Plots

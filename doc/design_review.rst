@@ -608,6 +608,110 @@ fed in parallel: 0.54 ohm at ``b1`` (1.6 um rows and bar), 1.9 ohm at ``c1``
 ohm from ``e1`` to ``e1p``, 0.11 ohm along the reference's line to ``er1`` and
 0.01 ohm from ``er1`` to ``e1p``.
 
+The drawn gain stage
+--------------------
+
+``layout/stage.tcl`` draws ``caurix_stage`` (31.5 by 21.3 um) as Q1 is drawn
+in the core, and the amplifier places it twice. The stage draws the most at
+the hot fast crossing: 10.3 mA, 1.29 mA an emitter, and about 2.6 mA in its
+reference. We compared each route that carries more than 0.5 mA with the
+same process specification limits, worked by hand from the widths and
+lengths that ``layout/stage.tcl`` draws at commit 9cbc895. The middle
+columns stand 3 um further apart than Q1's, to make room for a 7.1 um
+emitter spine and a 3 um reference line, each collector column has twelve
+vias a layer against Q1's six, and the collector bar widens 1.5 um a column.
+
+.. list-table::
+   :header-rows: 1
+
+   * - route
+     - current (mA)
+     - drawn
+     - allowed (mA)
+   * - collector column, each half
+     - 1.29
+     - metal1, 1.8 um
+     - 1.8
+   * - collector vias, each column
+     - 2.58
+     - 12 vias a layer
+     - 4.8
+   * - c bar on metal5, past k columns
+     - k × 2.58
+     - k × 1.5 um
+     - k × 3.0
+   * - emitter band, from two cells into the spine or a leg
+     - 2.58
+     - metal2 1.555 um, metal3 to metal5 2.77 um
+     - 19.7
+   * - emitter spine, one row's current
+     - 5.16
+     - metal1 to metal4, 7.1 um
+     - 49.7
+   * - emitter leg, each
+     - 2.58
+     - metal1 to metal4, 1.75 um
+     - 12.2
+   * - reference emitter plate, each device
+     - 1.30
+     - metal2 to metal5, 4.49 um
+     - 35.9
+   * - reference emitter line, at its narrowest
+     - 2.60
+     - metal2 to metal4, 3.0 um
+     - 18.0
+   * - reference collector bar, each half from ``ib``
+     - 1.30
+     - metal1 1.39 um, metal2 1.3 um
+     - 4.0
+   * - via1 over each reference collector
+     - 1.30
+     - 8 vias
+     - 3.2
+
+Every route holds, the collector column's metal1 at 72% of its limit. The
+kit cell's own contacts, the ``rppd`` heads and the ``rsil`` feeds of the
+networks, which are not drawn, were not compared.
+
+The drops left inside the stage, by the same hand method as the core's:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 16
+
+   * - route
+     - current (mA)
+     - drop (mV)
+   * - bottom row to ``e``, mean of four cells (farthest)
+     - 5.16
+     - 0.14 (0.18)
+   * - top row to ``e``, mean of four cells (farthest)
+     - 5.16
+     - 0.17 (0.21)
+   * - reference, each cell to ``er``
+     - 1.30, 2.6 in the line
+     - 0.21
+
+The wiring that remains stands in the frame beside the stage's estimated
+leads (6, 6 and 2 pH, as Q1's): 0.56 ohm at ``b``, 0.98 ohm at ``c`` (0.75
+ohm of it in the via stacks), 0.015 ohm at ``e`` and 0.079 ohm along the
+reference line to ``er``, which the frame joins to ``e`` through 0.01 ohm.
+With Q1's 1.9 ohm at each stage's collector, tried first, the slow gain was
+0.8 dB lower.
+
+The hand method takes each band's layers in parallel along its whole
+length. A numerical solve of the drawn metal on a 0.1 um grid, made while
+designing with a script that is not part of the project, found the band's
+metal2 handing its current up through the via2 arrays over about 5 um, and
+drops about twice the hand figures: 0.26 to 0.51 mV for the stage's cells
+and 0.27 mV for its reference, 0.25 to 0.45 mV for Q1's cells and 0.31 mV
+for Q1's reference. On those figures the farthest cells miss the 0.25 mV we
+set, while the mean of a row sits only about 0.1 mV (stage) and 0.04 mV
+(Q1) above its reference, a copy error near 0.4%. Metal2 across the whole
+band would take the stage's row means to 0.30 and 0.33 mV for 2.1 fF more
+from base to emitter. We have not redrawn for it, and the item stands in
+``signoff/pending``.
+
 Noise stretch
 -------------
 

@@ -257,6 +257,15 @@ Stage fit in a side minimum at fast
   six fixed points and keeps the best, which gives under 0.7% at every
   corner.
 
+Model bench stopped by a warning it had stepped past
+  With both blocks extracted, the stage-bias fault at slow made ngspice warn
+  of a singular matrix at a PTAT dummy's emitter during gmin stepping, which
+  then completed. The model bench failed every run whose log named a
+  singular matrix, so the fault's run gave no figure and the fault was not
+  caught (``.ci/run`` at commit 9cbc895). The bench now fails on a singular
+  matrix only when no "stepping completed" follows it, with three tests, and
+  the fault's model gain at slow reads 10.61 dB.
+
 Power sweep of the model at 36 s a point
   With ngspice's default sparse solver each transient point of the model
   took 36 s. The model deck uses KLU, which is about four times faster, and

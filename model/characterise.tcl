@@ -63,8 +63,11 @@ proc simulate {deck} {
     set handle [open $log]
     set text [read $handle]
     close $handle
-    if {$status || [regexp -nocase -line {^.*(error|timestep too small|singular).*$} $text line]} {
+    if {$status || [regexp -nocase -line {^.*(error|timestep too small).*$} $text line]} {
         if {![info exists line]} { set line "ngspice exit status" }
+        fail "$deck failed ($line), see [file join [pwd] $log]"
+    }
+    if {[unrecovered_singular $text line]} {
         fail "$deck failed ($line), see [file join [pwd] $log]"
     }
     return $text

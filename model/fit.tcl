@@ -1,4 +1,4 @@
-# Hybrid-pi stage fit and compression point for model/characterise.tcl
+# Hybrid-pi stage fit, compression point and log checks for model/characterise.tcl
 
 # complex numbers as {re im}
 proc c+ {a b} { list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}] }
@@ -224,4 +224,20 @@ proc output_max {powers gains} {
         if {$largest eq "" || $output > $largest} { set largest $output }
     }
     return $largest
+}
+
+# A singular matrix that gmin stepping stepped past is not a failed run; one
+# that no "stepping completed" follows is.
+proc unrecovered_singular {text lineVar} {
+    upvar $lineVar line
+    set pending ""
+    foreach entry [split $text \n] {
+        if {[regexp -nocase {singular} $entry]} {
+            if {$pending eq ""} { set pending $entry }
+        } elseif {[regexp -nocase {stepping completed} $entry]} {
+            set pending ""
+        }
+    }
+    set line $pending
+    return [expr {$pending ne ""}]
 }

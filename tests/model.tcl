@@ -26,6 +26,14 @@ foreach {name known} {
     result $name $problems
 }
 
+# singular matrix in an ngspice log
+set recovered "Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node q.x1#emitter\nNote: Dynamic gmin stepping completed\nic1 = 1e-3"
+set unrecovered "Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node q.x1#emitter\nic1 = 1e-3"
+set later "Note: Dynamic gmin stepping completed\nWarning: singular matrix:  check node q.x1#emitter"
+result singular_recovered [expr {[unrecovered_singular $recovered line] ? {"read as a failure"} : {}}]
+result singular_unrecovered [expr {[unrecovered_singular $unrecovered line] ? {} : {"read as a pass"}}]
+result singular_after_stepping [expr {[unrecovered_singular $later line] ? {} : {"read as a pass"}}]
+
 # compression point
 set powers {-50 -30 -20 -10}
 result ip1db_between [expr {abs([ip1db $powers {20 19.8 19.4 17.4}] + 18) < 1e-9 ? {} : {"wrong interpolation"}}]

@@ -1,6 +1,6 @@
 # Caurix
 
-Caurix is a 79 GHz low-noise amplifier hard macro for the receive chain of an automotive radar chip on IHP SG13G2. It covers 76 to 81 GHz from a 1.14 to 1.26 V supply over -40 to 125 C. Three common-emitter npn13G2 stages without emitter degeneration give the gain, and the first stage is sized so that one shunt stub at its base gives both the noise match and the input match. A PTAT generator with start-up biases every stage, and the enable pin powers the whole amplifier down between chirps and wakes it within the specification's 200 ns. The core (Q1, its reference, the PTAT generator, start-up, enable buffer, stage sources and power-down switches) is drawn in Magic and signed off as extracted. The stages 2 and 3 and the lumped networks stay schematic. A Verilog-A model of the amplifier, with each stage fitted to the transistors at every corner, gives the gain and the input 1 dB compression point for system work. The datasheet is `doc/datasheet.rst`.
+Caurix is a 79 GHz low-noise amplifier hard macro for the receive chain of an automotive radar chip on IHP SG13G2. It covers 76 to 81 GHz from a 1.14 to 1.26 V supply over -40 to 125 C. Three common-emitter npn13G2 stages without emitter degeneration give the gain, and the first stage is sized so that one shunt stub at its base gives both the noise match and the input match. A PTAT generator with start-up biases every stage, and the enable pin powers the whole amplifier down between chirps and wakes it within the specification's 200 ns. The core (Q1, its reference, the PTAT generator, start-up, enable buffer, stage sources and power-down switches) and the gain stage (placed twice, as stages 2 and 3) are drawn in Magic and signed off as extracted, so every HBT of the RF path is drawn. The lumped networks stay schematic. A Verilog-A model of the amplifier, with each stage fitted to the transistors at every corner, gives the gain and the input 1 dB compression point for system work. The datasheet is `doc/datasheet.rst`.
 
 The macro has no clocked logic. The enable buffer is two inverters built from transistors in the core, so no RTL, synthesis flow or logic fault applies to it.
 
@@ -8,12 +8,13 @@ The macro has no clocked logic. The enable buffer is two inverters built from tr
 
 ```
           caurix_input_net        caurix_core (drawn)        caurix_interstage   caurix_stage     caurix_interstage   caurix_stage    caurix_output_net
+                                                                                (drawn)                              (drawn)
  rfin ─ pad ─┬─ C_dc ─┬─ b1 ─ Q1 ─ c1 ─ T match ─ b2 ─ Q2 ─ c2 ─ T match ─ b3 ─ Q3 ─ c3 ─ T match ─ C_dc ─ pad ─┬─ rfout
            L_pad   L_stub1     │                     │                    │                               L_out
           R ∥ C      nb1       e1 (lead to vss)      │                    │                               R ∥ C
                       └── ib1 (Q1 ref)      ib2 (Q2 ref) ── nb2     ib3 (Q3 ref) ── nb3
                                   └──────── PTAT, start-up, enable, stage sources ◄── en
- Q1's reference emitters leave on er1 and meet e1 in the frame (Kelvin); vdd ─ caurix_bypass (5 pF, 20 pF + 5 ohm) ─ vss
+ Each reference's emitters leave on their own pin (er1, er) and meet the stage's emitters in the frame (Kelvin); vdd ─ caurix_bypass (5 pF, 20 pF + 5 ohm) ─ vss
 ```
 
 | port | direction | description |
@@ -137,13 +138,15 @@ Every stage is eight unit npn13G2 (`Nx=1`), exactly as drawn, because the kit dr
 
 The PTAT cell is a 2:16 pair of unit devices under a PMOS mirror, with I0 = VT ln 8 / R near 60 uA at typical. A PMOS copy of I0 feeds a degenerated NMOS mirror of equal 5 um fingers, which sinks about 125 uA from the stage gate line. The line's diode and the three stage sources all use 18 um fingers, and the diode's drain sits one unit resistor above its gate, so its drain voltage is near the sources'. Together these hold the ratio of Ic1 to I0 within 63 to 74 over the five corners, against 64 to 81 before, in an operating-point run of the schematic made while designing. With `en` low both gate lines go to `vdd`, the start-up is cut and NMOS switches pull every reference node, and so every base, to `vss`. No switch sits in series with a collector.
 
-Every inductor is the lumped model `caurix_inductor` and every pad is `caurix_pad` (30 fF). The inductor has a Q of 15 at 79 GHz, and its Q at 34 GHz is the corner's `inductor_q_low`: 10 for a skin-effect law (Q rising with frequency), 15 for a flat law and 20 for a spiral whose Q peaks below the band. It is built from a DC resistance, a skin-effect ladder of two R ∥ L sections, a parallel loss and a winding capacitance, with the coefficients of the three laws blended linearly, and its inductance at 79 GHz is its value. Every deck sets `inductor_q_low` from its corner; the file has no default, because a `.param` in it would come after the corner's and win, so a deck without it stops with an undefined parameter (`doc/failures.rst`, No default law in the inductor file). Capacitors are the kit's `cap_rfcmim`, resistors `rppd` or `rsil`, and each RF net outside the core carries an estimated wire capacitance. Q1's base, collector and emitter reach the networks through estimated leads of 6, 6 and 2 pH, because the extraction gives no inductance, and through the wiring resistance the extraction does not give either, estimated from the drawn widths and lengths with the eight cells fed in parallel: 0.54 ohm at `b1`, 1.9 ohm at `c1` and 0.025 ohm at `e1`. Q1's reference returns its emitters on the core's own pin `er1`, and the frame joins it to Q1's emitter node through 0.11 and 0.01 ohm, so the reference copies Q1's emitter potential and not that of a shared `vss` rail (Kelvin). `caurix_stage` has the same pin `er`, joined to `e` at each instance.
+Every inductor is the lumped model `caurix_inductor` and every pad is `caurix_pad` (30 fF). The inductor has a Q of 15 at 79 GHz, and its Q at 34 GHz is the corner's `inductor_q_low`: 10 for a skin-effect law (Q rising with frequency), 15 for a flat law and 20 for a spiral whose Q peaks below the band. It is built from a DC resistance, a skin-effect ladder of two R ∥ L sections, a parallel loss and a winding capacitance, with the coefficients of the three laws blended linearly, and its inductance at 79 GHz is its value. Every deck sets `inductor_q_low` from its corner; the file has no default, because a `.param` in it would come after the corner's and win, so a deck without it stops with an undefined parameter (`doc/failures.rst`, No default law in the inductor file). Capacitors are the kit's `cap_rfcmim`, resistors `rppd` or `rsil`, and each RF net outside the core carries an estimated wire capacitance. Q1's base, collector and emitter reach the networks through estimated leads of 6, 6 and 2 pH, because the extraction gives no inductance, and through the wiring resistance the extraction does not give either, estimated from the drawn widths and lengths with the eight cells fed in parallel: 0.54 ohm at `b1`, 1.9 ohm at `c1` and 0.025 ohm at `e1`. Q1's reference returns its emitters on the core's own pin `er1`, and the frame joins it to Q1's emitter node through 0.11 and 0.01 ohm, so the reference copies Q1's emitter potential and not that of a shared `vss` rail (Kelvin). `caurix_stage` has the same pin `er`, and the frame gives each placement its own leads and wiring estimates in the same way: 6, 6 and 2 pH, 0.56 ohm at `b`, 0.98 ohm at `c`, 0.015 ohm at `e` and 0.079 ohm along the reference line to `er`. Each stage's base and collector also carry 4 fF for the route from the block to its network. The networks' own node capacitances stay, but those that stood for the stages' wiring went when the stages were drawn.
 
 Each bench reads a stage's current at the series inductor of its collector feed and the PTAT voltage at the core's net `ptat`, so the same probes read the schematic and the extracted core.
 
 ### Layout
 
 `layout/core.tcl` draws the core (101.8 by 76.9 um) from the kit's generators, with every npn13G2 taken from the kit's one-emitter cell. Q1 is a 2 by 4 block whose collectors rise to a metal5 bar that leaves at the left edge, while its base strips join at the far end, next to its reference pair, so b1 and c1 never cross (0.26 fF between them in the extraction at commit 4b63a18). Pin b1 therefore sits inside the core, at its reference pair, and is reached from above, as are the pins ib2 and ib3 on their sources' drain straps. Every route that carries more than 0.5 mA is sized for the process specification's current densities at the hottest and fastest crossing (`doc/design_review.rst`, Current density in the drawn core). Q1's base rows are 1.6 um wide, and its reference's emitters leave on a line of their own to `er1`. The drops left along the routes that set a copy ratio are under 0.25 mV at the hottest crossing, by hand from the drawn geometry (`doc/design_review.rst`, Drops inside the drawn core). The PTAT pair is a 3 by 6 array whose two centroids coincide, with the two 1x cells in the middle columns of the middle row, where a gradient from Q1's heat weighs least, and a dummy device at each end of its three rows (base, collector and emitter at `vss`). The stage gate line's diode and the three stage sources are one interdigitated PMOS array of 74 fingers on one gate line: each drain stripe belongs to one device, the stripes spread evenly along the array, and each device's centroid lies within 1.1 um of the array's middle. The PTAT mirror and the I0 copy are one 12-finger array in the order copy, mpa, mpb, copy, mpb, mpa, copy. The NMOS mirror is not interdigitated, because its two devices share no terminal but the gate: each has its own source degeneration. `make layout` writes `build/layout/caurix_core.gds`.
+
+`layout/stage.tcl` draws the gain stage (31.5 by 21.3 um) the same way, and the two scripts share the small file of drawing procedures `layout/draw.tcl`. Its eight devices are a 2 by 4 block with their collectors rising to a metal5 bar that leaves on the left, its base rows joined by a bar on the right, and its two reference devices above the middle columns. Their emitters leave on a 3 um line of their own down a gap in the top emitter band to `er`, beside `e` at the top of the emitter spine. The middle columns stand 3 um further apart than Q1's to make room for the spine and that line, and each collector column has twelve vias a layer, because the stage carries up to 10.3 mA (`doc/design_review.rst`, The drawn gain stage). The ballast resistors hang beside the reference pair with `ib` and `nb`. `signoff/stage.toml` judges the stage alone: zero DRC errors, an LVS match, and `stage_stability`, the smallest mu of both placements in place at the five corners, with the extracted core around it. `doc/plots/core.png` and `doc/plots/stage.png` show both blocks.
 
 ## Use
 
@@ -154,7 +157,7 @@ Two commands do all the set-up and checking on a fresh clone:
 | `make` | runs every bench at the typical corner without mismatch samples through `signoff sim`, eight at a time with one ngspice thread each, the model bench included, and prints each bench's figures as it ends, naming what they came from (a few minutes) |
 | `make samples` | runs the benches with mismatch rows (`function`, `power`, `stability`, `sparam`) with their 20 samples at typical |
 | `make test` | compiles the model, runs the tests of the measurement code and of the model fit (`tests/run.tcl`, `tests/model.tcl`), draws the core, runs `signoff run` on `signoff/caurix.toml` and `signoff/core.toml`, then prints `signoff/pending` |
-| `make layout` | draws the core into `build/layout/` |
+| `make layout` | draws the core and the gain stage into `build/layout/` |
 | `make stage1_match` | the Q1 sizing bench at typical and slow |
 | `make crossings` | the short benches once at the crossings outside the locked corners (a few minutes, outside CI) |
 | `make model` | compiles the Verilog-A stage with OpenVAF into `build/model/` |
@@ -175,7 +178,7 @@ The project needs `signoff`, the sign-off command of this design flow, with ngsp
 | `spice/` | one subcircuit a file, hand-written |
 | `benches/` | ngspice decks, one for each bench of the limits, `core_startup.sp` for the core alone, `stage1_match.sp`, and the crossings configuration |
 | `benches/lib/` | measurement code that the decks include |
-| `layout/` | the Magic script of the core |
+| `layout/` | the Magic scripts of the core and the gain stage, and their shared drawing procedures |
 | `tests/` | tests of the measurement code, planted faults |
 | `signoff/` | sign-off configurations of the amplifier and the core, locked limits, pending list |
 | `model/` | the Verilog-A stage, the model amplifier, the characterisation bench and the compression check |
