@@ -108,12 +108,12 @@ specification:
 Results
 -------
 
-These figures come from ``.ci/run`` on a fresh clone of commit 694ad49 on
-2026-12-23, whose ``signoff run`` simulated the extracted core with stages 2
-and 3 and the networks as schematic, at each corner with its inductor loss
-law, and ended SIGNOFF PASS. Mismatch rows take the worst of 20 samples.
+These figures come from ``.ci/run`` on a fresh clone of commit 266a378 on
+2026-12-23, whose ``signoff run`` simulated the extracted core and the
+extracted gain stage, in both placements, with the networks as schematic, at
+each corner with its inductor loss law, and ended SIGNOFF PASS. Mismatch rows take the worst of 20 samples.
 
-.. list-table:: Small-signal figures, extracted core
+.. list-table:: Small-signal figures, extracted blocks
    :header-rows: 1
 
    * - figure
@@ -132,102 +132,105 @@ law, and ended SIGNOFF PASS. Mismatch rows take the worst of 20 samples.
      - 20
    * - smallest S21, 76 to 81 GHz (dB)
      - ≥ 12
-     - 21.84
-     - 14.35
-     - 28.59
-     - 18.09
-     - 27.85
+     - 20.85
+     - 13.66
+     - 27.11
+     - 17.45
+     - 26.59
    * - largest S21, 76 to 81 GHz (dB)
      -
-     - 23.47
-     - 15.92
-     - 30.37
-     - 19.72
-     - 29.66
+     - 22.37
+     - 15.23
+     - 28.64
+     - 18.97
+     - 28.13
    * - largest S11, 76 to 81 GHz (dB)
      - ≤ -10
-     - -17.50
-     - -16.05
-     - -17.81
-     - -17.90
-     - -17.24
+     - -16.26
+     - -14.93
+     - -18.25
+     - -16.58
+     - -17.51
    * - largest S11 with mismatch (dB)
      - ≤ -10
-     - -15.22
-     - -14.36
-     - -14.53
-     - -15.76
-     - -13.92
+     - -15.07
+     - -13.45
+     - -15.31
+     - -15.34
+     - -15.50
    * - largest S22, 76 to 81 GHz (dB)
      -
-     - -7.63
-     - -9.29
-     - -5.87
-     - -8.26
-     - -6.85
+     - -6.17
+     - -7.04
+     - -5.20
+     - -6.16
+     - -5.64
    * - NF at 79 GHz (dB)
      - ≤ 8
-     - 4.54
-     - 6.84
-     - 3.11
-     - 4.46
+     - 4.39
+     - 6.56
      - 3.04
+     - 4.28
+     - 2.97
    * - NF, 76 to 81 GHz (dB)
      -
-     - 4.51 to 4.64
-     - 6.83 to 6.88
-     - 3.05 to 3.24
-     - 4.45 to 4.52
-     - 2.99 to 3.15
+     - 4.36 to 4.50
+     - 6.56 to 6.59
+     - 2.97 to 3.17
+     - 4.27 to 4.37
+     - 2.92 to 3.08
    * - smallest K, 1 to 200 GHz
      - ≥ 1.0001
-     - 5.09
-     - 13.0
-     - 2.32
-     - 5.03
-     - 1.80
+     - 5.21
+     - 12.9
+     - 2.58
+     - 4.71
+     - 1.77
    * - smallest K with mismatch
      - ≥ 1.0001
-     - 4.94
-     - 12.7
-     - 2.25
-     - 4.87
-     - 1.75
+     - 5.11
+     - 12.8
+     - 2.51
+     - 4.59
+     - 1.67
    * - smallest mu, 1 to 200 GHz
      - ≥ 1.0001
      - 1.202
-     - 1.098
-     - 1.263
+     - 1.073
+     - 1.262
      - 1.200
-     - 1.183
+     - 1.184
    * - smallest mu with mismatch
      - ≥ 1.0001
      - 1.201
-     - 1.095
-     - 1.261
-     - 1.199
-     - 1.182
+     - 1.072
+     - 1.258
+     - 1.200
+     - 1.184
    * - 79 GHz tone gain in a transient after enable (dB)
      - ≥ 12
-     - 22.43
-     - 14.93
-     - 29.20
-     - 18.68
-     - 28.46
+     - 21.41
+     - 14.25
+     - 27.65
+     - 18.01
+     - 27.13
 
 The S22 row and the band edges of S21 and NF are read from the same runs'
 ``sparam`` and ``noise`` curves, and no limit applies to them. The output
 match is set for stability and gain, not for a return loss, so the next
 block should not rely on a 50 ohm source. At typical the tone gain over the
-20 mismatch samples spans 21.66 to 23.06 dB. The gain falls from fast to
-slow by 14.2 dB, most of which is the devices' own speed over process and
+20 mismatch samples spans 20.77 to 21.98 dB. The gain falls from fast to
+slow by 13.5 dB, most of which is the devices' own speed over process and
 temperature (a sweep of every stage current by 0.8 and 1.2 on the schematic
 core, made while designing, moved the typical gain only from 22.1 to 24.6 dB).
 
 Each stage's own K and mu with its neighbours in place, rows of our own held
-above 1 in every sample at the two fast corners, from the same run:
+above 1 in every sample at the two fast corners, from the same run. The
+stage's own configuration (``signoff/stage.toml``) holds the smallest mu of
+its two placements above 1 at every corner: 1.291, 1.355, 1.161, 1.280 and
+1.214 at typical, slow, fast, slow_cold and fast_slow_rc.
 
-.. list-table:: Stages in place, extracted core
+.. list-table:: Stages in place, extracted blocks
    :header-rows: 1
 
    * - stage
@@ -236,37 +239,37 @@ above 1 in every sample at the two fast corners, from the same run:
      - K, fast_slow_rc
      - mu, fast_slow_rc
    * - 1, nominal
-     - 2.044
-     - 1.127
-     - 2.048
-     - 1.129
-   * - 1, worst of 20 samples
-     - 1.854
-     - 1.117
-     - 1.836
-     - 1.117
-   * - 2, nominal
-     - 2.126
-     - 1.235
-     - 1.938
-     - 1.135
-   * - 2, worst of 20 samples
-     - 2.009
-     - 1.221
-     - 1.617
-     - 1.118
-   * - 3, nominal
-     - 1.376
-     - 1.201
-     - 1.359
-     - 1.210
-   * - 3, worst of 20 samples
-     - 1.357
-     - 1.192
-     - 1.340
+     - 2.343
      - 1.190
+     - 2.377
+     - 1.199
+   * - 1, worst of 20 samples
+     - 2.129
+     - 1.170
+     - 2.256
+     - 1.176
+   * - 2, nominal
+     - 1.548
+     - 1.226
+     - 2.087
+     - 1.214
+   * - 2, worst of 20 samples
+     - 1.336
+     - 1.220
+     - 1.988
+     - 1.175
+   * - 3, nominal
+     - 1.275
+     - 1.161
+     - 1.436
+     - 1.240
+   * - 3, worst of 20 samples
+     - 1.174
+     - 1.122
+     - 1.217
+     - 1.176
 
-.. list-table:: Bias and supply, extracted core
+.. list-table:: Bias and supply, extracted blocks
    :header-rows: 1
 
    * - figure
@@ -282,7 +285,7 @@ above 1 in every sample at the two fast corners, from the same run:
      - 2.81
      - 3.31
    * - Ic2 (mA)
-     - 6.45
+     - 6.44
      - 7.00
      - 5.98
      - 4.17
@@ -300,21 +303,22 @@ above 1 in every sample at the two fast corners, from the same run:
      - 42.2
      - 42.6
 
-Supply power while enabled, at typical over 20 mismatch samples, is 23.35 to
-27.50 mW against a limit of 40 mW. The stage currents are read at the
+Supply power while enabled, at typical over 20 mismatch samples, is 23.44 to
+28.22 mW against a limit of 40 mW. The stage currents are read at the
 series inductor of each collector feed in the ``sparam`` runs. Q1's reference
 returns its emitters on a line of its own (pin ``er1``), so the reference
 copies Q1's own emitter potential; the simulated Ic1 moved by about 1% with
 that change, because no run saw the old shared return's drop.
 
 Over mismatch the stage currents and I0 spread as below, from ``make
-spread`` on 2026-12-23 at commit 694ad49: 20 samples at each corner on the
-extracted core, each sigma relative to the mean of its samples. I0 is read
+spread`` on 2026-12-23 at commit 694ad49: 20 samples at each corner with the
+core extracted and the stages as schematic, each sigma relative to the mean
+of its samples. We have not run it again with the stage drawn. I0 is read
 as the PTAT voltage across its resistor, whose own mismatch we leave out.
 Twenty samples give a sigma only to about ±16% of itself, and from the
 kit's area draws we expect about 8.5% for each stage current.
 
-.. list-table:: Sigma over 20 mismatch samples (%), extracted core
+.. list-table:: Sigma over 20 mismatch samples (%), extracted core, schematic stages
    :header-rows: 1
 
    * - figure
@@ -373,41 +377,39 @@ from the table above.
      - 4.32
      - 4.74
    * - NFmin (dB)
-     - 3.19
-     - 5.57
+     - 2.93
+     - 5.10
    * - Rn (ohm)
-     - 25.5
-     - 45.2
+     - 24.5
+     - 42.3
    * - optimum source admittance (mS)
-     - 17.4 - j15.8
-     - 20.9 - j18.0
+     - 16.6 - j14.9
+     - 20.0 - j16.9
    * - Γopt
-     - 0.396 ∠ 103.5°
-     - 0.402 ∠ 116.7°
+     - 0.387 ∠ 99.2°
+     - 0.388 ∠ 112.9°
    * - loaded input Γin
-     - 0.549 ∠ -141.7°
-     - 0.544 ∠ -139.7°
+     - 0.545 ∠ -136.3°
+     - 0.564 ∠ -137.6°
    * - source admittance the stub gives (mS)
      - 35.5 - j22.6
      - 33.7 - j23.9
    * - VSWR circle of Γopt about that source
-     - 2.14
-     - 1.69
+     - 2.27
+     - 1.79
    * - NF with that source (dB)
-     - 4.56
-     - 6.78
+     - 4.37
+     - 6.38
    * - S11 at 79 GHz (dB)
-     - -25.0
-     - -23.9
+     - -47.5
+     - -27.6
 
 These come from ``make stage1_match`` on 2026-12-23 on a fresh clone of
-commit 694ad49. They sit at Q1's base behind the frame's estimated base
-wiring resistance (0.54 ohm), which is why NFmin is 0.16 to 0.28 dB above the
-3.03 and 5.29 dB that the same bench gave before that estimate stood in the
-frame (commit c10c97f). At slow Q1's NFmin is 5.57 dB, which is why the 6 dB
-stretch row is missed there (``doc/design_review.rst``, Noise stretch). The
-source sits nearer the input match than the noise match on purpose, so that
-S11 keeps its margin over mismatch at the fast corners.
+commit 266a378. They sit at Q1's base behind the frame's estimated base
+wiring resistance (0.54 ohm), with the schematic stage 2 as Q1's load. At slow
+Q1's NFmin is 5.10 dB, which is why the 6 dB stretch row is missed there
+(``doc/design_review.rst``, Noise stretch). The source sits nearer the input
+match than the noise match on purpose, so that S11 keeps its margin over mismatch at the fast corners.
 
 Compression
 -----------
@@ -427,24 +429,24 @@ same ``signoff run`` printed:
      - slow_cold
      - fast_slow_rc
    * - IP1dB (dBm)
-     - -20.25
-     - -13.74
-     - -26.65
-     - -20.61
-     - -26.78
+     - -19.11
+     - -13.28
+     - -24.41
+     - -20.07
+     - -24.69
 
 The input point falls as the gain rises, because the last stage sets it.
 All five corners meet the -30 dBm of the stretch row, fast_slow_rc by the
-least (3.2 dB).
+least (5.3 dB).
 
 ``make compression`` checks the model against the transistors: it drives
-the transistor amplifier (extracted core, the rest as schematic) with a 79
+the transistor amplifier (extracted blocks, the rest as schematic) with a 79
 GHz tone at the model's IP1dB, in a transient of the same length, at
 typical, fast and fast_slow_rc, and requires between 0.5 and 1.5 dB of
-compression there. Its run on 2026-12-23 at commit b0cd415 (the circuit and
-model of commit 694ad49) gave:
+compression there. Its run on 2026-12-23 on the circuit and model of commit
+266a378, in the working tree just before commit 9cbc895, gave:
 
-.. list-table:: Transistor compression at the model's IP1dB, extracted core
+.. list-table:: Transistor compression at the model's IP1dB, extracted blocks
    :header-rows: 1
 
    * - corner
@@ -452,20 +454,20 @@ model of commit 694ad49) gave:
      - transistor compression (dB)
      - result
    * - typical
-     - -20.25
-     - 0.75
+     - -19.11
+     - 0.73
      - within 0.5 to 1.5 dB
    * - fast
-     - -26.65
-     - 0.79
+     - -24.41
+     - 0.71
      - within 0.5 to 1.5 dB
    * - fast_slow_rc
-     - -26.78
-     - 0.82
+     - -24.69
+     - 0.76
      - within 0.5 to 1.5 dB
 
 The transistors compress a little less than the model says, so the model's
-IP1dB is on the safe side by about 0.2 dB of compression. The check is not
+IP1dB is on the safe side by about 0.25 dB of compression. The check is not
 a CI row; slow and slow_cold were not run, because the stretch limit is
 nearest at the fast corners.
 
@@ -477,7 +479,7 @@ start-up is cut and NMOS switches pull every reference node, and with it
 every base, to ``vss``. No switch sits in series with a collector, so the
 supply current is leakage only.
 
-.. list-table:: Power-down and wake-up, extracted core
+.. list-table:: Power-down and wake-up, extracted blocks
    :header-rows: 1
 
    * - figure
@@ -496,11 +498,11 @@ supply current is leakage only.
      - 2.04
    * - wake-up (ns)
      - ≤ 200
-     - 67.0
-     - 77.5
-     - 61.8
+     - 66.9
+     - 77.4
+     - 61.7
      - 78.2
-     - 67.7
+     - 67.6
    * - stage current error after a slow supply ramp (%)
      - ≤ 2
      - 0.0
@@ -557,47 +559,47 @@ gave:
      - slow_cold
      - fast_slow_rc
    * - transistor gain (dB)
-     - 22.48
-     - 14.98
-     - 29.28
-     - 18.73
-     - 28.54
+     - 21.46
+     - 14.29
+     - 27.71
+     - 18.06
+     - 27.19
    * - model gain (dB)
-     - 22.41
-     - 15.00
-     - 29.15
-     - 18.70
-     - 28.44
+     - 21.49
+     - 14.43
+     - 27.70
+     - 18.14
+     - 27.19
    * - gain error (dB), limit 1
-     - 0.0654
-     - 0.0243
-     - 0.1314
-     - 0.0235
-     - 0.0974
+     - 0.0300
+     - 0.1406
+     - 0.0113
+     - 0.0841
+     - 0.0040
    * - gain error at 76 GHz (dB), limit 1
-     - 0.0874
-     - 0.0048
-     - 0.1544
-     - 0.0488
-     - 0.1173
+     - 0.0030
+     - 0.0979
+     - 0.0309
+     - 0.0487
+     - 0.0199
    * - gain error at 81 GHz (dB), limit 1
-     - 0.0533
-     - 0.0415
-     - 0.1194
-     - 0.0086
-     - 0.0878
+     - 0.0465
+     - 0.1674
+     - 0.0006
+     - 0.1060
+     - 0.0050
    * - worst fit error of a stage's Y (%)
-     - 0.42
+     - 0.36
      - 0.69
-     - 0.26
+     - 0.18
      - 0.57
-     - 0.27
+     - 0.20
    * - largest output of the power sweep (dBm)
-     - 6.88
-     - 6.20
-     - 7.50
-     - 6.08
-     - 7.54
+     - 5.08
+     - 3.69
+     - 6.11
+     - 3.96
+     - 5.88
 
 .. list-table:: Stage parameters at typical
    :header-rows: 1
@@ -621,41 +623,41 @@ gave:
      - 19.7
      - 0.279
    * - 2
-     - 6.45
-     - 6.89
-     - 4.85
-     - 0
-     - 105.6
-     - 14.4
-     - 3.8
-     - 0.197
+     - 6.44
+     - 3.11
+     - 5.06
+     - 9.93
+     - 99.4
+     - 14.9
+     - 23.4
+     - 0.311
    * - 3
      - 6.45
-     - 6.89
-     - 4.85
-     - 0
-     - 105.7
-     - 14.4
-     - 3.8
-     - 0.197
+     - 3.11
+     - 5.06
+     - 9.91
+     - 99.6
+     - 14.9
+     - 23.4
+     - 0.310
 
-The fit holds rc of stages 2 and 3 at zero, its lower bound, at every
-corner, so their collector resistance is folded into re and the network.
-Stage 1's Ccs carries the extracted wiring of Q1's collector in the core,
-and its rc the frame's estimated collector wiring (1.9 ohm) and leads.
+Each stage's Ccs carries the extracted wiring of its collector, and its rc
+the frame's estimated collector wiring (1.9 ohm for Q1, 0.98 ohm for the
+gain stage) and leads. Before the gain stage was drawn the fit held rc of
+stages 2 and 3 at zero, its lower bound.
 
 The model is fitted at 79 GHz only, so the bench also compares the gains at
 76 and 81 GHz, away from the fit, and prints ``gain_error_76ghz_db`` and
 ``gain_error_81ghz_db``. Own rows hold both within 1 dB at the five corners,
 and a third holds the model's own gain at 79 GHz (``gain_model_db``) at
-12 dB or more (15.00 dB at slow). The planted stage-bias fault is run against that row as well
+12 dB or more (14.43 dB at slow). The planted stage-bias fault is run against that row as well
 as against the transistors' gain, so a fault in the circuit is seen to move
-a figure of the model: in the same CI run it took the model's gain to 10.33
-dB at slow, and the transistors' to 9.60 dB.
+a figure of the model: in the same CI run it took the model's gain to 10.61
+dB at slow, and the transistors' to 9.80 dB.
 
 The model is valid up to its input 1 dB compression point. Past it the
 knee only keeps the output near what the supply allows, and the bench
-prints the largest output of its sweep as ``output_max_dbm`` (6.1 to 7.5
+prints the largest output of its sweep as ``output_max_dbm`` (3.7 to 6.1
 dBm at 0 dBm in, where the design review measured +16.6 dBm at typical before the knee). The
 shape of a saturated waveform, the rise of the bias currents under drive and
 the base current of a saturated stage are not fitted. The model is a
@@ -666,7 +668,7 @@ System simulation
 -----------------
 
 ``make touchstone`` writes ``build/touchstone/caurix_CORNER.s2p`` for each of
-the five corners: the S-parameters of the whole amplifier (extracted core,
+the five corners: the S-parameters of the whole amplifier (extracted blocks,
 enabled, 50 ohm ports) from 1 to 200 GHz in 0.1 GHz steps (1991 points), from an ``.ac`` run
 of ``benches/touchstone.sp``. The files are not committed. They hold no
 noise parameters, so a system simulation takes the noise figure from the
@@ -678,7 +680,7 @@ Comparison
 The W-band LNA of "A W-band LNA in 0.18-um SiGe BiCMOS" (Sections III and
 IV) is a five-stage amplifier with the same first-stage method. Its figures
 are measured on silicon. Ours are simulated at typical in the CI run at
-commit 694ad49 named above (the IP1dB from the model bench of that run), so
+commit 266a378 named above (the IP1dB from the model bench of that run), so
 the table shows where the design stands, not a like-for-like result.
 
 .. list-table::
@@ -692,22 +694,22 @@ the table shows where the design stands, not a like-for-like result.
      - 3
    * - gain
      - 19 dB peak at 80 GHz
-     - 21.8 to 23.5 dB over 76 to 81 GHz
+     - 20.9 to 22.4 dB over 76 to 81 GHz
    * - noise figure
      - 9 dB minimum, at 90 GHz
-     - 4.5 to 4.6 dB over 76 to 81 GHz
+     - 4.4 to 4.5 dB over 76 to 81 GHz
    * - input return loss
      - better than 12 dB, 70 to 110 GHz
-     - better than 17 dB, 76 to 81 GHz
+     - better than 16 dB, 76 to 81 GHz
    * - input 1 dB compression
      - -35 dBm at 80 GHz
-     - -20.3 dBm at 79 GHz (model)
+     - -19.1 dBm at 79 GHz (model)
    * - supply
      - 35 mA from 1.8 V (63 mW)
-     - 19 to 23 mA from 1.2 V (23.4 to 27.5 mW over 20 samples)
+     - 20 to 24 mA from 1.2 V (23.4 to 28.2 mW over 20 samples)
    * - power-down
      - none described
-     - 0.81 uA at 125 C, wake-up 67.0 ns
+     - 0.81 uA at 125 C, wake-up 66.9 ns
 
 Our networks are lumped models with a Q of 15 at 79 GHz and no EM simulation, where
 the reference used slow-wave coplanar lines, and our noise figure comes
@@ -731,7 +733,7 @@ What these figures leave out
   made while designing found the farthest emitters up to 0.5 mV above
   their pin, twice the hand figures (``doc/design_review.rst``, The drawn
   gain stage).
-- The stretch noise figure of 6 dB is missed at slow (6.84 dB), after three
+- The stretch noise figure of 6 dB is missed at slow (6.56 dB), after three
   recorded attempts (``doc/design_review.rst``, Noise stretch).
 - At fast and fast_slow_rc the kit's resistor model prints current density
   warnings (jmax) for the ``rsil`` collector feeds, and at slow voltage
@@ -751,8 +753,8 @@ Plots
 -----
 
 ``make plots`` draws these from ``signoff sim`` runs of the benches at the
-five corners (extracted core) and from the drawn core. They were drawn on
-2026-12-23 on a fresh clone of commit 694ad49.
+five corners (extracted blocks) and from the drawn blocks. They were drawn on
+2026-12-23 on a fresh clone of commit 266a378.
 
 .. image:: plots/sparam.png
 .. image:: plots/noise.png
@@ -760,3 +762,4 @@ five corners (extracted core) and from the drawn core. They were drawn on
 .. image:: plots/wakeup.png
 .. image:: plots/gain_samples.png
 .. image:: plots/core.png
+.. image:: plots/stage.png

@@ -327,10 +327,18 @@ figures.
      - Stages 2 and 3 carry 3 fF of estimated wiring and no emitter lead,
        against the drawn stage 1's extracted 10 to 12 fF and its leads.
      - degrades margin where it is smallest
-     - Draw the gain stage and sign the amplifier off with it extracted.
-     - not built
-     - Not built in this landing. It stands in ``signoff/pending``
-       (``stage_stability``).
+     - The gain stage drawn (``layout/stage.tcl``) and placed twice, with
+       its own leads and wiring estimates in the frame; the stages' 3 fF
+       wire loads removed; the feed resistors raised to about 230 ohm to
+       win back the slow gain; ``signoff/stage.toml`` with DRC, LVS and
+       ``stage_stability``.
+     - every row with both blocks extracted; ``signoff/stage.toml``
+     - Built after the other findings and measured by ``.ci/run`` at commit
+       266a378: slow gain 13.66 dB, slow NF 6.56 dB, largest S11 -13.45 dB
+       over 20 samples, worst stage mu in place 1.122 (stage 3 at fast),
+       ``stage_stability`` at least 1.161. The slow gain is under the
+       plan's 14 dB for a fourth stage, which is not built
+       (``signoff/pending``).
    * - M8
      - ``make`` ran for a quarter of an hour and printed nothing; the tables
        called every figure "schematic"; the Touchstone files had five points
@@ -756,11 +764,13 @@ attempts, each recorded with its figures.
 The best figure is 6.40 dB, 0.40 dB over the row. NFmin at slow moved only
 from 5.43 to 5.23 dB over that whole current range, and no network change
 can take the noise figure under NFmin, so we count the row out of reach on
-this device at 125 C. The design as built gives 6.84 dB at slow on the
-extracted core (``.ci/run`` at commit 694ad49), against 6.51 dB at commit
-378f334. Of the 0.33 dB, 0.15 dB is the estimated base wiring resistance that
-now stands beside the core (6.69 dB with it set to 1 mohm); the rest came
-with the new damping, the single bypass units and the inductor's loss law at
-slow, which we have not split. The three attempts were made on the earlier
-circuit and were not repeated. The row stays in ``signoff/pending`` with the
+this device at 125 C. The design as built gives 6.56 dB at slow with both
+blocks extracted (``.ci/run`` at commit 266a378). It was 6.84 dB with the
+stages schematic (``.ci/run`` at commit 694ad49) and 6.51 dB at commit
+378f334. Of the rise to 6.84 dB, 0.15 dB is the estimated base wiring
+resistance that now stands beside the core (6.69 dB with it set to 1 mohm);
+the rest came with the new damping, the single bypass units and the
+inductor's loss law at slow, which we have not split. The fall to 6.56 dB
+came with the raised feed resistors, behind which stage 2 gains more. The
+three attempts were made on the earlier circuit and were not repeated. The row stays in ``signoff/pending`` with the
 figure as built.

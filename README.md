@@ -27,56 +27,57 @@ The macro has no clocked logic. The enable buffer is two inverters built from tr
 
 ## Results
 
-Every figure in this section comes from one run unless it says otherwise: `.ci/run` on a fresh clone of commit 694ad49 on 2026-12-23, with an empty HOME, which took 1383 s on 8 cores. That run's `signoff run signoff/caurix.toml` simulated the extracted core with stages 2 and 3 and the networks as schematic (the command labels such a netlist "schematic"), at the five corners of the locked limits, each with its inductor loss law, and ended SIGNOFF PASS. The same run's `signoff run signoff/core.toml` ended SIGNOFF PASS: zero DRC errors, an LVS match and the core's start-up row at every corner. Only SIGNOFF PASS is signed off. The stretch noise figure row is missed at slow and stands in `signoff/pending` with its best figure, as do the drawn gain stage and the differential variant, which are not built yet.
+Every figure in this section comes from one run unless it says otherwise: `.ci/run` on a fresh clone of commit 266a378 on 2026-12-23, with an empty HOME, which took 1386 s on 8 cores. That run's `signoff run signoff/caurix.toml` simulated the extracted core and the extracted gain stage, in both its placements, with the networks as schematic (the command labels such a netlist "schematic"), at the five corners of the locked limits, each with its inductor loss law, and ended SIGNOFF PASS. The same run's `signoff run signoff/core.toml` and `signoff run signoff/stage.toml` ended SIGNOFF PASS: zero DRC errors and an LVS match for both blocks, the core's start-up row and the stage's own stability row at every corner. Only SIGNOFF PASS is signed off. Open items stand in `signoff/pending`: the stretch noise figure at slow, the fourth stage that the plan asks for under 14 dB of slow gain, the drops inside the drawn cells by a numerical solve, and the differential variant, which is not built yet.
 
 | row | limit | typical | slow | fast | slow_cold | fast_slow_rc |
 | --- | --- | --- | --- | --- | --- | --- |
 | inductor Q at 34 GHz (`inductor_q_low`, from the corner) | | 15 | 10 | 20 | 15 | 20 |
-| gain, smallest S21 76 to 81 GHz (dB) | ≥ 12 | 21.84 | 14.35 | 28.59 | 18.09 | 27.85 |
-| input_match, largest S11 76 to 81 GHz (dB) | ≤ -10 | -17.50 | -16.05 | -17.81 | -17.90 | -17.24 |
-| input_match_mismatch, worst of 20 samples (dB) | ≤ -10 | -15.22 | -14.36 | -14.53 | -15.76 | -13.92 |
-| noise_figure at 79 GHz (dB) | ≤ 8 | 4.54 | 6.84 | 3.11 | 4.46 | 3.04 |
-| stability_k, smallest K 1 to 200 GHz | ≥ 1.0001 | 5.09 | 13.0 | 2.32 | 5.03 | 1.80 |
-| stability_k_mismatch, worst of 20 samples | ≥ 1.0001 | 4.94 | 12.7 | 2.25 | 4.87 | 1.75 |
-| stability_mu, smallest mu 1 to 200 GHz | ≥ 1.0001 | 1.202 | 1.098 | 1.263 | 1.200 | 1.183 |
-| stability_mu_mismatch, worst of 20 samples | ≥ 1.0001 | 1.201 | 1.095 | 1.261 | 1.199 | 1.182 |
-| supply_power (mW), 20 samples | ≤ 40 | 23.35 to 27.50 | | | | |
+| gain, smallest S21 76 to 81 GHz (dB) | ≥ 12 | 20.85 | 13.66 | 27.11 | 17.45 | 26.59 |
+| input_match, largest S11 76 to 81 GHz (dB) | ≤ -10 | -16.26 | -14.93 | -18.25 | -16.58 | -17.51 |
+| input_match_mismatch, worst of 20 samples (dB) | ≤ -10 | -15.07 | -13.45 | -15.31 | -15.34 | -15.50 |
+| noise_figure at 79 GHz (dB) | ≤ 8 | 4.39 | 6.56 | 3.04 | 4.28 | 2.97 |
+| stability_k, smallest K 1 to 200 GHz | ≥ 1.0001 | 5.21 | 12.9 | 2.58 | 4.71 | 1.77 |
+| stability_k_mismatch, worst of 20 samples | ≥ 1.0001 | 5.11 | 12.8 | 2.51 | 4.59 | 1.67 |
+| stability_mu, smallest mu 1 to 200 GHz | ≥ 1.0001 | 1.202 | 1.073 | 1.262 | 1.200 | 1.184 |
+| stability_mu_mismatch, worst of 20 samples | ≥ 1.0001 | 1.201 | 1.072 | 1.258 | 1.200 | 1.184 |
+| stage_stability, smallest mu of both stage placements in place (`signoff/stage.toml`) | ≥ 1.0001 | 1.291 | 1.355 | 1.161 | 1.280 | 1.214 |
+| supply_power (mW), 20 samples | ≤ 40 | 23.44 to 28.22 | | | | |
 | standby_current at 125 C (uA) | ≤ 5 | 0.81 | 0.37 | 2.04 | 0.37 | 2.04 |
-| wakeup (ns) | ≤ 200 | 67.0 | 77.5 | 61.8 | 78.2 | 67.7 |
+| wakeup (ns) | ≤ 200 | 66.9 | 77.4 | 61.7 | 78.2 | 67.6 |
 | startup, worst stage current error (%) | ≤ 2 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| function_typical, tone gain (dB), 20 samples | ≥ 12 | 21.66 to 23.06 | | | | |
-| function, tone gain (dB) | ≥ 12 | 22.43 | 14.93 | 29.20 | 18.68 | 28.46 |
-| model_agreement, model against transistors at 79 GHz (dB) | ≤ 1 | 0.065 | 0.024 | 0.131 | 0.024 | 0.097 |
-| model_agreement_76ghz, at 76 GHz (dB), own row | ≤ 1 | 0.087 | 0.005 | 0.154 | 0.049 | 0.117 |
-| model_agreement_81ghz, at 81 GHz (dB), own row | ≤ 1 | 0.053 | 0.042 | 0.119 | 0.009 | 0.088 |
-| model_gain, the model's gain at 79 GHz (dB), own row | ≥ 12 | 22.41 | 15.00 | 29.15 | 18.70 | 28.44 |
-| noise_figure_stretch (dB), stretch | ≤ 6 | 4.54 | 6.84 (missed) | 3.11 | 4.46 | 3.04 |
-| compression_stretch, input 1 dB compression from the model (dBm), stretch | ≥ -30 | -20.25 | -13.74 | -26.65 | -20.61 | -26.78 |
+| function_typical, tone gain (dB), 20 samples | ≥ 12 | 20.77 to 21.98 | | | | |
+| function, tone gain (dB) | ≥ 12 | 21.41 | 14.25 | 27.65 | 18.01 | 27.13 |
+| model_agreement, model against transistors at 79 GHz (dB) | ≤ 1 | 0.030 | 0.141 | 0.011 | 0.084 | 0.004 |
+| model_agreement_76ghz, at 76 GHz (dB), own row | ≤ 1 | 0.003 | 0.098 | 0.031 | 0.049 | 0.020 |
+| model_agreement_81ghz, at 81 GHz (dB), own row | ≤ 1 | 0.047 | 0.167 | 0.001 | 0.106 | 0.005 |
+| model_gain, the model's gain at 79 GHz (dB), own row | ≥ 12 | 21.49 | 14.43 | 27.70 | 18.14 | 27.19 |
+| noise_figure_stretch (dB), stretch | ≤ 6 | 4.39 | 6.56 (missed) | 3.04 | 4.28 | 2.97 |
+| compression_stretch, input 1 dB compression from the model (dBm), stretch | ≥ -30 | -19.11 | -13.28 | -24.41 | -20.07 | -24.69 |
 
-The whole amplifier holds K and mu of at least 1.1 at fast and fast_slow_rc before mismatch (2.32 and 1.263, 1.80 and 1.183). We also hold each stage's own K and mu, with its neighbours in place, above 1 in every sample at the two fast corners, because a loop around one stage need not reach the ports. These are rows of our own in `signoff/caurix.toml`. The same run gave, nominal and worst of 20 samples:
+The whole amplifier holds K and mu of at least 1.1 at fast and fast_slow_rc before mismatch (2.58 and 1.262, 1.77 and 1.184). We also hold each stage's own K and mu, with its neighbours in place, above 1 in every sample at the two fast corners, because a loop around one stage need not reach the ports. These are rows of our own in `signoff/caurix.toml`. The same run gave, nominal and worst of 20 samples:
 
 | stage | K, fast | mu, fast | K, fast_slow_rc | mu, fast_slow_rc |
 | --- | --- | --- | --- | --- |
-| 1, nominal | 2.044 | 1.127 | 2.048 | 1.129 |
-| 1, worst sample | 1.854 | 1.117 | 1.836 | 1.117 |
-| 2, nominal | 2.126 | 1.235 | 1.938 | 1.135 |
-| 2, worst sample | 2.009 | 1.221 | 1.617 | 1.118 |
-| 3, nominal | 1.376 | 1.201 | 1.359 | 1.210 |
-| 3, worst sample | 1.357 | 1.192 | 1.340 | 1.190 |
+| 1, nominal | 2.343 | 1.190 | 2.377 | 1.199 |
+| 1, worst sample | 2.129 | 1.170 | 2.256 | 1.176 |
+| 2, nominal | 1.548 | 1.226 | 2.087 | 1.214 |
+| 2, worst sample | 1.336 | 1.220 | 1.988 | 1.175 |
+| 3, nominal | 1.275 | 1.161 | 1.436 | 1.240 |
+| 3, worst sample | 1.174 | 1.122 | 1.217 | 1.176 |
 
-Four planted faults, each a patch applied to a copy, were caught. The start-up fault (`tests/faults/startup_sense_gate.patch`) left the bias dead at every corner. The stage-bias fault (`tests/faults/stage_bias.patch`, stage 2's source cut from 27 fingers to 7 in the schematic and the layout) failed the gain row (9.60 dB at slow) and, as a second entry, the model's own gain row (10.33 dB at slow), because the model is fitted to the transistors under the fault. The layout fault (`tests/faults/core_mirror_swap.patch`) failed LVS in the core's run.
+Five planted faults, each a patch applied to a copy, were caught. The start-up fault (`tests/faults/startup_sense_gate.patch`) left the bias dead at every corner. The stage-bias fault (`tests/faults/stage_bias.patch`, stage 2's source cut from 27 fingers to 7 in the schematic and the layout) failed the gain row (9.80 dB at slow) and, as a second entry, the model's own gain row (10.61 dB at slow), because the model is fitted to the transistors under the fault. The core's layout fault (`tests/faults/core_mirror_swap.patch`) failed LVS in the core's run, and the stage's (`tests/faults/stage_kelvin_short.patch`, the reference's emitter line joined to the emitter band inside the cell) failed LVS in the stage's run.
 
 Stage currents at the collector feeds and the PTAT voltage, from the operating point of the same run's `sparam` bench. Ic1 before Q1's reference got its own emitter line (`.ci/run` at commit 378f334) is beside it. No run saw the drop on the old shared return, so the simulated Ic1 moved by about 1% only; the shift of about 15% that the line takes away in silicon was worked by hand (`doc/design_review.rst`, M3):
 
 | corner | Ic1 (mA) | Ic1 before (mA) | Ic2 (mA) | Ic3 (mA) | PTAT voltage (mV) |
 | --- | --- | --- | --- | --- | --- |
-| typical | 4.32 | 4.28 | 6.45 | 6.45 | 55.5 |
+| typical | 4.32 | 4.28 | 6.44 | 6.45 | 55.5 |
 | slow | 4.74 | 4.70 | 7.00 | 7.00 | 74.8 |
 | fast | 3.98 | 3.93 | 5.98 | 5.99 | 42.6 |
 | slow_cold | 2.81 | 2.79 | 4.17 | 4.18 | 42.2 |
 | fast_slow_rc | 3.31 | 3.28 | 4.98 | 4.98 | 42.6 |
 
-Over mismatch, `make spread` (20 samples at each corner on the extracted core, run on 2026-12-23 at commit 694ad49) gives these sigmas, each relative to the mean of its samples. CI's mismatch rows draw the same 100 samples:
+Over mismatch, `make spread` (20 samples at each corner, run on 2026-12-23 at commit 694ad49, with the core extracted and the stages as schematic) gives these sigmas, each relative to the mean of its samples. We have not run it again with the stage drawn, which draws its samples anew:
 
 | corner | Ic1 | Ic2 | Ic3 | PTAT voltage, so I0 |
 | --- | --- | --- | --- | --- |
@@ -86,43 +87,49 @@ Over mismatch, `make spread` (20 samples at each corner on the extracted core, r
 | slow_cold | 7.27% | 7.68% | 6.91% | 3.40% |
 | fast_slow_rc | 7.46% | 7.90% | 7.14% | 3.30% |
 
-The PTAT voltage is I0 times the PTAT resistor, a 2 by 6.9 um `rppd` whose own mismatch we leave out. The area draws of a stage's eight devices against its two-device reference give a ratio sigma of 7.9%, and I0 adds about 3% to every stage, so we expect about 8.5%. Twenty samples measure a sigma only to about ±16% of itself, and a redrawn core draws new samples, because the extraction names its devices anew.
+The PTAT voltage is I0 times the PTAT resistor, a 2 by 6.9 um `rppd` whose own mismatch we leave out. The area draws of a stage's eight devices against its two-device reference give a ratio sigma of 7.9%, and I0 adds about 3% to every stage, so we expect about 8.5%. Twenty samples measure a sigma only to about ±16% of itself.
 
-`make shift` runs `sparam`, `noise`, `stability` and `wakeup` at the five corners without samples, once on the schematic core and once on the extracted core, and prints each row's figure on both. From its run on 2026-12-23 at commit 986e7c7 (the circuit of commit 694ad49), at typical and at each row's worst corner on the extracted core:
+Drawing stages 2 and 3 changed the figures as below, from the CI run at commit 694ad49 (core extracted, stages schematic with 3 fF of wiring at base and collector and no leads) to this run (both blocks extracted, with their leads and wiring estimates). In between, the resistors across the interstage feed inductors went from 84 and 100 ohm to about 230 ohm, because the drawn stages had cost 2.1 dB of slow gain (12.22 dB at slow with the old resistors, `signoff sim sparam` while designing; `doc/failures.rst`, Slow gain near its limit with the stages drawn), so the shift below is the drawing and that retune together:
 
-| figure | typical: schematic | extracted | shift | worst corner | schematic | extracted | shift |
+| figure | typical: stages schematic | drawn | shift | worst corner | stages schematic | drawn | shift |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| gain, smallest S21 (dB) | 22.66 | 21.84 | -0.82 | slow | 15.03 | 14.35 | -0.68 |
-| input match, largest S11 (dB) | -21.58 | -17.50 | +4.08 | slow | -20.27 | -16.05 | +4.22 |
-| NF at 79 GHz (dB) | 4.56 | 4.54 | -0.02 | slow | 6.78 | 6.84 | +0.06 |
-| smallest K | 4.40 | 5.09 | +0.69 | fast_slow_rc | 1.47 | 1.80 | +0.33 |
-| wake-up (ns) | 62.2 | 67.0 | +4.7 | slow_cold | 72.1 | 78.2 | +6.1 |
+| gain, smallest S21 (dB) | 21.84 | 20.85 | -0.99 | slow | 14.35 | 13.66 | -0.69 |
+| input match, largest S11 (dB) | -17.50 | -16.26 | +1.24 | slow | -16.05 | -14.93 | +1.12 |
+| NF at 79 GHz (dB) | 4.54 | 4.39 | -0.15 | slow | 6.84 | 6.56 | -0.28 |
+| smallest K | 5.09 | 5.21 | +0.12 | fast_slow_rc | 1.80 | 1.77 | -0.03 |
+| smallest mu | 1.202 | 1.202 | 0.000 | slow | 1.098 | 1.073 | -0.025 |
+| stage 1 mu in place, fast | | | | fast | 1.127 | 1.190 | +0.063 |
+| stage 2 mu in place, fast_slow_rc | | | | fast_slow_rc | 1.135 | 1.214 | +0.079 |
+| stage 3 mu in place, fast | | | | fast | 1.201 | 1.161 | -0.040 |
+| wake-up (ns) | 66.95 | 66.85 | -0.10 | slow_cold | 78.22 | 78.22 | 0.00 |
 
-Over all five corners the extraction with its wiring estimates costs 0.68 to 0.96 dB of gain, raises the largest in-band S11 by 0.9 to 5.2 dB, moves the noise figure by -0.08 to +0.06 dB, raises K by 0.33 to 1.39 and slows the wake-up by 2.9 to 7.5 ns. The schematic core has none of the frame's wiring resistances, which the extracted core needs beside it, so part of each shift is theirs; we have not split the shifts among them.
+The stages' K in place fell most: stage 3's at fast from 1.38 to 1.28 and stage 2's from 2.13 to 1.55, because the raised feed resistors damp less below the band. The noise figure fell because stage 2 now gains more behind stage 1.
+
+`make shift` runs `sparam`, `noise`, `stability` and `wakeup` at the five corners without samples, once with every block as schematic and once extracted, and prints each row's figure on both. We have not run it with the stage drawn.
 
 The noise figure depends on Q1's base wiring. With the frame's 0.54 ohm at `b1` set to 1 mohm, NF reads 4.45 dB at typical and 6.69 dB at slow, and with the 4.3 ohm in effect of the 0.16 um base rows drawn before, 5.19 and 7.82 dB (`signoff sim noise` on copies of commit 694ad49 with that one value changed). The 1.6 um rows saved 0.64 dB at typical and 0.98 dB at slow.
 
-The gain spans 14.4 dB (slow) to 28.6 dB (fast). Most of that spread is the devices' own speed over process and temperature. A sweep made while designing, with every stage source scaled by 0.8 and by 1.2 on the schematic core, moved the in-band gain at typical only from 22.1 to 24.6 dB. The slow gain stays above 14 dB, so the amplifier has three stages.
+The gain spans 13.7 dB (slow) to 27.1 dB (fast). Most of that spread is the devices' own speed over process and temperature. A sweep made while designing, with every stage source scaled by 0.8 and by 1.2 on the schematic core, moved the in-band gain at typical only from 22.1 to 24.6 dB. The slow gain, 13.66 dB, meets the 12 dB row but is under the 14 dB at which the plan adds a fourth stage. We have not added one, and the item stands in `signoff/pending`.
 
-`make compression` drives the transistor amplifier at the model's IP1dB at typical, fast and fast_slow_rc and requires between 0.5 and 1.5 dB of compression there. Its run on 2026-12-23 at commit b0cd415 (the same circuit and model) gave:
+`make compression` drives the transistor amplifier at the model's IP1dB at typical, fast and fast_slow_rc and requires between 0.5 and 1.5 dB of compression there. Its run on 2026-12-23, on the circuit and model of commit 266a378 in the working tree just before commit 9cbc895, gave:
 
 | corner | model's IP1dB (dBm) | transistor compression there (dB) | result |
 | --- | --- | --- | --- |
-| typical | -20.25 | 0.75 | within the window |
-| fast | -26.65 | 0.79 | within the window |
-| fast_slow_rc | -26.78 | 0.82 | within the window |
+| typical | -19.11 | 0.73 | within the window |
+| fast | -24.41 | 0.71 | within the window |
+| fast_slow_rc | -24.69 | 0.76 | within the window |
 
-Q1 sizing at 79 GHz from `make stage1_match`, run on 2026-12-23 at commit c10c97f, before the inductor law, the new damping and the Kelvin line; it has not been run since. The bench simulates the schematic core (Q1 of eight unit devices at 0.54 mA each, stub 130 pH), without the core's extracted wiring, so its NF and S11 differ from the rows above:
+Q1 sizing at 79 GHz from `make stage1_match`, run on 2026-12-23 on a fresh clone of commit 266a378. The bench simulates the schematic core and stages (Q1 of eight unit devices, stub 130 pH) with the frame's leads and wiring estimates, without the blocks' extracted wiring, so its NF and S11 differ from the rows above:
 
 | figure | typical | slow |
 | --- | --- | --- |
-| NFmin (dB) | 3.03 | 5.29 |
-| Rn (ohm) | 24.7 | 43.2 |
-| Γopt at Q1's base | 0.406 ∠ 103.0° | 0.415 ∠ 116.2° |
-| loaded Γin at Q1's base | 0.561 ∠ -141.4° | 0.563 ∠ -139.2° |
-| VSWR circle of Γopt about the stub's source | 2.17 | 1.70 |
-| NF at the chosen stub (dB) | 4.40 | 6.50 |
-| S11 at 79 GHz, at the chosen stub (dB) | -25.3 | -24.9 |
+| NFmin (dB) | 2.93 | 5.10 |
+| Rn (ohm) | 24.5 | 42.3 |
+| Γopt at Q1's base | 0.387 ∠ 99.2° | 0.388 ∠ 112.9° |
+| loaded Γin at Q1's base | 0.545 ∠ -136.3° | 0.564 ∠ -137.6° |
+| VSWR circle of Γopt about the stub's source | 2.27 | 1.79 |
+| NF at the chosen stub (dB) | 4.37 | 6.38 |
+| S11 at 79 GHz, at the chosen stub (dB) | -47.5 | -27.6 |
 
 `make crossings` runs the short benches once at four crossings that the locked corners leave out (fast devices hot at 1.14 V and at 1.26 V, slow devices with fast passives hot and cold), each with the inductor law of its devices' edge. Its results are in `doc/design_review.rst`.
 
@@ -132,7 +139,7 @@ The input pad and its shunt inductor `L_pad` (58 pH) look like 50 ohm at 79 GHz.
 
 Between stages a T network matches each collector to the next base. The collector is fed through a shunt inductor to a supply node of its own, which has one 0.28 pF MIM unit (series resonant near 79 GHz), its own `rsil` feed and a series R-C damper. The next base is biased through a shunt inductor whose far end has the same unit and damper. No resistor carries collector current.
 
-The stages have their most gain below the band, near 30 to 35 GHz, where a drawn spiral keeps a Q of 10 to 20. The damping is set for the whole range of inductor loss laws that the corners carry, so no stage relies on its inductors' loss there. Each return has one bypass unit and not a bank, so below the band the damper's resistor sets the return: 19 ohm at the stub, 33 ohm at the collector feeds of stages 1 and 2, 12 ohm at the base feeds and 60 ohm at the output feed, each into 3.9 to 4.7 pF. A resistor across each collector feed inductor (100, 84 and 290 ohm) keeps the stages from gaining below the band. `caurix_bypass` holds `vdd` at the macro with 5 pF, and 20 pF through 5 ohm against the bond wire's resonance with it near 2 GHz; without it `vdd` sat behind the 0.5 nH bond wire, and the stage feeds and bias sources closed a loop through it near 32 GHz (`doc/failures.rst`).
+The stages have their most gain below the band, near 30 to 35 GHz, where a drawn spiral keeps a Q of 10 to 20. The damping is set for the whole range of inductor loss laws that the corners carry, so no stage relies on its inductors' loss there. Each return has one bypass unit and not a bank, so below the band the damper's resistor sets the return: 19 ohm at the stub, 33 ohm at the collector feeds of stages 1 and 2, 12 ohm at the base feeds and 60 ohm at the output feed, each into 3.9 to 4.7 pF. A resistor across each collector feed inductor (about 230 ohm at both interstages, 290 ohm at the output) trims the gain below the band; it was 84 to 100 ohm at the interstages until the drawn stages needed the in-band gain back, and the dampers now hold the stages there. `caurix_bypass` holds `vdd` at the macro with 5 pF, and 20 pF through 5 ohm against the bond wire's resonance with it near 2 GHz; without it `vdd` sat behind the 0.5 nH bond wire, and the stage feeds and bias sources closed a loop through it near 32 GHz (`doc/failures.rst`).
 
 Every stage is eight unit npn13G2 (`Nx=1`), exactly as drawn, because the kit draws one area factor for each instance with a sigma of 10%. Each stage copies a reference of two unit devices (ratio 4), which drives the base through a ballast `R_b`, and a resistor of 4·R_b sits in the reference's own base lead, so both base-current drops cancel whatever beta is. The stage currents then spread with a sigma near 8.5% over mismatch (see Results).
 
@@ -167,7 +174,7 @@ Two commands do all the set-up and checking on a fresh clone:
 | `make plots` | redraws `doc/plots/` from `signoff sim` runs and the drawn core, installing gnuplot if it is missing |
 | `make touchstone` | writes `build/touchstone/caurix_CORNER.s2p`, 1 to 200 GHz in 0.1 GHz steps, for system simulation |
 
-`make` took 126 s on 8 cores on a fresh clone of commit 694ad49 on 2026-12-23 (after `.ci/run` had compiled the model there), printing each bench as it ended; the longest bench, `function`, ends last.
+`make` took 163 s on 8 cores, run on the circuit of commit 266a378 in the working tree just before commit 9cbc895, with the model already compiled, printing each bench as it ended; the longest bench, `function`, ends last.
 
 The project needs `signoff`, the sign-off command of this design flow, with ngspice 45, Magic, OpenVAF, Tcl and the IHP SG13G2 kit under `$PDK_ROOT`. `make plots` also needs gnuplot and the KLayout Python module under `$PYTHON_EXE`. The last line `signoff` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints. `.ci/run` installs what it uses and calls `make test`.
 
