@@ -3,7 +3,7 @@ Caurix 79 GHz LNA
 
 Caurix is a low-noise amplifier hard macro for the receive chain of a 76 to
 81 GHz automotive radar on IHP SG13G2. Three common-emitter npn13G2 stages
-without emitter degeneration give about 22 dB of gain at typical. The first
+without emitter degeneration give about 21 dB of gain at typical. The first
 stage is sized so that one shunt stub at its base gives both the noise match
 and the input match. A PTAT generator with start-up biases every stage, and
 the enable pin powers the whole amplifier down between chirps, so that it
