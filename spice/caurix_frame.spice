@@ -5,46 +5,33 @@
 .include caurix_interstage.spice
 .include caurix_output_net.spice
 
+* caurix_leads: a stage's leads and wiring from its block to the networks
+* The extraction gives neither inductance nor wiring resistance, so both stay
+* beside each drawn block. Each resistance is the wiring's in effect, with
+* the stage's eight cells fed in parallel, estimated from the drawn geometry.
+* The reference's emitters meet the stage's at ep only (Kelvin).
+.subckt caurix_leads b bq c cq e er vss rb=0.54 rc=1.9 re=0.025 rr=0.11
+* base rows and bar
+xlb b bp caurix_inductor l=6p
+xrb bp bq rparasitic r={rb}
+* collector columns and bar
+xlc c cp caurix_inductor l=6p
+xrc cp cq rparasitic r={rc}
+* emitter bands and spine
+xrwe e ep rparasitic r={re}
+xle ep vss caurix_inductor l=2p
+* reference line, and its join at the emitter pin
+xrwr er erp rparasitic r={rr}
+xre erp ep rparasitic r=0.01
+.ends caurix_leads
+
 .subckt caurix_frame b1 b1q c1q e1 er1 c1 b2 b2q c2q e2 er2 c2 nb2 b3 b3q c3q e3 er3 c3 nb3 rfout vdd vss
 
-* Q1 leads, estimated
-* The extraction gives neither inductance nor wiring resistance, so both stay
-* beside the core. Each resistance is the wiring's in effect, with Q1's eight
-* cells fed in parallel.
-* base rows and bar, estimated from the drawn geometry
-xlb1 b1 b1p caurix_inductor l=6p
-xrb1 b1p b1q rparasitic r=0.54
-* collector columns and bar, estimated from the drawn geometry
-xlc1 c1 c1p caurix_inductor l=6p
-xrc1 c1p c1q rparasitic r=1.9
-* emitter bands and spine, estimated from the drawn geometry
-xrwe1 e1 e1p rparasitic r=0.025
-xle1 e1p vss caurix_inductor l=2p
-* reference line and its join at e1's pin, estimated from the drawn geometry
-* The reference's emitters meet Q1's at e1p only (Kelvin).
-xrwr1 er1 er1p rparasitic r=0.11
-xre1 er1p e1p rparasitic r=0.01
-
-* stage 2 and 3 leads, estimated
-* As Q1's: the extraction of the drawn stage gives neither inductance nor
-* wiring resistance. Resistances from the drawn geometry of layout/stage.tcl.
-xlb2 b2 b2p caurix_inductor l=6p
-xrb2 b2p b2q rparasitic r=0.56
-xlc2 c2 c2p caurix_inductor l=6p
-xrc2 c2p c2q rparasitic r=0.98
-xrwe2 e2 e2p rparasitic r=0.015
-xle2 e2p vss caurix_inductor l=2p
-xrwr2 er2 er2p rparasitic r=0.079
-xre2 er2p e2p rparasitic r=0.01
-
-xlb3 b3 b3p caurix_inductor l=6p
-xrb3 b3p b3q rparasitic r=0.56
-xlc3 c3 c3p caurix_inductor l=6p
-xrc3 c3p c3q rparasitic r=0.98
-xrwe3 e3 e3p rparasitic r=0.015
-xle3 e3p vss caurix_inductor l=2p
-xrwr3 er3 er3p rparasitic r=0.079
-xre3 er3p e3p rparasitic r=0.01
+* Q1's leads, from layout/core.tcl
+xlead1 b1 b1q c1 c1q e1 er1 vss caurix_leads rb=0.54 rc=1.9 re=0.025 rr=0.11
+* stage 2 and 3 leads, from layout/stage.tcl
+xlead2 b2 b2q c2 c2q e2 er2 vss caurix_leads rb=0.56 rc=0.98 re=0.015 rr=0.079
+xlead3 b3 b3q c3 c3q e3 er3 vss caurix_leads rb=0.56 rc=0.98 re=0.015 rr=0.079
 
 * stage 1 load
 * Short series arms keep the input reflection under 1 near 120 GHz at the
