@@ -19,13 +19,17 @@ xlna rfin rfout en vdd 0 caurix_lna
 .save i(Vsup) v(vsup) v(rfout)
 
 .control
-tran 5p 200n 0 5p
+* 5 ps steps throughout, to show an idle tone near 100 GHz
+tran 5p 105n 0 5p
 
-* average over the last 50 ns
-meas tran idd_avg avg i(Vsup) from=150n to=200n
+* average over the last 5 ns
+* The supply current still creeps up after wake-up, with a time constant near
+* 12 ns. In a 200 ns run at typical, 10 ns averages from 90, 100 and 110 ns read
+* 0.13%, 0.05% and 0.02% under the 150 to 200 ns average.
+meas tran idd_avg avg i(Vsup) from=100n to=105n
 let out_abs = abs(v(rfout))
-meas tran out_peak max out_abs from=150n to=200n
-meas tran vsupply avg v(vsup) from=150n to=200n
+meas tran out_peak max out_abs from=100n to=105n
+meas tran vsupply avg v(vsup) from=100n to=105n
 let supply_mw = -idd_avg * vsupply * 1000
 let idle_peak_mv = out_peak * 1000
 print supply_mw

@@ -12,11 +12,6 @@ xlna rfin rfout en vdd 0 caurix_lna
 .option method=gear reltol=1e-4
 
 .control
-save @l.xlna.xamp.xframe.xis1.xlc.l1[i] @l.xlna.xamp.xframe.xis2.xlc.l1[i] @l.xlna.xamp.xframe.xout.xlc.l1[i] xlna.xamp.xcore.ptat
-tran 1n 13u 0 10n uic
-
-.include lib/probe.inc
-
-.include lib/restart.inc
+.include lib/startup_run.inc
 .endc
 .end

@@ -4,10 +4,12 @@
 .include ../spice/caurix_input_net.spice
 .include ../spice/caurix_frame.spice
 .include ../spice/caurix_bypass.spice
+.include ../spice/caurix_output_net.spice
 
 .subckt caurix_lna_model rfin rfout vdd vss
 xin rfin b1 nb1 vss caurix_input_net
-xframe b1 b1q c1q e1 er1 c1 b2 b2q c2q e2 er2 c2 nb2 b3 b3q c3q e3 er3 c3 nb3 rfout vdd vss caurix_frame
+xframe b1 b1q c1q e1 er1 c1 b2 b2q c2q e2 er2 c2 nb2 b3 b3q c3q e3 er3 c3 nb3 vdd vss caurix_frame
+xout c3 rfout vdd vss caurix_output_net
 xbypass vdd vss caurix_bypass
 
 * stages, each collector through a sense source

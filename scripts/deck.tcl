@@ -62,7 +62,7 @@ proc deck::prepare {deckpath corner dir} {
             puts $out ".param $name=$value"
         }
     }
-    foreach cell {inductor pad stage ptat startup enable core} {
+    foreach cell {inductor transformer pad stage ptat startup enable core} {
         puts $out ".include [file join $root spice caurix_$cell.spice]"
     }
 

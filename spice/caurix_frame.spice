@@ -1,9 +1,8 @@
-* caurix_frame: the lumped networks from Q1's base to the output
+* caurix_frame: the lumped networks from Q1's base to Q3's collector
 * Three stage sockets, each with its leads: the transistor amplifier places
 * Q1's core and two caurix_stage blocks in them, the behavioural model three
 * model stages.
 .include caurix_interstage.spice
-.include caurix_output_net.spice
 
 * caurix_leads: a stage's leads and wiring from its block to the networks
 * The extraction gives neither inductance nor wiring resistance, so both stay
@@ -25,7 +24,7 @@ xrwr er erp rparasitic r={rr}
 xre erp ep rparasitic r=0.01
 .ends caurix_leads
 
-.subckt caurix_frame b1 b1q c1q e1 er1 c1 b2 b2q c2q e2 er2 c2 nb2 b3 b3q c3q e3 er3 c3 nb3 rfout vdd vss
+.subckt caurix_frame b1 b1q c1q e1 er1 c1 b2 b2q c2q e2 er2 c2 nb2 b3 b3q c3q e3 er3 c3 nb3 vdd vss
 
 * Q1's leads, from layout/core.tcl
 xlead1 b1 b1q c1 c1q e1 er1 vss caurix_leads rb=0.54 rc=1.9 re=0.025 rr=0.11
@@ -40,7 +39,6 @@ xlead3 b3 b3q c3 c3q e3 er3 vss caurix_leads rb=0.56 rc=0.98 re=0.015 rr=0.079
 xis1 c1 b2 nb2 vdd vss caurix_interstage lseries=3p lfeed=160p
 + wblock=9.5u lbase=13p lbias=85p
 xis2 c2 b3 nb3 vdd vss caurix_interstage
-xout c3 rfout vdd vss caurix_output_net
 
 * block to network wiring, each stage's base and collector
 xwb1 b1 vss cparasitic c=4f

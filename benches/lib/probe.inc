@@ -3,5 +3,5 @@
 * the extracted core.
 let ic1 = -@l.xlna.xamp.xframe.xis1.xlc.l1[i]
 let ic2 = -@l.xlna.xamp.xframe.xis2.xlc.l1[i]
-let ic3 = -@l.xlna.xamp.xframe.xout.xlc.l1[i]
+let ic3 = -@l.xlna.xamp.xout.xlc.l1[i]
 let vptat = v(xlna.xamp.xcore.ptat)

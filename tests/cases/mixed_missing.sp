@@ -1,0 +1,29 @@
+* differential figures without an S31 vector
+* expect no gain_min_db
+* expect no s11_max_db
+* expect no amplitude_balance_db
+* expect no phase_balance_deg
+* expect no cmrr_db
+* expect no sdd22_max_db
+* expect error
+* expect text mixed: an S-parameter vector is missing
+* a two-port only for the frequency scale
+V1 p1 0 dc 0 ac 1 portnum 1 z0 50
+V2 p2 0 dc 0 ac 1 portnum 2 z0 50
+R1 p1 p2 50
+
+.control
+sp lin 11 76G 81G
+let one = unitvec(length(frequency))
+let s11 = 0.1*one
+let s12 = 0.01*one
+let s13 = 0.01*one
+let s22 = 0.25*one
+let s23 = 0.05*one
+let s32 = 0.05*one
+let s33 = 0.25*one
+let s21 = 2*one
+.include ../../benches/lib/mixed.inc
+.include ../../benches/lib/balance.inc
+.endc
+.end
