@@ -1,11 +1,15 @@
 # Caurix 79 GHz LNA
 
 CONFIG := signoff/caurix.toml
+# the mixer-ready variant, differential output
+DIFF_CONFIG := signoff/caurix_diff.toml
 # the drawn gain stage's own row
 STAGE_CONFIG := signoff/stage.toml
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 # longest first, so that the parallel runs end together
 BENCHES := function power model startup wakeup standby stability stage noise sparam
+# the variant's benches, named diff_BENCH in the table
+DIFF_BENCHES := diff_function diff_power diff_model diff_startup diff_wakeup diff_standby diff_stability diff_noise diff_sparam
 # the benches with mismatch rows
 SAMPLE_BENCHES := function power stability sparam
 MODEL := build/model/caurix_stage.osdi
@@ -19,10 +23,11 @@ all: benches
 # leave them in the table.
 benches: layout model | build
 	@tclsh scripts/table.tcl
-	@printf '%s\n' $(BENCHES) | xargs -P $(JOBS) -I{} sh -c \
-	  'config=$(CONFIG); [ {} = stage ] && config=$(STAGE_CONFIG); \
+	@printf '%s\n' $(BENCHES) $(DIFF_BENCHES) | xargs -P $(JOBS) -I{} sh -c \
+	  'config=$(CONFIG); bench={}; [ {} = stage ] && config=$(STAGE_CONFIG); \
+	   case {} in diff_*) config=$(DIFF_CONFIG); bench=$${bench#diff_};; esac; \
 	   rm -rf build/signoff/caurix.sim.{}; \
-	   signoff sim -j 1 $$config {} --corner typical --samples 0 --out build/signoff/caurix.sim.{} > build/sim_{}.log 2>&1; \
+	   signoff sim -j 1 $$config $$bench --corner typical --samples 0 --out build/signoff/caurix.sim.{} > build/sim_{}.log 2>&1; \
 	   tclsh scripts/table.tcl -bare {}'
 
 samples: layout model | build
@@ -34,7 +39,7 @@ samples: layout model | build
 	done; exit $$status
 
 table:
-	@tclsh scripts/table.tcl $(BENCHES)
+	@tclsh scripts/table.tcl $(BENCHES) $(DIFF_BENCHES)
 
 build:
 	@mkdir -p build
@@ -57,6 +62,7 @@ layout: | build
 
 signoff: layout model
 	signoff run $(CONFIG)
+	signoff run $(DIFF_CONFIG)
 	signoff run signoff/core.toml
 	signoff run $(STAGE_CONFIG)
 

@@ -20,6 +20,20 @@ proc fail {message} {
     exit 1
 }
 
+# variants: the amplifier, its model and its output ports, cm on ground
+set variants {
+    single {lna_cell caurix_lna amp_cell caurix_amp model_cell caurix_lna_model outputs rfout}
+    diff {lna_cell caurix_lna_diff amp_cell caurix_amp_diff model_cell caurix_lna_diff_model outputs {outp outn 0}}
+}
+if {$argc == 0} {
+    set variant single
+} elseif {$argc == 1 && [lindex $argv 0] eq "diff"} {
+    set variant diff
+} else {
+    fail "unknown variant '[join $argv]', give no argument for caurix_lna or diff for caurix_lna_diff"
+}
+dict with variants $variant {}
+
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER} {
     if {![info exists ::env($name)] || $::env($name) eq ""} { fail "$name is not set" }
 }
@@ -38,6 +52,32 @@ foreach model {psp103 psp103_nqs r3_cmc mosvar} {
 }
 puts $out "osdi '$osdi'"
 close $out
+
+# output port nodes with a suffix, ground left as it is
+proc output_nodes {suffix} {
+    lmap node $::outputs { expr {$node eq "0" ? $node : "$node$suffix"} }
+}
+
+# output nodes off ground
+proc loaded_nodes {suffix} {
+    lsearch -all -inline -not -exact [output_nodes $suffix] 0
+}
+
+# 50 ohm from each output node to ground
+proc loads {suffix} {
+    set text ""
+    foreach node [loaded_nodes $suffix] { append text "Rload_$node $node 0 50\n" }
+    return $text
+}
+
+# The differential voltage across the 100 ohm pair is scaled by 1/sqrt(2), so
+# that it gives the same power gain as one port into 50 ohm.
+proc output_voltage {suffix} {
+    set loaded [loaded_nodes $suffix]
+    if {[llength $loaded] == 1} { return "v($loaded)" }
+    lassign $loaded positive negative
+    return "(v($positive) - v($negative))/sqrt(2)"
+}
 
 # ac runs at each band frequency, printing NAME_GHZ = db(2*V) for each pair
 proc band_gains {pairs} {
@@ -114,11 +154,11 @@ proc ports {cell} {
     fail "no .subckt $cell in spice/$cell.spice"
 }
 
-# caurix_amp's instances at the top level, its ports on the nodes given and
-# its own nodes renamed amp_*, with a zero-volt source at each stage's base,
-# collector and emitter (NODE becomes b1q, c1q, e1q and so on). Fills
-# emitter(N), the emitter voltage of stage N, and bias(N), its bias node.
-proc sensed_amp {outer} {
+# The amplifier cell's instances at the top level, its ports on the nodes
+# given and its own nodes renamed amp_*, with a zero-volt source at each
+# stage's base, collector and emitter (NODE becomes b1q, c1q, e1q and so on).
+# Fills emitter(N), the emitter voltage of stage N, and bias(N), its bias node.
+proc sensed_amp {amp outer} {
     global emitter bias
     set terminals(caurix_core) [ports caurix_core]
     set terminals(caurix_stage) [ports caurix_stage]
@@ -126,9 +166,12 @@ proc sensed_amp {outer} {
     set text ""
     set inside 0
     set n 0
-    foreach line [spice_lines [file join $::root spice caurix_amp.spice]] {
+    foreach line [spice_lines [file join $::root spice $amp.spice]] {
         set head [string tolower [lindex $line 0]]
-        if {$head eq ".subckt" && [lindex $line 1] eq "caurix_amp"} {
+        if {$head eq ".subckt" && [lindex $line 1] eq $amp} {
+            if {[llength [lrange $line 2 end]] != [llength $outer]} {
+                fail "$amp has ports [lrange $line 2 end], the deck gives $outer"
+            }
             foreach port [lrange $line 2 end] node $outer { dict set map $port $node }
             set inside 1
             continue
@@ -161,7 +204,7 @@ proc sensed_amp {outer} {
         }
         append text "[string trimright "[lindex $line 0] $renamed $cell [lsearch -all -inline [lrange $line 1 end] *=*]"]\n"
     }
-    if {$n != 3} { fail "$n stages in caurix_amp, the model has 3" }
+    if {$n != 3} { fail "$n stages in $amp, the model has 3" }
     return $text
 }
 
@@ -169,22 +212,28 @@ proc sensed_amp {outer} {
 proc placed {path cell} {
     set cells {}
     set inside 0
+    set found 0
     foreach line [spice_lines $path] {
         set head [string tolower [lindex $line 0]]
-        if {$head eq ".subckt"} { set inside [expr {[lindex $line 1] eq $cell}]; continue }
+        if {$head eq ".subckt"} {
+            set inside [expr {[lindex $line 1] eq $cell}]
+            if {$inside} { set found 1 }
+            continue
+        }
         if {$head eq ".ends"} { set inside 0; continue }
         if {$inside && [string match x* $head]} {
             lappend cells [lindex [lsearch -all -inline -not $line *=*] end]
         }
     }
+    if {!$found} { fail "no .subckt $cell in $path" }
     return [lsort -unique $cells]
 }
 
-# The model places its own networks, so a block added to caurix_amp would be
-# missing from the model without a word.
-foreach cell [placed [file join $root spice caurix_amp.spice] caurix_amp] {
-    if {$cell ni {caurix_core caurix_stage} && $cell ni [placed [file join $root model caurix_lna_model.spice] caurix_lna_model]} {
-        fail "caurix_amp places $cell, which model/caurix_lna_model.spice does not"
+# The model places its own networks, so a block added to the amplifier would
+# be missing from the model without a word.
+foreach cell [placed [file join $root spice $amp_cell.spice] $amp_cell] {
+    if {$cell ni {caurix_core caurix_stage} && $cell ni [placed [file join $root model $model_cell.spice] $model_cell]} {
+        fail "$amp_cell places $cell, which model/$model_cell.spice does not"
     }
 }
 
@@ -192,7 +241,7 @@ foreach cell [placed [file join $root spice caurix_amp.spice] caurix_amp] {
 set deck "* caurix model: stage extraction from the transistors
 .include $header
 .include $netlist
-.include [file join $root spice caurix_lna.spice]
+.include [file join $root spice $lna_cell.spice]
 
 * reference amplifier
 Vsup vsup 0 {vdd}
@@ -201,18 +250,16 @@ Lbond vbond vdd 0.5n
 Ven en 0 {vdd}
 Vsrc src 0 dc 0 ac 1
 Rsrc src rfin 50
-Rload rfout 0 50
-xlna rfin rfout en vdd 0 caurix_lna
+[loads ""]xlna rfin [output_nodes ""] en vdd 0 $lna_cell
 
-* caurix_amp's instances, with a sense source at every stage terminal
+* $amp_cell's instances, with a sense source at every stage terminal
 Vsups vsups 0 {vdd}
 Rbonds vsups vbonds 0.1
 Lbonds vbonds vdds 0.5n
 Vsrcs srcs 0 dc 0 ac 1
 Rsrcs srcs rfins 50
-Rloads rfouts 0 50
-xins rfins b1s nb1s 0 caurix_input_net
-[sensed_amp {b1s nb1s rfouts en vdds 0}]
+[loads s]xins rfins b1s nb1s 0 caurix_input_net
+[sensed_amp $amp_cell [list b1s nb1s {*}[output_nodes s] en vdds 0]]
 * test currents
 "
 foreach n {1 2 3} {
@@ -234,7 +281,7 @@ print ic$n ib$n vbe$n vce$n vnb$n
 "
 }
 append deck "
-[band_gains {gain_reference v(rfout) gain_sensed v(rfouts)}]
+[band_gains [list gain_reference [output_voltage ""] gain_sensed [output_voltage s]]]
 alter Vsrc acmag = 0
 alter Vsrcs acmag = 0
 "
@@ -273,7 +320,7 @@ foreach ghz $band {
     set gain_reference($ghz) [printed $log gain_reference_$ghz]
     set gain_sensed [printed $log gain_sensed_$ghz]
     if {abs($gain_reference($ghz) - $gain_sensed) > 0.01} {
-        fail "the sensed amplifier gives [format %.3f $gain_sensed] dB at $ghz GHz, caurix_lna [format %.3f $gain_reference($ghz)] dB"
+        fail "the sensed amplifier gives [format %.3f $gain_sensed] dB at $ghz GHz, $lna_cell [format %.3f $gain_reference($ghz)] dB"
     }
 }
 
@@ -333,20 +380,19 @@ set deck "* caurix model: the behavioural amplifier
 .include $header
 .include $netlist
 .include stages.inc
-.include [file join $root model caurix_lna_model.spice]
+.include [file join $root model $model_cell.spice]
 
 Vsup vsup 0 {vdd}
 Rbond vsup vbond 0.1
 Lbond vbond vdd 0.5n
 Vsig sig 0 dc 0 ac 1 sin(0 1m $fsig 0)
 Rsig sig rfin 50
-Rload rfout 0 50
-xmodel rfin rfout vdd 0 caurix_lna_model
+[loads ""]xmodel rfin [output_nodes ""] vdd 0 $model_cell
 
 * trapezoidal steps, as in the function bench
 * KLU runs the sweep four times faster than the default solver here.
 .option method=trap reltol=1e-4 trtol=1 klu
-.save v(rfout)
+.save [lmap node [loaded_nodes ""] { format v(%s) $node }]
 
 .control
 optran 1 1 1 0 0 0
@@ -355,13 +401,13 @@ let model_ic1 = @v.xmodel.vsense1\[i\]
 let model_ic2 = @v.xmodel.vsense2\[i\]
 let model_ic3 = @v.xmodel.vsense3\[i\]
 print model_ic1 model_ic2 model_ic3
-[band_gains {gain_model v(rfout)}]"
+[band_gains [list gain_model [output_voltage ""]]]"
 foreach power $powers {
     set amplitude [expr {sqrt(8*50*1e-3*pow(10, $power/10.0))}]
     append deck "
 alter @Vsig\[sin\] = \[ 0 $amplitude $fsig 0 \]
 tran 1p 3n 0 1p
-let vout = v(rfout)
+let vout = [output_voltage ""]
 let fsig = $fsig
 let vsrc_amp = $amplitude
 * the bias settles within 0.02 dB by 2 ns

@@ -30,7 +30,7 @@ if {[llength $drawn] == 0} {
 
 # row -> figure
 set row_figures {}
-foreach path {signoff/caurix.limits.toml signoff/caurix.toml signoff/stage.limits.toml} {
+foreach path {signoff/caurix.limits.toml signoff/caurix.toml signoff/caurix_diff.toml signoff/stage.limits.toml} {
     foreach block [scratch::blocks $path {[[spec]]}] {
         if {[regexp -line {^name\s*=\s*"(\w+)"} $block -> row] && [regexp -line {^figure\s*=\s*"([\w.]+)"} $block -> figure]} {
             dict set row_figures $row $figure
@@ -72,17 +72,19 @@ proc figures {text} {
 # One write a bench, so that benches finishing together don't mix their lines.
 fconfigure stdout -buffering full -buffersize 1048576
 
-set layout "%-10s %-20s %-24s %12s  %-28s %s"
+set layout "%-14s %-20s %-24s %12s  %-28s %s"
 if {!$bare} {
     puts [format $layout bench run figure value samples from]
 }
 
 set missing 0
 foreach bench $argv {
-    set dir [file join build signoff caurix.sim.$bench spec $bench]
+    # the differential variant's benches run as diff_BENCH
+    set real [regsub {^diff_} $bench ""]
+    set dir [file join build signoff caurix.sim.$bench spec $real]
     set runs [lsort -dictionary [glob -nocomplain -type d -directory $dir *]]
     if {[llength $runs] == 0} {
-        puts [format "%-10s %s" $bench "no result, see build/sim_$bench.log"]
+        puts [format "%-14s %s" $bench "no result, see build/sim_$bench.log"]
         incr missing
         continue
     }
@@ -97,19 +99,19 @@ foreach bench $argv {
         set log [file join $run run.log]
         if {![file exists $log]} { set log [file join $run command.log] }
         if {![file exists $log]} {
-            puts [format "%-10s %-20s %s" $bench $name "no log in $run"]
+            puts [format "%-14s %-20s %s" $bench $name "no log in $run"]
             incr missing
             continue
         }
         set text [read_text $log]
         if {[file tail $log] eq "run.log" && [regexp -nocase -line {^\s*error\M|timestep too small} $text]} {
-            puts [format "%-10s %-20s %s" $bench $name "ngspice error, see $log"]
+            puts [format "%-14s %-20s %s" $bench $name "ngspice error, see $log"]
             incr missing
             continue
         }
         set figures [figures $text]
         if {[dict size $figures] == 0} {
-            puts [format "%-10s %-20s %s" $bench $name "no figure, see $log"]
+            puts [format "%-14s %-20s %s" $bench $name "no figure, see $log"]
             incr missing
             continue
         }
@@ -142,7 +144,7 @@ foreach bench $argv {
                 set values [lsort -real $values]
                 set spread "[llength $values]: [number [lindex $values 0]] to [number [lindex $values end]]"
             }
-            puts [format $layout $bench $group $name $value $spread [source_of $bench $name]]
+            puts [format $layout $bench $group $name $value $spread [source_of $real $name]]
         }
     }
 
@@ -156,7 +158,7 @@ foreach bench $argv {
                 lassign [split [dict get $row_figures $row] .] row_bench row_figure
                 set from [source_of $row_bench $row_figure]
             }
-            puts [format "%-10s row %s, %s (%s)" $bench $row [string map {" on the schematic" ""} $rest] $from]
+            puts [format "%-14s row %s, %s (%s)" $bench $row [string map {" on the schematic" ""} $rest] $from]
             if {[string match "not measured*" $rest]} { incr missing }
         }
     }
