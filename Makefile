@@ -104,7 +104,7 @@ spread: layout
 plots: layout
 	tclsh scripts/plots.tcl
 
-# build/touchstone/caurix_CORNER.s2p for system simulation, every corner or CORNERS
+# build/touchstone/caurix_CORNER.s2p and caurix_diff_CORNER.s3p, every corner or CORNERS
 touchstone: layout
 	tclsh scripts/touchstone.tcl $(CORNERS)
 

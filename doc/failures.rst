@@ -75,6 +75,16 @@ Function bench over ten minutes on the extracted core
   window, and the power bench averages 150 to 200 ns, so a function run at
   slow took 2 minutes 21 seconds alone in a ``signoff sim`` run.
 
+Twenty-sample transients too long for two configurations
+  With the differential variant's configuration beside the single-ended
+  one, CI ran 40 function and 40 power transients of the extracted
+  amplifier, and one function run at typical took 149.7 s of CPU. The
+  transients now end once the bias has settled: the function tone is read
+  over 111 to 113 ns of a 113 ns run, and the power bench averages 100 to
+  105 ns of a 105 ns run. A function run takes 41.7 s and a power run 56 s
+  in place of 97 s; the tone gain moved by under 0.002 dB and the supply
+  power by 0.064% (``signoff sim`` at typical while designing).
+
 Latch-up spacing with 20 um source fingers
   The first try at wider fingers used 20 um, which put the top of each P+
   finger more than 20 um from the n-tap rail below the row (LU.a). The
@@ -204,6 +214,56 @@ No default law in the inductor file
   without the parameter stops with an undefined parameter (the
   ``inductor_no_law`` test) instead of picking a law. Our own decks outside
   sign-off take it from the corner, like the supply.
+
+Differential variant
+--------------------
+
+Mutual inductance that ngspice could not reach
+  A K element couples inductors by name, and ngspice does not reach an
+  inductor inside a subcircuit instance, so two ``caurix_inductor``
+  instances could not be coupled. ``caurix_transformer`` writes its windings
+  out with the inductor's law coefficients and couples only their main
+  inductances, with the factor raised so that the coupling of the whole
+  windings is the chosen one at 79 GHz.
+
+Stage 2 unstable with a small balun primary
+  A first balun of 50 pH primary, 150 pH secondary and coupling 0.7 with a
+  4 um shunt gave 14.45 dB of slow gain, but stage 2 in place read K 0.82
+  and mu 0.97 at fast_slow_rc, with the dip from 52 to 60 GHz: Q3's
+  collector load there was nearly lossless. A 75 pH primary, 200 pH
+  secondary, coupling 0.75 and about 220 ohm across the primary hold stage
+  2 at K 1.6 and mu 1.09 there, and the slow gain fell to 13.70 dB. Series
+  wire inductance of 12 and 20 pH at Q3's collector, tried instead, took
+  stage 2 to K 0.67 and 0.25 (``signoff sim stability`` while designing).
+
+Outputs unbalanced by the interwinding capacitance
+  The capacitance between the windings, split between their two ends as in
+  a drawn transformer, feeds both output ends a common-mode current in
+  phase with the collector: in the transformer's test (100 and 120 pH,
+  coupling 0.7, 50 ohm at each end), 12 fF of it puts the outputs 1.86 dB
+  and 5.14 degrees apart at Q 15 (``tests/cases/transformer_q15.sp``). A single rfcmim tuning capacitor
+  across the secondary adds to that, because its bottom plate carries the
+  substrate capacitance and loads one end only. Two antiparallel tuning
+  capacitors load both ends alike, and 10 fF from outp's end to vss draws
+  a current of the other sign there. Without that capacitor, the planted
+  fault ``tests/faults/balun_balance.patch``, the amplitude balance reads
+  1.50 dB and the common-mode rejection 19.0 dB at fast (``signoff sim
+  sparam`` on a patched copy); with it, 0.74 dB and 26.3 dB.
+
+Figures of the open centre tap lost in an if
+  The stability bench reads the tied centre tap's figures in one plot and
+  the open tap's in the next. ngspice's ``if`` does not expand
+  ``{$tied}.mu_tied``, so a comparison written that way read nothing; the
+  bench copies the tied figures into the current plot with ``let`` first.
+
+Four stages through the bond wire
+  A fourth stage, a copy of stage 3 with its own source ib4 in the core,
+  gave 32.4 dB at typical on the schematic, but the four stages' feeds and
+  sources closed a loop through the bond wire near 32 GHz: K -1.02 and mu
+  0.013 at typical. With an ideal supply it was stable at typical, and feed
+  resistors raised to about 20 ohm held typical but not fast; with an ideal
+  supply stage 3 in place read K 0.39 and mu 0.72 at fast_slow_rc. We
+  backed the fourth stage out (``signoff sim stability`` while designing).
 
 Measurement code
 ----------------

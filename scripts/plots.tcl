@@ -36,6 +36,7 @@ file mkdir $out $plots
 
 # bench runs
 scratch::simulate signoff/caurix.toml {sparam noise stability} $corners $jobs $out/corners $out/corners.log {--samples 0}
+scratch::simulate signoff/caurix_diff.toml sparam $corners $jobs $out/diff $out/diff.log {--samples 0}
 scratch::simulate signoff/caurix.toml wakeup typical $jobs $out/wakeup $out/wakeup.log {--samples 0}
 
 scratch::config $out/samples.toml scripts/plots.tcl typical [string map [list @samples@ $samples] {[[bench]]
@@ -56,6 +57,7 @@ foreach corner $corners {
     dict set sparam $corner [scratch::curve [scratch::run $out/corners sparam $corner]/sparam.dat 6]
     dict set noise $corner [scratch::curve [scratch::run $out/corners noise $corner]/noise.dat 2]
     dict set stability $corner [scratch::curve [scratch::run $out/corners stability $corner]/stability.dat 4]
+    dict set diff $corner [scratch::curve [scratch::run $out/diff sparam $corner]/sparam.dat 10]
 }
 set wakeup [scratch::curve [scratch::run $out/wakeup wakeup typical]/wakeup.dat 6]
 set sample_curves {}
@@ -116,6 +118,33 @@ gnuplot sparam [list $band \
     "set title 'S-parameters at each corner (shaded: 76 to 81 GHz)'" \
     "set xlabel 'frequency (GHz)'" "set ylabel 'dB'" "set xrange \[70:90\]" \
     "plot [join $clauses ", "]"]
+
+# differential variant: Sds21 and Sdd22, balance, common-mode rejection
+set clauses [per_corner $diff {($1/1e9):2} "lw 1.5"]
+foreach corner $corners color $colors {
+    lappend clauses "'[dict get $diff $corner]' using (\$1/1e9):10 with lines dt 3 lc rgb '$color' notitle"
+}
+lappend clauses "NaN with lines lw 1.5 lc rgb '#808080' title 'Sds21'"
+lappend clauses "NaN with lines dt 3 lc rgb '#808080' title 'Sdd22'"
+gnuplot diff_gain [list $band \
+    "set title 'caurix_lna_diff: differential gain and output match, cm tied (shaded: 76 to 81 GHz)'" \
+    "set xlabel 'frequency (GHz)'" "set ylabel 'dB'" "set xrange \[70:90\]" \
+    "plot [join $clauses ", "]"]
+gnuplot diff_balance [list \
+    "set multiplot layout 1,2 title 'caurix_lna_diff: balance of outp against outn, cm tied'" \
+    "set xrange \[70:90\]" "set xlabel 'frequency (GHz)'" \
+    "set object 1 rect from 76,graph 0 to 81,graph 1 fc rgb '#f0f0f0' fs solid noborder behind" \
+    "set key inside left top opaque" \
+    "set ylabel 'S21 / S31 (dB)'" \
+    "plot [join [per_corner $diff {($1/1e9):4} "lw 1.5"] ", "]" \
+    "unset key" \
+    "set ylabel '180 - |arg(S21 / S31)| (degrees)'" \
+    "plot [join [per_corner $diff {($1/1e9):6} "lw 1.5"] ", "]" \
+    "unset multiplot"]
+gnuplot diff_cmrr [list $band \
+    "set title 'caurix_lna_diff: common-mode rejection, |Sds21| / |Scs21|, cm tied'" \
+    "set xlabel 'frequency (GHz)'" "set ylabel 'dB'" "set xrange \[70:90\]" \
+    "plot [join [per_corner $diff {($1/1e9):8} "lw 1.5"] ", "]"]
 
 # noise figure
 gnuplot noise [list \
@@ -213,7 +242,7 @@ view.save_image(sys.argv[3], int(sys.argv[4]), int(sys.argv[5]))
 layout_plot build/layout/caurix_core.gds $plots/core.png 1280 960
 layout_plot build/layout/caurix_stage.gds $plots/stage.png 1024 768
 
-foreach name {sparam noise stability wakeup gain_samples core stage} {
+foreach name {sparam noise stability wakeup gain_samples diff_gain diff_balance diff_cmrr core stage} {
     set path [file join $plots $name.png]
     puts "$path: [file size $path] bytes"
 }

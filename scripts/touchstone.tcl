@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Touchstone files of the amplifier at each corner, for system simulation
+# Touchstone files of both variants at each corner, for system simulation
 
 source [file join [file dirname [info script]] scratch.tcl]
 cd $scratch::root
@@ -7,60 +7,41 @@ cd $scratch::root
 set corners {typical slow fast slow_cold fast_slow_rc}
 if {[llength $argv] > 0} { set corners $argv }
 set out build/touchstone
-set config build/touchstone.toml
 
-# configuration
-scratch::config $config scripts/touchstone.tcl $corners {[[bench]]
+# configurations
+set bench {[[bench]]
 name = "touchstone"
-deck = "benches/touchstone.sp"
+deck = "@deck@"
 
 [[spec]]
 name = "touchstone_points"
 figure = "touchstone.points"
 min = 2
 about = "frequency points in the Touchstone file"}
+scratch::config build/touchstone.toml scripts/touchstone.tcl $corners \
+    [string map {@deck@ benches/touchstone.sp} $bench]
+scratch::config build/touchstone_diff.toml scripts/touchstone.tcl $corners \
+    [string map {@deck@ benches/diff/touchstone.sp} $bench] {} signoff/caurix_diff.toml
 
 # runs
 file mkdir $out
-foreach corner $corners { file delete [file join $out caurix_$corner.s2p] }
-scratch::simulate $config touchstone $corners 3 $out/sim $out/sim.log
-
-# files
 foreach corner $corners {
-    set dir [scratch::run $out/sim touchstone $corner]
-    set source [file join $dir caurix.s2p]
-    if {![file exists $source]} {
-        scratch::fail "no Touchstone file at $corner, see [file join $dir run.log]"
-    }
-    set handle [open $source]
-    set lines [split [string trim [read $handle]] \n]
-    close $handle
+    file delete [file join $out caurix_$corner.s2p] [file join $out caurix_diff_$corner.s3p]
+}
+scratch::simulate build/touchstone.toml touchstone $corners 3 $out/sim $out/sim.log
+scratch::simulate build/touchstone_diff.toml touchstone $corners 3 $out/sim_diff $out/sim_diff.log
 
-    set options [lsearch -inline -regexp $lines {^#}]
-    if {![regexp -nocase {^#\s+([kmg]?)hz\s+s\s+(ri|ma|db)\s+r\s+50(\.0*)?$} [string trim $options] -> prefix]} {
-        scratch::fail "$source: option line \"$options\" is not a 50 ohm S-parameter line"
+# rising frequency in Hz, 70 to 90 GHz in steps of at most 0.1 GHz; the widest step
+proc grid {source frequencies} {
+    if {[llength $frequencies] < 2} {
+        scratch::fail "$source has [llength $frequencies] frequency points"
     }
-    set scale [dict get {"" 1 k 1e3 m 1e6 g 1e9} [string tolower $prefix]]
-    set data {}
-    foreach line $lines {
-        if {$line eq "" || [string match {[!#]*} $line]} { continue }
-        if {[llength $line] != 9} {
-            scratch::fail "$source: \"$line\" is not 9 columns"
-        }
-        lappend data $line
-    }
-    if {[llength $data] < 2} {
-        scratch::fail "$source has [llength $data] frequency points"
-    }
-
-    # rising frequency, no step over 0.1 GHz from 70 to 90 GHz
     set previous ""
     set widest 0
-    foreach line $data {
-        set frequency [expr {[lindex $line 0] * $scale}]
+    foreach frequency $frequencies {
         if {$previous ne ""} {
             if {$frequency <= $previous} {
-                scratch::fail "$source: [lindex $line 0] does not follow [expr {$previous / $scale}]"
+                scratch::fail "$source: $frequency Hz does not follow $previous Hz"
             }
             if {$frequency > 70e9 && $previous < 90e9} {
                 set widest [expr {max($widest, $frequency - $previous)}]
@@ -68,15 +49,76 @@ foreach corner $corners {
         }
         set previous $frequency
     }
-    set first [expr {[lindex $data 0 0] * $scale}]
+    set first [lindex $frequencies 0]
     if {$first > 70e9 || $previous < 90e9} {
         scratch::fail "$source covers [expr {$first / 1e9}] to [expr {$previous / 1e9}] GHz, not 70 to 90 GHz"
     }
     if {$widest > 0.1001e9} {
         scratch::fail "$source steps [expr {$widest / 1e9}] GHz between 70 and 90 GHz"
     }
+    return $widest
+}
 
+proc lines {path} {
+    set handle [open $path]
+    set text [string trim [read $handle]]
+    close $handle
+    return [split $text \n]
+}
+
+# single-ended: the file wrs2p wrote
+foreach corner $corners {
+    set dir [scratch::run $out/sim touchstone $corner]
+    set source [file join $dir caurix.s2p]
+    if {![file exists $source]} {
+        scratch::fail "no Touchstone file at $corner, see [file join $dir run.log]"
+    }
+    set lines [lines $source]
+    set options [lsearch -inline -regexp $lines {^#}]
+    if {![regexp -nocase {^#\s+([kmg]?)hz\s+s\s+(ri|ma|db)\s+r\s+50(\.0*)?$} [string trim $options] -> prefix]} {
+        scratch::fail "$source: option line \"$options\" is not a 50 ohm S-parameter line"
+    }
+    set scale [dict get {"" 1 k 1e3 m 1e6 g 1e9} [string tolower $prefix]]
+    set frequencies {}
+    foreach line $lines {
+        if {$line eq "" || [string match {[!#]*} $line]} { continue }
+        if {[llength $line] != 9} {
+            scratch::fail "$source: \"$line\" is not 9 columns"
+        }
+        lappend frequencies [expr {[lindex $line 0] * $scale}]
+    }
+    set widest [grid $source $frequencies]
     set target [file join $out caurix_$corner.s2p]
     file copy -force $source $target
-    puts "$target: [llength $data] points, [expr {$widest / 1e9}] GHz steps in 70 to 90 GHz, $options"
+    puts "$target: [llength $frequencies] points, [expr {$widest / 1e9}] GHz steps in 70 to 90 GHz, $options"
+}
+
+# differential: S11 S12 S13, S21 S22 S23, S31 S32 S33 in real and imaginary parts
+foreach corner $corners {
+    set dir [scratch::run $out/sim_diff touchstone $corner]
+    set source [scratch::curve [file join $dir caurix_diff.dat] 19]
+    set frequencies {}
+    set body {}
+    foreach line [lines $source] {
+        set frequency [lindex $line 0]
+        lappend frequencies $frequency
+        set row [format %.6f [expr {$frequency / 1e9}]]
+        foreach {first last} {1 6 7 12 13 18} {
+            set values {}
+            foreach value [lrange $line $first $last] {
+                lappend values [format %.9e $value]
+            }
+            lappend body "$row [join $values]"
+            set row [string repeat " " [string length $row]]
+        }
+    }
+    set widest [grid $source $frequencies]
+    set target [file join $out caurix_diff_$corner.s3p]
+    set handle [open $target w]
+    puts $handle "! caurix_lna_diff at $corner, generated by scripts/touchstone.tcl from benches/diff/touchstone.sp"
+    puts $handle "! ports: 1 rfin, 2 outp, 3 outn; cm tied to vss; en high"
+    puts $handle "# GHz S RI R 50"
+    puts $handle [join $body \n]
+    close $handle
+    puts "$target: [llength $frequencies] points, [expr {$widest / 1e9}] GHz steps in 70 to 90 GHz, # GHz S RI R 50"
 }
