@@ -29,9 +29,9 @@ tran 10p 113n 0 50p
 let vout = v(rfout)
 let vsrc_amp = 6.3246m
 let fsig = 79G
-* 158 whole periods after 1 ns of settling. With the tone on from 100 ns, the
-* 1 ns windows from 101 to 120 ns read within 0.01 dB of each other at typical
-* and slow_cold, while the first nanosecond reads about 0.2 dB low.
+* 158 whole periods after 1 ns of settling. In a run made while designing with
+* the tone on from 100 ns, the 1 ns windows from 101 to 120 ns read within
+* 0.01 dB of each other at typical and slow_cold, and the first one 0.2 dB low.
 let tstart = 111n
 let tstop = 113n
 .include lib/tone.inc

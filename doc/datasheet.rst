@@ -9,6 +9,14 @@ and the input match. A PTAT generator with start-up biases every stage, and
 the enable pin powers the whole amplifier down between chirps, so that it
 draws a few microamperes in standby and wakes within 80 ns.
 
+It comes in two variants that share every cell up to the third stage's
+collector: ``caurix_lna`` has a single-ended 50 ohm output for the probe
+station, and ``caurix_lna_diff`` a transformer balun that drives the RF port
+of a mixer, 100 ohm differential, with the centre tap on the pin ``cm``.
+Both are judged on every row of the specification, each in its own
+sign-off configuration. The sections up to System simulation describe
+``caurix_lna``; the differential variant has its own section after them.
+
 The core (Q1, its reference, the PTAT generator, start-up, enable buffer,
 stage sources and power-down switches) and the gain stage, placed twice as
 stages 2 and 3, are drawn in Magic and used as extracted. The stub, the pad
@@ -30,7 +38,16 @@ Ports
      - RF input, 50 ohm, at 0 V DC through the pad inductor
    * - ``rfout``
      - out
-     - RF output, 50 ohm, at 0 V DC through the output pad inductor
+     - ``caurix_lna`` only: RF output, 50 ohm, at 0 V DC through the output
+       pad inductor
+   * - ``outp``, ``outn``
+     - out
+     - ``caurix_lna_diff`` only: differential RF output, 100 ohm between
+       them, at the DC level of ``cm``
+   * - ``cm``
+     - in
+     - ``caurix_lna_diff`` only: centre tap of the balun's secondary, for
+       the mixer's bias or tied to ``vss``; bypassed on the macro
    * - ``en``
      - in
      - enable, CMOS level of ``vdd``, low powers the amplifier down
@@ -108,10 +125,11 @@ specification:
 Results
 -------
 
-These figures come from ``.ci/run`` on a fresh clone of commit 266a378 on
-2026-12-23, whose ``signoff run`` simulated the extracted core and the
-extracted gain stage, in both placements, with the networks as schematic, at
-each corner with its inductor loss law, and ended SIGNOFF PASS. Mismatch rows take the worst of 20 samples.
+These figures come from ``.ci/run`` on a fresh clone of commit 97d2ef1 on
+2026-12-23, whose ``signoff run signoff/caurix.toml`` simulated the extracted
+core and the extracted gain stage, in both placements, with the networks as
+schematic, at each corner with its inductor loss law, and ended SIGNOFF
+PASS. Mismatch rows take the worst of 20 samples.
 
 .. list-table:: Small-signal figures, extracted blocks
    :header-rows: 1
@@ -189,9 +207,9 @@ each corner with its inductor loss law, and ended SIGNOFF PASS. Mismatch rows ta
    * - smallest K with mismatch
      - ≥ 1.0001
      - 5.11
-     - 12.8
+     - 12.7
      - 2.51
-     - 4.59
+     - 4.58
      - 1.67
    * - smallest mu, 1 to 200 GHz
      - ≥ 1.0001
@@ -212,7 +230,7 @@ each corner with its inductor loss law, and ended SIGNOFF PASS. Mismatch rows ta
      - 21.41
      - 14.25
      - 27.65
-     - 18.01
+     - 18.00
      - 27.13
 
 The S22 row and the band edges of S21 and NF are read from the same runs'
@@ -303,8 +321,8 @@ its two placements above 1 at every corner: 1.291, 1.355, 1.161, 1.280 and
      - 42.2
      - 42.6
 
-Supply power while enabled, at typical over 20 mismatch samples, is 23.44 to
-28.22 mW against a limit of 40 mW. The stage currents are read at the
+Supply power while enabled, at typical over 20 mismatch samples, is 23.42 to
+28.20 mW against a limit of 40 mW. The stage currents are read at the
 series inductor of each collector feed in the ``sparam`` runs. Q1's reference
 returns its emitters on a line of its own (pin ``er1``), so the reference
 copies Q1's own emitter potential; the simulated Ic1 moved by about 1% with
@@ -572,19 +590,19 @@ gave:
      - 27.19
    * - gain error (dB), limit 1
      - 0.0300
-     - 0.1406
+     - 0.1407
      - 0.0113
      - 0.0841
      - 0.0040
    * - gain error at 76 GHz (dB), limit 1
      - 0.0030
-     - 0.0979
+     - 0.0980
      - 0.0309
      - 0.0487
      - 0.0199
    * - gain error at 81 GHz (dB), limit 1
      - 0.0465
-     - 0.1674
+     - 0.1675
      - 0.0006
      - 0.1060
      - 0.0050
@@ -664,15 +682,463 @@ the base current of a saturated stage are not fitted. The model is a
 stand-in for system work across the band, not for stability, which the
 transistor benches check up to 200 GHz.
 
+Differential variant
+--------------------
+
+``caurix_lna_diff`` places the same input network, drawn core, both
+placements of the drawn gain stage, interstages and supply bypass as
+``caurix_lna``. In place of the output T network and Q3's collector feed,
+``caurix_balun`` feeds Q3 through the primary of a transformer and drives
+``outp`` and ``outn`` from its secondary, whose centre tap is the pin
+``cm``. A Gilbert mixer biases its input pair through ``cm``, and a passive
+mixer ties it to ``vss``; the tap is bypassed on the macro, so either way
+the common mode sees an RF ground in the band. The outputs sit at the DC
+level of ``cm`` and carry no current of the macro's own. The transformer
+and the balun are lumped models and are not drawn.
+
+.. list-table:: ``caurix_balun``
+   :header-rows: 1
+
+   * - element
+     - value
+     - reason
+   * - wire to the primary
+     - 4 pH, 3 fF
+     - route from Q3's collector
+   * - ``caurix_transformer``
+     - primary 75 pH, secondary 200 pH with centre tap, k 0.75, 12 fF
+       between the windings, split between their two ends
+     - a stacked pair; the secondary brings the load to 100 ohm, and the
+       primary leaves enough of it on Q3 below the band to hold stage 2 in
+       place at fast_slow_rc
+   * - across the primary
+     - ``rppd`` 2 by 1.5 um, about 220 ohm
+     - output match; damps Q3's collector below the band
+   * - primary supply node
+     - one 0.28 pF ``rfcmim``, 6.4 ohm ``rsil`` feed from ``vdd``, 60 ohm
+       into 3.9 pF
+     - as the other collector feeds: series resonant near 79 GHz, resistive
+       below the band
+   * - secondary tuning
+     - two 1 by 1 um ``rfcmim``, turned opposite ways
+     - an ``rfcmim``'s bottom plate carries the substrate capacitance, so
+       one alone would load one end more
+   * - balance
+     - ``cmim`` 2.6 by 2.6 um (about 10 fF) from ``outp``'s end to ``vss``
+     - draws a current against the interwinding capacitance's common-mode
+       current, which leaves ``outp`` low
+   * - centre tap
+     - one 0.28 pF ``rfcmim``, 30 ohm into 3.9 pF, 0.1 ohm to ``cm``
+     - RF ground in the band whatever the mixer puts on ``cm``
+   * - each output line
+     - 52 ohm ``rsil`` in parallel with one 0.28 pF ``rfcmim``, 3 fF
+     - resistive below about 10 GHz, where the secondary alone would short
+       the differential port; a short in the band
+
+``caurix_transformer`` writes out both windings with the coefficients of
+``caurix_inductor``'s loss law, because ngspice's K element does not reach
+an inductor inside a subcircuit instance. Only the main inductances are
+coupled, by a factor set so that the whole windings couple by k at 79 GHz.
+Its tests (``tests/cases/transformer_q10.sp``, ``_q15``, ``_q20``) read, on
+windings of 100 and 120 pH at k 0.7:
+
+.. list-table:: ``caurix_transformer`` on a known load, ``tests/run.tcl``
+   :header-rows: 1
+
+   * - law (``inductor_q_low``)
+     - 10
+     - 15
+     - 20
+   * - Q of each winding at 34 GHz
+     - 10.0
+     - 15.0
+     - 20.0
+   * - Q of each winding at 79 GHz
+     - 15.0
+     - 15.0
+     - 15.0
+   * - k at 79 GHz, from the open-circuit impedances
+     - 0.781
+     - 0.699
+     - 0.700
+   * - balance into 50 ohm at each end, no interwinding capacitance
+     - 0 dB, 0°
+     - 0 dB, 0°
+     - 0 dB, 0°
+   * - balance with 12 fF between the windings
+     - -1.59 dB, 5.12°
+     - -1.86 dB, 5.14°
+     - -1.85 dB, 5.41°
+
+At law 10 the skin-effect ladder's winding capacitance closes a loop in the
+open winding, so its inductance and its coupling read high at 79 GHz by that
+measure.
+
+The variant's benches (``benches/diff/``) run the three-port with 50 ohm at
+``rfin`` and at each output. The gain is the differential gain Sds21, the
+noise figure is taken at the differential output, and K and mu are those of
+the two-port from ``rfin`` to the differential output. Its mu is the
+smallest with the common-mode termination at 16 points around the unit
+circle (+1 and −1 among them) and matched; the common-mode stability row
+does the same for the two-port to the common-mode output with the
+differential termination swept. Each is run with ``cm`` tied to ``vss``
+and open at RF (10 kohm), and the smaller is judged. The figures below come
+from the same ``.ci/run`` at commit 97d2ef1, whose ``signoff run
+signoff/caurix_diff.toml`` simulated the extracted core and gain stage with
+the networks, the transformer and the balun as schematic and ended SIGNOFF
+PASS, with the planted balun fault caught.
+
+.. list-table:: ``caurix_lna_diff``, extracted blocks
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - typical
+     - slow
+     - fast
+     - slow_cold
+     - fast_slow_rc
+   * - smallest Sds21, 76 to 81 GHz (dB)
+     - ≥ 12
+     - 21.00
+     - 13.70
+     - 27.41
+     - 17.56
+     - 26.69
+   * - largest S11, 76 to 81 GHz (dB)
+     - ≤ -10
+     - -17.18
+     - -15.15
+     - -20.55
+     - -17.47
+     - -19.46
+   * - largest S11 with mismatch (dB)
+     - ≤ -10
+     - -16.03
+     - -13.86
+     - -17.29
+     - -16.21
+     - -17.11
+   * - NF at 79 GHz, differential output (dB)
+     - ≤ 8
+     - 4.40
+     - 6.57
+     - 3.04
+     - 4.29
+     - 2.97
+   * - smallest K, 1 to 200 GHz
+     - ≥ 1.0001
+     - 6.14
+     - 14.13
+     - 2.95
+     - 5.40
+     - 1.97
+   * - smallest K with mismatch
+     - ≥ 1.0001
+     - 6.03
+     - 13.95
+     - 2.84
+     - 5.24
+     - 1.88
+   * - smallest mu, 1 to 200 GHz, terminations swept
+     - ≥ 1.0001
+     - 1.444
+     - 1.356
+     - 1.608
+     - 1.388
+     - 1.332
+   * - smallest mu with mismatch
+     - ≥ 1.0001
+     - 1.424
+     - 1.347
+     - 1.569
+     - 1.373
+     - 1.315
+   * - supply current with ``en`` low, at 125 C (uA)
+     - ≤ 5
+     - 0.81
+     - 0.37
+     - 2.04
+     - 0.37
+     - 2.04
+   * - wake-up (ns)
+     - ≤ 200
+     - 66.9
+     - 77.4
+     - 61.8
+     - 78.2
+     - 67.6
+   * - stage current error after a slow supply ramp (%)
+     - ≤ 2
+     - 0.0
+     - 0.0
+     - 0.0
+     - 0.0
+     - 0.0
+   * - 79 GHz tone gain in a transient after enable (dB)
+     - ≥ 12
+     - 21.52
+     - 14.21
+     - 27.92
+     - 18.07
+     - 27.21
+   * - amplitude balance (dB), own row
+     - ≤ 1
+     - 0.75
+     - 0.48
+     - 0.74
+     - 0.78
+     - 0.78
+   * - amplitude balance with mismatch (dB), own row
+     - ≤ 1
+     -
+     - 0.48
+     - 0.74
+     -
+     -
+   * - phase balance (degrees), own row
+     - ≤ 10
+     - 4.35
+     - 5.21
+     - 2.72
+     - 5.60
+     - 5.24
+   * - phase balance with mismatch (degrees), own row
+     - ≤ 10
+     -
+     - 5.32
+     - 2.80
+     -
+     -
+   * - common-mode rejection, smallest Sds21 over Scs21 (dB), own row
+     - ≥ 20
+     - 24.8
+     - 25.6
+     - 26.3
+     - 23.7
+     - 24.0
+   * - smallest mu to the common-mode output, Γd swept, own row
+     - ≥ 1.0001
+     - 1.100
+     - 1.072
+     - 1.121
+     - 1.099
+     - 1.122
+   * - largest Sdd22, 76 to 81 GHz (dB), own row
+     - ≤ -10
+     - -20.1
+     - -16.9
+     - -18.1
+     - -20.7
+     - -19.8
+   * - NF at 79 GHz (dB), stretch
+     - ≤ 6
+     - 4.40
+     - 6.57 (missed)
+     - 3.04
+     - 4.29
+     - 2.97
+
+The band curves (``sparam`` and ``noise`` data of the same run) give
+Sds21 of 21.00 to 22.45 dB at typical and 13.70 to 15.19 dB at slow over 76
+to 81 GHz, and NF of 4.36 to 4.51 dB at typical and 6.57 to 6.60 dB at slow.
+At typical the tone gain over 20 mismatch samples spans 20.80 to 22.12 dB
+and the supply power 23.27 to 28.06 mW. The amplitude balance exceeds the
+plan's 0.5 dB target at four corners; no row holds that target.
+
+.. list-table:: Balance and common-mode rejection over 20 mismatch samples
+   :header-rows: 1
+
+   * - figure
+     - slow
+     - fast
+     - fast_slow_rc
+   * - amplitude balance (dB)
+     - 0.47 to 0.48
+     - 0.73 to 0.74
+     - 0.77 to 0.78
+   * - phase balance (degrees)
+     - 5.10 to 5.32
+     - 2.63 to 2.80
+     - 5.13 to 5.35
+   * - common-mode rejection (dB)
+     - 25.52 to 25.75
+     - 26.23 to 26.29
+     - 23.96 to 24.10
+   * - Sds21, smallest in band (dB)
+     - 13.16 to 14.10
+     - 26.67 to 28.03
+     - 25.80 to 27.38
+
+The rows hold the balance over samples at fast and slow; the fast_slow_rc
+samples are those of the input-match row, read from the same ``sparam``
+runs.
+
+.. list-table:: Smallest mu over the swept terminations, ``cm`` tied and open
+   :header-rows: 1
+
+   * - corner
+     - differential, tied
+     - differential, open
+     - common mode, tied
+     - common mode, open
+   * - typical
+     - 1.444
+     - 1.444
+     - 1.100
+     - 1.104
+   * - slow
+     - 1.356
+     - 1.356
+     - 1.072
+     - 1.079
+   * - fast
+     - 1.608
+     - 1.608
+     - 1.126
+     - 1.121
+   * - slow_cold
+     - 1.388
+     - 1.388
+     - 1.099
+     - 1.104
+   * - fast_slow_rc
+     - 1.332
+     - 1.332
+     - 1.125
+     - 1.122
+
+Each stage's K and mu in place, rows of our own carried over from
+``signoff/caurix.toml``, so stage 3 is held with the balun as its load:
+
+.. list-table:: Stages in place, ``caurix_lna_diff``
+   :header-rows: 1
+
+   * - stage
+     - K, fast
+     - mu, fast
+     - K, fast_slow_rc
+     - mu, fast_slow_rc
+   * - 1, nominal
+     - 2.347
+     - 1.154
+     - 2.378
+     - 1.164
+   * - 1, worst of 20 samples
+     - 2.105
+     - 1.137
+     - 2.087
+     - 1.143
+   * - 2, nominal
+     - 2.067
+     - 1.193
+     - 1.605
+     - 1.085
+   * - 2, worst of 20 samples
+     - 1.969
+     - 1.177
+     - 1.379
+     - 1.066
+   * - 3, nominal
+     - 1.816
+     - 1.225
+     - 1.460
+     - 1.215
+   * - 3, worst of 20 samples
+     - 1.773
+     - 1.212
+     - 1.185
+     - 1.202
+
+Stage 2 has least margin, mu 1.085 in place at fast_slow_rc, under the
+plan's 1.1 target for a stage. The slow gain, 13.70 dB, is under the 14 dB
+at which the plan adds a fourth stage to both variants; none is built
+(``signoff/pending``, ``doc/failures.rst``, Differential variant).
+
+The model bench of this configuration (``tclsh model/characterise.tcl
+diff``) fits the three stages as for ``caurix_lna`` and places them with the
+same balun (``model/caurix_lna_diff_model.spice``):
+
+.. list-table:: Model against transistors at 79 GHz, ``caurix_lna_diff``
+   :header-rows: 1
+
+   * - corner
+     - typical
+     - slow
+     - fast
+     - slow_cold
+     - fast_slow_rc
+   * - transistor Sds21 (dB)
+     - 21.59
+     - 14.31
+     - 28.00
+     - 18.15
+     - 27.30
+   * - model Sds21 (dB)
+     - 21.56
+     - 14.41
+     - 27.93
+     - 18.19
+     - 27.25
+   * - gain error (dB), limit 1
+     - 0.0313
+     - 0.1004
+     - 0.0711
+     - 0.0345
+     - 0.0500
+   * - gain error at 76 GHz (dB), limit 1
+     - 0.0533
+     - 0.0629
+     - 0.0886
+     - 0.0025
+     - 0.0634
+   * - gain error at 81 GHz (dB), limit 1
+     - 0.0181
+     - 0.1241
+     - 0.0625
+     - 0.0546
+     - 0.0434
+   * - input 1 dB compression (dBm), stretch limit -30
+     - -18.98
+     - -13.12
+     - -24.56
+     - -19.54
+     - -24.29
+   * - largest output of the power sweep (dBm)
+     - 4.53
+     - 3.47
+     - 5.56
+     - 3.46
+     - 5.32
+
+``make compression`` drives only the single-ended transistor amplifier, so
+the differential IP1dB is not checked against the transistors. While
+designing, the model's transient tone at -50 dBm read 0.13 to 0.19 dB under
+its own ``.ac`` gain in the differential bench (the trapezoidal step near
+1 ps), so its IP1dB may be off by a few tenths of a dB.
+
+``make plots`` draws the variant's curves from ``signoff sim sparam`` of
+``signoff/caurix_diff.toml`` at the five corners, with ``cm`` tied:
+
+.. image:: plots/diff_gain.png
+.. image:: plots/diff_balance.png
+.. image:: plots/diff_cmrr.png
+
 System simulation
 -----------------
 
 ``make touchstone`` writes ``build/touchstone/caurix_CORNER.s2p`` for each of
 the five corners: the S-parameters of the whole amplifier (extracted blocks,
 enabled, 50 ohm ports) from 1 to 200 GHz in 0.1 GHz steps (1991 points), from an ``.ac`` run
-of ``benches/touchstone.sp``. The files are not committed. They hold no
-noise parameters, so a system simulation takes the noise figure from the
-table above.
+of ``benches/touchstone.sp``. For the differential variant it writes the
+three-port ``build/touchstone/caurix_diff_CORNER.s3p`` over the same points
+from ``benches/diff/touchstone.sp``: port 1 ``rfin``, port 2 ``outp``, port 3
+``outn``, each 50 ohm, with ``cm`` tied to ``vss``. ngspice writes only
+two-port files, so the bench writes the nine S-parameters as real and
+imaginary parts and ``scripts/touchstone.tcl`` writes the file, checking
+that its frequencies rise and cover 70 to 90 GHz in steps of at most
+0.1 GHz. The files are not committed. They hold no noise parameters, so a
+system simulation takes the noise figure from the tables above.
 
 Comparison
 ----------
@@ -680,7 +1146,7 @@ Comparison
 The W-band LNA of "A W-band LNA in 0.18-um SiGe BiCMOS" (Sections III and
 IV) is a five-stage amplifier with the same first-stage method. Its figures
 are measured on silicon. Ours are simulated at typical in the CI run at
-commit 266a378 named above (the IP1dB from the model bench of that run), so
+commit 97d2ef1 named above (the IP1dB from the model bench of that run), so
 the table shows where the design stands, not a like-for-like result.
 
 .. list-table::
@@ -747,14 +1213,22 @@ What these figures leave out
   gain stage were compared by hand with the kit's current densities at that
   crossing (``doc/design_review.rst``, Current density in the drawn core,
   The drawn gain stage).
+- The transformer and the balun are lumped models with an estimated 12 fF
+  between the windings; no transformer was drawn or simulated in an EM
+  solver, and the balance depends on that estimate (the planted fault
+  without the balancing capacitor reads 1.29 to 1.63 dB).
+- The differential benches load each output with 50 ohm to ``vss``; a
+  mixer's input impedance, and its common-mode impedance at ``cm``, are
+  covered only by the swept terminations of the stability rows.
 - We make no claim about self-heating.
 
 Plots
 -----
 
-``make plots`` draws these from ``signoff sim`` runs of the benches at the
-five corners (extracted blocks) and from the drawn blocks. They were drawn on
-2026-12-23 on a fresh clone of commit 266a378.
+``make plots`` draws these, and the differential variant's plots in its
+section, from ``signoff sim`` runs of the benches at the five corners
+(extracted blocks) and from the drawn blocks. They were drawn on 2026-12-23
+on a fresh clone of commit 97d2ef1.
 
 .. image:: plots/sparam.png
 .. image:: plots/noise.png

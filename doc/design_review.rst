@@ -357,8 +357,8 @@ figures.
      - the row fails or passes by chance
      - abs(180° − abs(arg(S_p1 / S_n1))), with its known-answer cases.
      - not built
-     - The differential variant is not built in this landing; it stands in
-       ``signoff/pending`` (``caurix_lna_diff``).
+     - The differential variant was not built in this landing; it came in
+       the next (Review of the differential variant, below).
    * - P3
      - A capacitance-only extraction merges a Kelvin line with its stage's
        emitters, so a drop inside the cell shows in no run.
@@ -393,6 +393,91 @@ instead, which no planted fault shows. The ``rsil`` feeds of the stages carry
 more than the kit model's default current limit would allow, and ngspice
 warns of it; the kit sets no limit, and we have not checked these feeds
 against the process specification.
+
+Review of the differential variant
+----------------------------------
+
+The revised plan's P1, P2 and P4 bear on the mixer-ready variant
+``caurix_lna_diff``, which this landing builds. Figures in the last column
+come from ``.ci/run`` on a fresh clone of commit 97d2ef1 on 2026-12-23,
+whose ``signoff run signoff/caurix_diff.toml`` simulated the extracted core
+and gain stage with the networks, the transformer and the balun as
+schematic, unless the line says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 10 25 15 25
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - run
+     - measured
+   * - P1
+     - abs(180° − (arg S_p1 − arg S_n1)) reads 360° for a perfect balun at
+       −90° and +90°, because each phase lies in (−180°, 180°].
+     - the row fails or passes by chance
+     - ``benches/lib/balance.inc`` reads abs(180° − abs(arg(S_p1 / S_n1)))
+       from the phase of the ratio, in (−180°, 180°], and the amplitude
+       balance as abs(20 log abs(S_p1 / S_n1)), each the largest over 76 to
+       81 GHz.
+     - the mixed-mode tests (``tests/cases/mixed_*.sp``): an ideal balun,
+       (−90°, +90°) and (−178°, 0°) in both port orders, (0°, 0°), a
+       common-mode-only output, and a NaN, a missing vector and a band
+       outside the sweep
+     - The ideal balun reads 0 dB and 0°, (−90°, +90°) 0° and (−178°, 0°)
+       2° in both orders, (0°, 0°) 180°; the common-mode-only output reads
+       no differential gain, and each garbled input prints no figure. In
+       the amplifier the phase balance is 2.72° (fast) to 5.60°
+       (slow_cold), and at most 5.32° over 20 samples at fast and slow.
+   * - P2
+     - The variant had no slow gain margin: the plan adds a fourth stage
+       under 14 dB of slow gain, and the balun and its damping cost gain.
+     - blocks the gain row of the variant at slow
+     - The balun takes the place of the output T network and Q3's feed:
+       75 pH primary fed from its own bypassed supply node, 200 pH
+       secondary, k 0.75, about 220 ohm across the primary. No fourth
+       stage is built.
+     - ``sparam`` and ``stability`` of both configurations
+     - Slow gain 13.70 dB differential and 13.66 dB single-ended, both
+       under the plan's 14 dB and above the 12 dB row; typical 21.00 and
+       20.85 dB. A balun with 14.45 dB at slow (50 pH, 150 pH, k 0.7) left
+       stage 2 in place at K 0.82 and mu 0.97 at fast_slow_rc, and a
+       four-stage first cut oscillated through the bond wire near 32 GHz
+       (K −1.02, mu 0.013 at typical), both ``signoff sim`` while
+       designing (``doc/failures.rst``, Differential variant). The fourth
+       stage stands in ``signoff/pending``.
+   * - P4
+     - Mixed-mode K and mu with the other mode matched are not stability
+       of the three-port: a ring of one-way gains (10, 0.3, 0.5) reads
+       infinite mu matched and 0.667 with the third port open or shorted.
+     - can hide an oscillation with a real mixer load
+     - ``benches/lib/kmu_swept.inc`` reduces the three-port S-matrix to
+       the differential two-port with the common-mode termination Γc at 16
+       points around the unit circle (+1 and −1 among them) and matched,
+       and to the common-mode two-port with Γd swept the same way; the
+       stability bench runs it with ``cm`` tied to ``vss`` and open at RF
+       (10 kohm) and prints the smaller.
+     - ``tests/cases/mixed_ring.sp``; ``stability`` at the five corners,
+       and with 20 samples
+     - The ring reads mu 0.6667. Smallest mu of the differential two-port
+       over the swept terminations 1.332 (fast_slow_rc) to 1.608 (fast),
+       1.315 over 20 samples (fast_slow_rc); tied and open differ by under
+       0.001. Common-mode two-port 1.072 (slow) to 1.122 (fast_slow_rc).
+
+The lesser points were taken as follows. The own stage rows are carried
+into ``signoff/caurix_diff.toml``, so stage 3 is held with the balun as its
+load: the smallest mu in place over 20 samples is 1.137 for stage 1 (fast),
+1.066 for stage 2 and 1.202 for stage 3 (fast_slow_rc). Each output line is
+52 ohm of ``rsil`` in parallel with one 0.28 pF ``rfcmim``, so the
+differential port is resistive below the band. The 20-sample ``function``
+and ``power`` transients were shortened, not thinned: the tone is read over
+111 to 113 ns and the power averaged over 100 to 105 ns
+(``doc/failures.rst``, Twenty-sample transients too long for two
+configurations). With both amplifier configurations, the core's and the
+stage's, the CI run above took 1324 s on 8 cores, against the plan's
+estimate of about 34 minutes.
 
 Crossings
 ---------

@@ -1,12 +1,18 @@
 # Caurix
 
-Caurix is a 79 GHz low-noise amplifier hard macro for the receive chain of an automotive radar chip on IHP SG13G2. It covers 76 to 81 GHz from a 1.14 to 1.26 V supply over -40 to 125 C. Three common-emitter npn13G2 stages without emitter degeneration give the gain, and the first stage is sized so that one shunt stub at its base gives both the noise match and the input match. A PTAT generator with start-up biases every stage, and the enable pin powers the whole amplifier down between chirps and wakes it within the specification's 200 ns. The core (Q1, its reference, the PTAT generator, start-up, enable buffer, stage sources and power-down switches) and the gain stage (placed twice, as stages 2 and 3) are drawn in Magic and signed off as extracted, so every HBT of the RF path is drawn. The lumped networks stay schematic. A Verilog-A model of the amplifier, with each stage fitted to the transistors at every corner, gives the gain and the input 1 dB compression point for system work. The datasheet is `doc/datasheet.rst`.
+Caurix is a 79 GHz low-noise amplifier hard macro for the receive chain of an automotive radar chip on IHP SG13G2. It covers 76 to 81 GHz from a 1.14 to 1.26 V supply over -40 to 125 C, and comes in two variants that share every cell up to the third stage's collector: `caurix_lna`, with a single-ended 50 ohm output for the probe station, and `caurix_lna_diff`, whose transformer balun gives a mixer a differential output into 100 ohm, with the centre tap on the pin `cm` for the mixer's bias. Three common-emitter npn13G2 stages without emitter degeneration give the gain, and the first stage is sized so that one shunt stub at its base gives both the noise match and the input match. A PTAT generator with start-up biases every stage, and the enable pin powers the whole amplifier down between chirps and wakes it within the specification's 200 ns. The core (Q1, its reference, the PTAT generator, start-up, enable buffer, stage sources and power-down switches) and the gain stage (placed twice, as stages 2 and 3) are drawn in Magic and signed off as extracted in both variants, so every HBT of the RF path is drawn. The lumped networks, the transformer and the balun stay schematic. A Verilog-A model of each variant, with each stage fitted to the transistors at every corner, gives the gain and the input 1 dB compression point for system work. The datasheet is `doc/datasheet.rst`.
 
 The macro has no clocked logic. The enable buffer is two inverters built from transistors in the core, so no RTL, synthesis flow or logic fault applies to it.
 
-## Block diagram
+| variant | output | sign-off configuration | for |
+| --- | --- | --- | --- |
+| `caurix_lna` | `rfout`, single-ended 50 ohm | `signoff/caurix.toml` | the probe station with 50 ohm equipment |
+| `caurix_lna_diff` | `outp` and `outn`, 100 ohm differential, centre tap `cm` | `signoff/caurix_diff.toml` | the RF port of the receiver's mixer |
+
+## Block diagrams
 
 ```
+ caurix_lna
           caurix_input_net        caurix_core (drawn)        caurix_interstage   caurix_stage     caurix_interstage   caurix_stage    caurix_output_net
                                                                                 (drawn)                              (drawn)
  rfin ─ pad ─┬─ C_dc ─┬─ b1 ─ Q1 ─ c1 ─ T match ─ b2 ─ Q2 ─ c2 ─ T match ─ b3 ─ Q3 ─ c3 ─ T match ─ C_dc ─ pad ─┬─ rfout
@@ -15,59 +21,87 @@ The macro has no clocked logic. The enable buffer is two inverters built from tr
                       └── ib1 (Q1 ref)      ib2 (Q2 ref) ── nb2     ib3 (Q3 ref) ── nb3
                                   └──────── PTAT, start-up, enable, stage sources ◄── en
  Each reference's emitters leave on their own pin (er1, er) and meet the stage's emitters in the frame (Kelvin); vdd ─ caurix_bypass (5 pF, 20 pF + 5 ohm) ─ vss
+
+ caurix_lna_diff: the same cells from rfin to Q3's collector c3, then caurix_balun in place of caurix_output_net and Q3's feed
+                 caurix_transformer (k 0.75, 12 fF between the windings)
+ c3 ─ 4 pH ─ p ─┬── primary 75 pH ──┬── sup ─ 6.4 ohm ─ vdd        sup: 0.28 pF, and 60 ohm + 3.9 pF, to vss
+                └───── 220 ohm ─────┘
+                  secondary 200 pH:  s1 ─ 52 ohm ∥ 0.28 pF ─ outp    s1: 10 fF to vss (balance)
+                                     ct ─ 0.1 ohm ─ cm               ct: 0.28 pF, and 30 ohm + 3.9 pF, to vss
+                                     s2 ─ 52 ohm ∥ 0.28 pF ─ outn    s1 to s2: two 1 by 1 um rfcmim, antiparallel
 ```
 
-| port | direction | description |
-| --- | --- | --- |
-| `rfin` | in | RF input, 50 ohm, at 0 V DC through `L_pad` |
-| `rfout` | out | RF output, 50 ohm, at 0 V DC through `L_out` |
-| `en` | in | enable, CMOS level of `vdd`, low powers down |
-| `vdd` | supply | 1.14 to 1.26 V |
-| `vss` | supply | ground and substrate |
+| port | direction | `caurix_lna` | `caurix_lna_diff` | description |
+| --- | --- | --- | --- | --- |
+| `rfin` | in | yes | yes | RF input, 50 ohm, at 0 V DC through `L_pad` |
+| `rfout` | out | yes | no | RF output, 50 ohm, at 0 V DC through `L_out` |
+| `outp`, `outn` | out | no | yes | differential RF output, 100 ohm between them, at the DC level of `cm` through the secondary and the 52 ohm lines |
+| `cm` | in | no | yes | centre tap of the secondary: a Gilbert mixer biases its input pair through it, a passive mixer ties it to `vss`; bypassed on the macro, so it is an RF ground in the band whether the mixer ties it or leaves it open |
+| `en` | in | yes | yes | enable, CMOS level of `vdd`, low powers down |
+| `vdd` | supply | yes | yes | 1.14 to 1.26 V |
+| `vss` | supply | yes | yes | ground and substrate |
 
 ## Results
 
-Every figure in this section comes from one run unless it says otherwise: `.ci/run` on a fresh clone of commit 266a378 on 2026-12-23, with an empty HOME, which took 1386 s on 8 cores. That run's `signoff run signoff/caurix.toml` simulated the extracted core and the extracted gain stage, in both its placements, with the networks as schematic (the command labels such a netlist "schematic"), at the five corners of the locked limits, each with its inductor loss law, and ended SIGNOFF PASS. The same run's `signoff run signoff/core.toml` and `signoff run signoff/stage.toml` ended SIGNOFF PASS: zero DRC errors and an LVS match for both blocks, the core's start-up row and the stage's own stability row at every corner. Only SIGNOFF PASS is signed off. Open items stand in `signoff/pending`: the stretch noise figure at slow, the fourth stage that the plan asks for under 14 dB of slow gain, the drops inside the drawn cells by a numerical solve, and the differential variant, which is not built yet.
+Every figure in this section comes from one run unless it says otherwise: `.ci/run` on a fresh clone of commit 97d2ef1 on 2026-12-23, with an empty HOME, which took 1324 s on 8 cores. That run's `signoff run signoff/caurix.toml` and `signoff run signoff/caurix_diff.toml` simulated the extracted core and the extracted gain stage, in both its placements, with the networks, the transformer and the balun as schematic (the command labels such a netlist "schematic"), at the five corners of the locked limits, each with its inductor loss law, and both ended SIGNOFF PASS, each with its planted faults caught. The same run's `signoff run signoff/core.toml` and `signoff run signoff/stage.toml` ended SIGNOFF PASS: zero DRC errors and an LVS match for both blocks, the core's start-up row and the stage's own stability row at every corner. Only SIGNOFF PASS is signed off. Open items stand in `signoff/pending`: the stretch noise figure at slow, the fourth stage that the plan asks for under 14 dB of slow gain, and the drops inside the drawn cells by a numerical solve.
+
+Each cell gives the single-ended figure, then the differential one. The differential variant's gain is Sds21 from the 50 ohm input to the 100 ohm output, its noise figure is taken at the differential output, and its K and mu are those of the two-port from `rfin` to the differential output, mu the smallest with the common-mode termination at 16 points around the unit circle and matched, with `cm` tied to `vss` and open at RF.
 
 | row | limit | typical | slow | fast | slow_cold | fast_slow_rc |
 | --- | --- | --- | --- | --- | --- | --- |
 | inductor Q at 34 GHz (`inductor_q_low`, from the corner) | | 15 | 10 | 20 | 15 | 20 |
-| gain, smallest S21 76 to 81 GHz (dB) | ≥ 12 | 20.85 | 13.66 | 27.11 | 17.45 | 26.59 |
-| input_match, largest S11 76 to 81 GHz (dB) | ≤ -10 | -16.26 | -14.93 | -18.25 | -16.58 | -17.51 |
-| input_match_mismatch, worst of 20 samples (dB) | ≤ -10 | -15.07 | -13.45 | -15.31 | -15.34 | -15.50 |
-| noise_figure at 79 GHz (dB) | ≤ 8 | 4.39 | 6.56 | 3.04 | 4.28 | 2.97 |
-| stability_k, smallest K 1 to 200 GHz | ≥ 1.0001 | 5.21 | 12.9 | 2.58 | 4.71 | 1.77 |
-| stability_k_mismatch, worst of 20 samples | ≥ 1.0001 | 5.11 | 12.8 | 2.51 | 4.59 | 1.67 |
-| stability_mu, smallest mu 1 to 200 GHz | ≥ 1.0001 | 1.202 | 1.073 | 1.262 | 1.200 | 1.184 |
-| stability_mu_mismatch, worst of 20 samples | ≥ 1.0001 | 1.201 | 1.072 | 1.258 | 1.200 | 1.184 |
-| stage_stability, smallest mu of both stage placements in place (`signoff/stage.toml`) | ≥ 1.0001 | 1.291 | 1.355 | 1.161 | 1.280 | 1.214 |
-| supply_power (mW), 20 samples | ≤ 40 | 23.44 to 28.22 | | | | |
-| standby_current at 125 C (uA) | ≤ 5 | 0.81 | 0.37 | 2.04 | 0.37 | 2.04 |
-| wakeup (ns) | ≤ 200 | 66.9 | 77.4 | 61.7 | 78.2 | 67.6 |
-| startup, worst stage current error (%) | ≤ 2 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| function_typical, tone gain (dB), 20 samples | ≥ 12 | 20.77 to 21.98 | | | | |
-| function, tone gain (dB) | ≥ 12 | 21.41 | 14.25 | 27.65 | 18.01 | 27.13 |
-| model_agreement, model against transistors at 79 GHz (dB) | ≤ 1 | 0.030 | 0.141 | 0.011 | 0.084 | 0.004 |
-| model_agreement_76ghz, at 76 GHz (dB), own row | ≤ 1 | 0.003 | 0.098 | 0.031 | 0.049 | 0.020 |
-| model_agreement_81ghz, at 81 GHz (dB), own row | ≤ 1 | 0.047 | 0.167 | 0.001 | 0.106 | 0.005 |
-| model_gain, the model's gain at 79 GHz (dB), own row | ≥ 12 | 21.49 | 14.43 | 27.70 | 18.14 | 27.19 |
-| noise_figure_stretch (dB), stretch | ≤ 6 | 4.39 | 6.56 (missed) | 3.04 | 4.28 | 2.97 |
-| compression_stretch, input 1 dB compression from the model (dBm), stretch | ≥ -30 | -19.11 | -13.28 | -24.41 | -20.07 | -24.69 |
+| gain, smallest S21 or Sds21 76 to 81 GHz (dB) | ≥ 12 | 20.85 / 21.00 | 13.66 / 13.70 | 27.11 / 27.41 | 17.45 / 17.56 | 26.59 / 26.69 |
+| input_match, largest S11 76 to 81 GHz (dB) | ≤ -10 | -16.26 / -17.18 | -14.93 / -15.15 | -18.25 / -20.55 | -16.58 / -17.47 | -17.51 / -19.46 |
+| input_match_mismatch, worst of 20 samples (dB) | ≤ -10 | -15.07 / -16.03 | -13.45 / -13.86 | -15.31 / -17.29 | -15.34 / -16.21 | -15.50 / -17.11 |
+| noise_figure at 79 GHz (dB) | ≤ 8 | 4.39 / 4.40 | 6.56 / 6.57 | 3.04 / 3.04 | 4.28 / 4.29 | 2.97 / 2.97 |
+| stability_k, smallest K 1 to 200 GHz | ≥ 1.0001 | 5.21 / 6.14 | 12.9 / 14.1 | 2.58 / 2.95 | 4.71 / 5.40 | 1.77 / 1.97 |
+| stability_k_mismatch, worst of 20 samples | ≥ 1.0001 | 5.11 / 6.03 | 12.7 / 14.0 | 2.50 / 2.84 | 4.58 / 5.24 | 1.67 / 1.88 |
+| stability_mu, smallest mu 1 to 200 GHz | ≥ 1.0001 | 1.202 / 1.444 | 1.073 / 1.356 | 1.262 / 1.608 | 1.200 / 1.388 | 1.184 / 1.332 |
+| stability_mu_mismatch, worst of 20 samples | ≥ 1.0001 | 1.201 / 1.424 | 1.072 / 1.347 | 1.258 / 1.569 | 1.200 / 1.373 | 1.184 / 1.315 |
+| stage_stability, smallest mu of both stage placements in place (`signoff/stage.toml`, single-ended) | ≥ 1.0001 | 1.291 | 1.355 | 1.161 | 1.280 | 1.214 |
+| supply_power (mW), 20 samples | ≤ 40 | 23.42 to 28.20 / 23.27 to 28.06 | | | | |
+| standby_current at 125 C (uA) | ≤ 5 | 0.81 / 0.81 | 0.37 / 0.37 | 2.04 / 2.04 | 0.37 / 0.37 | 2.04 / 2.04 |
+| wakeup (ns) | ≤ 200 | 66.9 / 66.9 | 77.4 / 77.4 | 61.7 / 61.8 | 78.2 / 78.2 | 67.6 / 67.6 |
+| startup, worst stage current error (%) | ≤ 2 | 0.0 / 0.0 | 0.0 / 0.0 | 0.0 / 0.0 | 0.0 / 0.0 | 0.0 / 0.0 |
+| function_typical, tone gain (dB), 20 samples | ≥ 12 | 20.77 to 21.98 / 20.80 to 22.12 | | | | |
+| function, tone gain (dB) | ≥ 12 | 21.41 / 21.52 | 14.25 / 14.21 | 27.65 / 27.92 | 18.00 / 18.07 | 27.13 / 27.21 |
+| model_agreement, model against transistors at 79 GHz (dB) | ≤ 1 | 0.030 / 0.031 | 0.141 / 0.100 | 0.011 / 0.071 | 0.084 / 0.035 | 0.004 / 0.050 |
+| model_agreement_76ghz, at 76 GHz (dB), own row | ≤ 1 | 0.003 / 0.053 | 0.098 / 0.063 | 0.031 / 0.089 | 0.049 / 0.003 | 0.020 / 0.063 |
+| model_agreement_81ghz, at 81 GHz (dB), own row | ≤ 1 | 0.047 / 0.018 | 0.168 / 0.124 | 0.001 / 0.062 | 0.106 / 0.055 | 0.005 / 0.043 |
+| model_gain, the model's gain at 79 GHz (dB), own row | ≥ 12 | 21.49 / 21.56 | 14.43 / 14.41 | 27.70 / 27.93 | 18.14 / 18.19 | 27.19 / 27.25 |
+| noise_figure_stretch (dB), stretch | ≤ 6 | 4.39 / 4.40 | 6.56 / 6.57 (both missed) | 3.04 / 3.04 | 4.28 / 4.29 | 2.97 / 2.97 |
+| compression_stretch, input 1 dB compression from the model (dBm), stretch | ≥ -30 | -19.11 / -18.98 | -13.28 / -13.12 | -24.41 / -24.56 | -20.07 / -19.54 | -24.69 / -24.29 |
 
-The whole amplifier holds K and mu of at least 1.1 at fast and fast_slow_rc before mismatch (2.58 and 1.262, 1.77 and 1.184). We also hold each stage's own K and mu, with its neighbours in place, above 1 in every sample at the two fast corners, because a loop around one stage need not reach the ports. These are rows of our own in `signoff/caurix.toml`. The same run gave, nominal and worst of 20 samples:
+The differential variant's own rows, in `signoff/caurix_diff.toml`, from the same run. Balance compares `outp` with `outn` (S_p1 / S_n1) over 76 to 81 GHz, and the figures with `cm` tied and open are both judged:
+
+| own row | limit | typical | slow | fast | slow_cold | fast_slow_rc |
+| --- | --- | --- | --- | --- | --- | --- |
+| amplitude_balance (dB) | ≤ 1 | 0.75 | 0.48 | 0.74 | 0.78 | 0.78 |
+| amplitude_balance_mismatch, worst of 20 samples (dB) | ≤ 1 | | 0.48 | 0.74 | | |
+| phase_balance, abs(180° − abs(arg(S_p1 / S_n1))) (degrees) | ≤ 10 | 4.35 | 5.21 | 2.72 | 5.60 | 5.24 |
+| phase_balance_mismatch, worst of 20 samples (degrees) | ≤ 10 | | 5.32 | 2.80 | | |
+| common_mode_rejection, smallest Sds21 over Scs21 (dB) | ≥ 20 | 24.8 | 25.6 | 26.3 | 23.7 | 24.0 |
+| common_mode_stability, smallest mu from `rfin` to the common-mode output, Γd swept | ≥ 1.0001 | 1.100 | 1.072 | 1.121 | 1.099 | 1.122 |
+| output_match, largest Sdd22 (dB) | ≤ -10 | -20.1 | -16.9 | -18.1 | -20.7 | -19.8 |
+
+Over the 20 samples of the `sparam` bench the common-mode rejection spans 26.23 to 26.29 dB at fast, 25.52 to 25.75 dB at slow and 23.96 to 24.10 dB at fast_slow_rc, the amplitude balance 0.77 to 0.78 dB at fast_slow_rc and the phase balance 5.13 to 5.35° there; mismatch hardly moves the balance, because it moves the stages ahead of the balun, which feed both outputs alike. The balance figures fall short of the plan's targets at typical (0.5 dB and 5°: 0.75 dB and 4.35°), which no row holds. The swept terminations find no mode that the matched reduction hides: the smallest mu of the differential two-port with `cm` tied and with it open differ by under 0.001 at every corner, and the smallest mu of the common-mode two-port, 1.072 at slow, is the variant's least margin. The balun's slow gain is 0.04 dB above the single-ended output network's, so both variants stay under the plan's 14 dB for a fourth stage (see Design).
+
+Both variants hold K and mu of at least 1.1 at fast and fast_slow_rc before mismatch (single-ended 2.58 and 1.262, 1.77 and 1.184; differential 2.95 and 1.608, 1.97 and 1.332). We also hold each stage's own K and mu, with its neighbours in place, above 1 in every sample at the two fast corners, because a loop around one stage need not reach the ports. These are rows of our own in both configurations, so in `caurix_lna_diff` stage 3 is held with the balun as its load. The same run gave, nominal and worst of 20 samples, single-ended / differential:
 
 | stage | K, fast | mu, fast | K, fast_slow_rc | mu, fast_slow_rc |
 | --- | --- | --- | --- | --- |
-| 1, nominal | 2.343 | 1.190 | 2.377 | 1.199 |
-| 1, worst sample | 2.129 | 1.170 | 2.256 | 1.176 |
-| 2, nominal | 1.548 | 1.226 | 2.087 | 1.214 |
-| 2, worst sample | 1.336 | 1.220 | 1.988 | 1.175 |
-| 3, nominal | 1.275 | 1.161 | 1.436 | 1.240 |
-| 3, worst sample | 1.174 | 1.122 | 1.217 | 1.176 |
+| 1, nominal | 2.343 / 2.347 | 1.190 / 1.154 | 2.377 / 2.378 | 1.199 / 1.164 |
+| 1, worst sample | 2.129 / 2.105 | 1.170 / 1.137 | 2.256 / 2.087 | 1.176 / 1.143 |
+| 2, nominal | 1.548 / 2.067 | 1.226 / 1.193 | 2.087 / 1.605 | 1.214 / 1.085 |
+| 2, worst sample | 1.336 / 1.969 | 1.220 / 1.177 | 1.988 / 1.379 | 1.175 / 1.066 |
+| 3, nominal | 1.275 / 1.816 | 1.161 / 1.225 | 1.436 / 1.460 | 1.240 / 1.215 |
+| 3, worst sample | 1.174 / 1.773 | 1.122 / 1.212 | 1.217 / 1.185 | 1.176 / 1.202 |
 
-Five planted faults, each a patch applied to a copy, were caught. The start-up fault (`tests/faults/startup_sense_gate.patch`) left the bias dead at every corner. The stage-bias fault (`tests/faults/stage_bias.patch`, stage 2's source cut from 27 fingers to 7 in the schematic and the layout) failed the gain row (9.80 dB at slow) and, as a second entry, the model's own gain row (10.61 dB at slow), because the model is fitted to the transistors under the fault. The core's layout fault (`tests/faults/core_mirror_swap.patch`) failed LVS in the core's run, and the stage's (`tests/faults/stage_kelvin_short.patch`, the reference's emitter line joined to the emitter band inside the cell) failed LVS in the stage's run.
+In the differential variant stage 2 has least margin: mu 1.085 in place at fast_slow_rc, under the plan's 1.1 target for a stage, and 1.066 in its worst sample. The balun's primary sets Q3's collector load below the band, and a smaller primary with more gain took stage 2 under 1 (`doc/failures.rst`, Stage 2 unstable with a small balun primary).
 
-Stage currents at the collector feeds and the PTAT voltage, from the operating point of the same run's `sparam` bench. Ic1 before Q1's reference got its own emitter line (`.ci/run` at commit 378f334) is beside it. No run saw the drop on the old shared return, so the simulated Ic1 moved by about 1% only; the shift of about 15% that the line takes away in silicon was worked by hand (`doc/design_review.rst`, M3):
+Six planted faults, each a patch applied to a copy, were caught. The start-up fault (`tests/faults/startup_sense_gate.patch`) left the bias dead at every corner. The stage-bias fault (`tests/faults/stage_bias.patch`, stage 2's source cut from 27 fingers to 7 in the schematic and the layout) failed the gain row (9.80 dB at slow) and, as a second entry, the model's own gain row (10.61 dB at slow), because the model is fitted to the transistors under the fault. The balun fault (`tests/faults/balun_balance.patch`, the balancing capacitor at `outp`'s end left out) failed the differential variant's amplitude balance at every corner (1.29 to 1.63 dB, worst at fast_slow_rc). The core's layout fault (`tests/faults/core_mirror_swap.patch`) failed LVS in the core's run, and the stage's (`tests/faults/stage_kelvin_short.patch`, the reference's emitter line joined to the emitter band inside the cell) failed LVS in the stage's run.
+
+Stage currents at the collector feeds and the PTAT voltage, from the operating point of the same run's single-ended `sparam` bench; the differential variant's differ by at most 0.002 mA. Ic1 before Q1's reference got its own emitter line (`.ci/run` at commit 378f334) is beside it. No run saw the drop on the old shared return, so the simulated Ic1 moved by about 1% only; the shift of about 15% that the line takes away in silicon was worked by hand (`doc/design_review.rst`, M3):
 
 | corner | Ic1 (mA) | Ic1 before (mA) | Ic2 (mA) | Ic3 (mA) | PTAT voltage (mV) |
 | --- | --- | --- | --- | --- | --- |
@@ -109,9 +143,9 @@ The stages' K in place fell most: stage 3's at fast from 1.38 to 1.28 and stage 
 
 The noise figure depends on Q1's base wiring. With the frame's 0.54 ohm at `b1` set to 1 mohm, NF reads 4.45 dB at typical and 6.69 dB at slow, and with the 4.3 ohm in effect of the 0.16 um base rows drawn before, 5.19 and 7.82 dB (`signoff sim noise` on copies of commit 694ad49 with that one value changed). The 1.6 um rows saved 0.64 dB at typical and 0.98 dB at slow.
 
-The gain spans 13.7 dB (slow) to 27.1 dB (fast). Most of that spread is the devices' own speed over process and temperature. A sweep made while designing, with every stage source scaled by 0.8 and by 1.2 on the schematic core, moved the in-band gain at typical only from 22.1 to 24.6 dB. The slow gain, 13.66 dB, meets the 12 dB row but is under the 14 dB at which the plan adds a fourth stage. We have not added one, and the item stands in `signoff/pending`.
+The gain spans 13.7 dB (slow) to 27.1 dB (fast) single-ended and 13.7 to 27.4 dB differential. Most of that spread is the devices' own speed over process and temperature. A sweep made while designing, with every stage source scaled by 0.8 and by 1.2 on the schematic core, moved the in-band gain at typical only from 22.1 to 24.6 dB. The slow gains, 13.66 and 13.70 dB, meet the 12 dB row but are under the 14 dB at which the plan adds a fourth stage to both variants. We have not added one: a four-stage first cut oscillated through the bond wire, and a balun with more gain took stage 2 under mu 1 (`doc/failures.rst`, Differential variant). The item stands in `signoff/pending`.
 
-`make compression` drives the transistor amplifier at the model's IP1dB at typical, fast and fast_slow_rc and requires between 0.5 and 1.5 dB of compression there. Its run on 2026-12-23, on the circuit and model of commit 266a378 in the working tree just before commit 9cbc895, gave:
+`make compression` drives the single-ended transistor amplifier at the model's IP1dB at typical, fast and fast_slow_rc and requires between 0.5 and 1.5 dB of compression there; it has no differential counterpart, so the differential model's IP1dB is not checked against the transistors. Its run on 2026-12-23, on the circuit and model of commit 266a378 in the working tree just before commit 9cbc895, gave:
 
 | corner | model's IP1dB (dBm) | transistor compression there (dB) | result |
 | --- | --- | --- | --- |
@@ -149,6 +183,18 @@ Every inductor is the lumped model `caurix_inductor` and every pad is `caurix_pa
 
 Each bench reads a stage's current at the series inductor of its collector feed and the PTAT voltage at the core's net `ptat`, so the same probes read the schematic and the extracted core.
 
+### Differential output
+
+`caurix_lna_diff` places the same input network, core, stages, interstages and supply bypass as `caurix_lna` (`spice/caurix_amp_diff.spice`), and `caurix_balun` takes the place of the output T network and Q3's collector feed. Q3's collector reaches the primary through 4 pH of wire. The primary returns to a supply node of its own, bypassed like the other feeds (one 0.28 pF unit, a 6.4 ohm `rsil` feed from `vdd`, 60 ohm into 3.9 pF), so Q3's current flows through the primary and no resistor carries it. About 220 ohm of `rppd` across the primary sets the output match and damps Q3's collector below the band.
+
+`caurix_transformer` is a lumped model of a stacked pair: a 75 pH primary and a 200 pH secondary with its centre tap, each winding following `caurix_inductor`'s loss law (Q 15 at 79 GHz and the corner's Q at 34 GHz), a coupling factor of 0.75, and 12 fF between the windings split between their two ends, so that it is unbalanced as a drawn transformer is. ngspice's K element does not reach inductors inside subcircuit instances, so the windings are written out with the inductor's law coefficients and only their main inductances are coupled, with the factor set so that the whole windings couple by 0.75 at 79 GHz. The 200 pH secondary brings the load to 100 ohm, and the 75 pH primary leaves enough of that load on Q3 below the band to hold stage 2 in place at fast_slow_rc; a 50 pH primary with a 150 pH secondary and coupling 0.7 gave 0.75 dB more slow gain but stage 2 mu 0.97 (`doc/failures.rst`, Stage 2 unstable with a small balun primary).
+
+The secondary is tuned by two 1 by 1 um `rfcmim` turned opposite ways, because an `rfcmim`'s bottom plate carries the substrate capacitance, and one capacitor would load one end more than the other. The interwinding capacitance feeds both output ends a common-mode current in phase with the collector, which leaves `outp` low, and a 2.6 by 2.6 um `cmim` (about 10 fF) from `outp`'s end to `vss` draws a current of the other sign there; without it the amplitude balance reads 1.29 to 1.63 dB (the planted balun fault). The centre tap is bypassed on the macro by one 0.28 pF unit, with 30 ohm into 3.9 pF as its damper, and reaches `cm` through 0.1 ohm, so the common mode sees an RF ground in the band whether the mixer ties `cm` or leaves it open through its bias. Each output line is 52 ohm of `rsil` in parallel with one 0.28 pF unit, which is a short in the band, so the differential port stays resistive below about 10 GHz, where the secondary alone would short it; each output pin carries 3 fF of wiring.
+
+Every bench of the variant (`benches/diff/`) is a three-port `.sp` or transient run with 50 ohm at `rfin` and at each output. `benches/lib/mixed.inc` forms the mixed-mode parameters from the three-port S-matrix, `benches/lib/balance.inc` reads the balance and the common-mode rejection, and `benches/lib/kmu_swept.inc` reduces the three-port to the differential two-port with the common-mode termination swept over 16 points of the unit circle and matched, and to the common-mode two-port with the differential termination swept, each run with `cm` tied to `vss` and open at RF. The function bench reads its tone across the 100 ohm pair, and the power bench's oscillation check takes the larger of the two outputs. The model bench (`tclsh model/characterise.tcl diff`) fits the same three model stages and places them with the same balun (`model/caurix_lna_diff_model.spice`).
+
+The transformer and the balun are lumped models and are not drawn. `make touchstone` writes the variant's three-port file, `build/touchstone/caurix_diff_CORNER.s3p` (ports `rfin`, `outp`, `outn`, 50 ohm each, `cm` tied to `vss`), and the datasheet has its section with plots of the differential gain, the balance and the common-mode rejection.
+
 ### Layout
 
 `layout/core.tcl` draws the core (101.8 by 76.9 um) from the kit's generators, with every npn13G2 taken from the kit's one-emitter cell. Q1 is a 2 by 4 block whose collectors rise to a metal5 bar that leaves at the left edge, while its base strips join at the far end, next to its reference pair, so b1 and c1 never cross (0.26 fF between them in the extraction at commit 4b63a18). Pin b1 therefore sits inside the core, at its reference pair, and is reached from above, as are the pins ib2 and ib3 on their sources' drain straps. Every route that carries more than 0.5 mA is sized for the process specification's current densities at the hottest and fastest crossing (`doc/design_review.rst`, Current density in the drawn core). Q1's base rows are 1.6 um wide, and its reference's emitters leave on a line of their own to `er1`. The drops left along the routes that set a copy ratio are under 0.25 mV at the hottest crossing, by hand from the drawn geometry (`doc/design_review.rst`, Drops inside the drawn core). The PTAT pair is a 3 by 6 array whose two centroids coincide, with the two 1x cells in the middle columns of the middle row, where a gradient from Q1's heat weighs least, and a dummy device at each end of its three rows (base, collector and emitter at `vss`). The stage gate line's diode and the three stage sources are one interdigitated PMOS array of 74 fingers on one gate line: each drain stripe belongs to one device, the stripes spread evenly along the array, and each device's centroid lies within 1.1 um of the array's middle. The PTAT mirror and the I0 copy are one 12-finger array in the order copy, mpa, mpb, copy, mpb, mpa, copy. The NMOS mirror is not interdigitated, because its two devices share no terminal but the gate: each has its own source degeneration. `make layout` writes `build/layout/caurix_core.gds`.
@@ -161,9 +207,9 @@ Two commands do all the set-up and checking on a fresh clone:
 
 | command | what it does |
 | --- | --- |
-| `make` | runs every bench at the typical corner without mismatch samples through `signoff sim`, eight at a time with one ngspice thread each, the model bench included, and prints each bench's figures as it ends, naming what they came from (a few minutes) |
-| `make samples` | runs the benches with mismatch rows (`function`, `power`, `stability`, `sparam`) with their 20 samples at typical |
-| `make test` | compiles the model, runs the tests of the measurement code and of the model fit (`tests/run.tcl`, `tests/model.tcl`), draws the core, runs `signoff run` on `signoff/caurix.toml` and `signoff/core.toml`, then prints `signoff/pending` |
+| `make` | runs every bench of both variants at the typical corner without mismatch samples through `signoff sim`, eight at a time with one ngspice thread each, the model benches included, and prints each bench's figures as it ends, naming what they came from (a few minutes); the differential variant's benches are named `diff_BENCH` |
+| `make samples` | runs the single-ended benches with mismatch rows (`function`, `power`, `stability`, `sparam`) with their 20 samples at typical |
+| `make test` | compiles the model, runs the tests of the measurement code, the inductor and the transformer, and of the model fit (`tests/run.tcl`, `tests/model.tcl`), draws the core and the gain stage, runs `signoff run` on `signoff/caurix.toml`, `signoff/caurix_diff.toml`, `signoff/core.toml` and `signoff/stage.toml`, then prints `signoff/pending` |
 | `make layout` | draws the core and the gain stage into `build/layout/` |
 | `make stage1_match` | the Q1 sizing bench at typical and slow |
 | `make crossings` | the short benches once at the crossings outside the locked corners (a few minutes, outside CI) |
@@ -171,10 +217,10 @@ Two commands do all the set-up and checking on a fresh clone:
 | `make shift` | runs `sparam`, `noise`, `stability` and `wakeup` at the five corners on the schematic and on the extracted core, and prints each row's figure on both (under a minute on 8 cores, outside CI) |
 | `make spread` | runs `sparam` with 20 mismatch samples at each corner and prints the sigma of each stage current and the PTAT voltage (under a minute, outside CI) |
 | `make compression` | drives the transistor amplifier at the model's IP1dB at typical, fast and fast_slow_rc and requires 0.5 to 1.5 dB of compression (outside CI) |
-| `make plots` | redraws `doc/plots/` from `signoff sim` runs and the drawn core, installing gnuplot if it is missing |
-| `make touchstone` | writes `build/touchstone/caurix_CORNER.s2p`, 1 to 200 GHz in 0.1 GHz steps, for system simulation |
+| `make plots` | redraws `doc/plots/` from `signoff sim` runs of both variants and the drawn blocks, installing gnuplot if it is missing |
+| `make touchstone` | writes `build/touchstone/caurix_CORNER.s2p` and the differential variant's three-port `build/touchstone/caurix_diff_CORNER.s3p` (ports `rfin`, `outp`, `outn`, `cm` tied), 1 to 200 GHz in 0.1 GHz steps, for system simulation |
 
-`make` took 163 s on 8 cores, run on the circuit of commit 266a378 in the working tree just before commit 9cbc895, with the model already compiled, printing each bench as it ended; the longest bench, `function`, ends last.
+`make` took 103 s on 8 cores for the 19 benches of both variants, run on a fresh clone of commit 97d2ef1 after its `.ci/run`, with the model already compiled, printing each bench as it ended; the two model benches end last.
 
 The project needs `signoff`, the sign-off command of this design flow, with ngspice 45, Magic, OpenVAF, Tcl and the IHP SG13G2 kit under `$PDK_ROOT`. `make plots` also needs gnuplot and the KLayout Python module under `$PYTHON_EXE`. The last line `signoff` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints. `.ci/run` installs what it uses and calls `make test`.
 
@@ -183,11 +229,11 @@ The project needs `signoff`, the sign-off command of this design flow, with ngsp
 | path | contents |
 | --- | --- |
 | `spice/` | one subcircuit a file, hand-written |
-| `benches/` | ngspice decks, one for each bench of the limits, `core_startup.sp` for the core alone, `stage1_match.sp`, and the crossings configuration |
+| `benches/` | ngspice decks, one for each bench of the limits, `core_startup.sp` for the core alone, `stage1_match.sp`, and the crossings configuration; `benches/diff/` the differential variant's three-port decks |
 | `benches/lib/` | measurement code that the decks include |
 | `layout/` | the Magic scripts of the core and the gain stage, and their shared drawing procedures |
-| `tests/` | tests of the measurement code, planted faults |
-| `signoff/` | sign-off configurations of the amplifier and the core, locked limits, pending list |
-| `model/` | the Verilog-A stage, the model amplifier, the characterisation bench and the compression check |
+| `tests/` | tests of the measurement code (the mixed-mode, balance and swept-termination code too), the inductor and the transformer, the model fit, planted faults |
+| `signoff/` | sign-off configurations of both amplifier variants, the core and the gain stage, locked limits, pending list |
+| `model/` | the Verilog-A stage, the model amplifier of each variant, the characterisation bench and the compression check |
 | `scripts/` | Tcl for the results table, scratch runs, plots and Touchstone files |
 | `doc/` | datasheet, design review, design failures, plots (`doc/plots/`, generated by `scripts/plots.tcl`) |
