@@ -25,27 +25,10 @@ if bias_ok
   * 0.1 GHz steps, 1991 points
   sp lin 1991 1G 200G
   .include ../lib/sparam3.inc
-  * wrs2p writes two ports only: real and imaginary parts, row by row
-  let r11 = real(s11)
-  let i11 = imag(s11)
-  let r12 = real(s12)
-  let i12 = imag(s12)
-  let r13 = real(s13)
-  let i13 = imag(s13)
-  let r21 = real(s21)
-  let i21 = imag(s21)
-  let r22 = real(s22)
-  let i22 = imag(s22)
-  let r23 = real(s23)
-  let i23 = imag(s23)
-  let r31 = real(s31)
-  let i31 = imag(s31)
-  let r32 = real(s32)
-  let i32 = imag(s32)
-  let r33 = real(s33)
-  let i33 = imag(s33)
+  * wrs2p writes two ports only; wrdata writes each complex vector as its
+  * real and imaginary parts, row by row of the S-matrix
   set wr_singlescale
-  wrdata caurix_diff.dat r11 i11 r12 i12 r13 i13 r21 i21 r22 i22 r23 i23 r31 i31 r32 i32 r33 i33
+  wrdata caurix_diff.dat s11 s12 s13 s21 s22 s23 s31 s32 s33
   let points = length(frequency)
   print points
 end
