@@ -34,10 +34,7 @@ if bias_ok
   sp dec 200 1G 200G
   .include ../lib/sparam3.inc
   .include ../lib/mixed.inc
-  let swept_ok = 0
-  if mixed_ok
-    .include ../lib/kmu_swept.inc
-  end
+  .include ../lib/kmu_swept.inc
   let tied_ok = swept_ok
   if tied_ok
     let k_tied = k_dd_low
@@ -55,10 +52,7 @@ if bias_ok
   sp dec 200 1G 200G
   .include ../lib/sparam3.inc
   .include ../lib/mixed.inc
-  let swept_ok = 0
-  if mixed_ok
-    .include ../lib/kmu_swept.inc
-  end
+  .include ../lib/kmu_swept.inc
   if swept_ok
     let k_open = k_dd_low
     let mu_open = mu_dd_low
