@@ -554,10 +554,11 @@ the knee of the kit's unit npn13G2 at typical, without self-heating, within
 0.02 V at one to three times their current density. At the bias point it
 changes no current or Y-parameter by more than 0.1%. The stage's noise is
 the shot noise of both currents and the thermal noise of the three
-resistances. ``model/caurix_lna_model.spice`` places three stages in the
-same input, interstage and output networks and supply bypass as the
-transistor amplifier, with each stage's bias as a Thevenin source at its
-bias node. The bench stops if the transistor amplifier places a block that
+resistances. ``model/caurix_model_stages.spice`` holds the three stages,
+with each stage's bias as a Thevenin source at its bias node, and
+``model/caurix_lna_model.spice`` places them in the same input, interstage
+and output networks and supply bypass as the transistor amplifier. The
+bench stops if the transistor amplifier places a block that
 the model does not.
 
 The ``model`` bench (``model/characterise.tcl``) runs at each corner. It

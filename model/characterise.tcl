@@ -397,9 +397,9 @@ Rsig sig rfin 50
 .control
 optran 1 1 1 0 0 0
 op
-let model_ic1 = @v.xmodel.vsense1\[i\]
-let model_ic2 = @v.xmodel.vsense2\[i\]
-let model_ic3 = @v.xmodel.vsense3\[i\]
+let model_ic1 = @v.xmodel.xstages.vsense1\[i\]
+let model_ic2 = @v.xmodel.xstages.vsense2\[i\]
+let model_ic3 = @v.xmodel.xstages.vsense3\[i\]
 print model_ic1 model_ic2 model_ic3
 [band_gains [list gain_model [output_voltage ""]]]"
 foreach power $powers {
