@@ -12,12 +12,17 @@ Vout rfout 0 dc 0 ac 1 portnum 2 z0 50
 
 xlna rfin rfout en vdd 0 caurix_lna
 
+* the corner's inductor law, printed for the file's header
+Vqlow qlow 0 {inductor_q_low}
+
 * wrs2p takes the reference impedance from this vector
 .csparam Rbase=50
 
 .control
 optran 1 1 1 0 0 0
 op
+let inductor_q_low = v(qlow)
+print inductor_q_low
 .include lib/probe.inc
 .include lib/guard.inc
 

@@ -12,20 +12,9 @@ set out build/plots
 set plots doc/plots
 
 # tools
-proc need {command package} {
-    if {[auto_execok $command] ne ""} { return }
-    puts "installing $package"
-    # apt can exit non-zero on a failed man-db trigger after the package is in
-    if {[catch {exec sh -c "apt-get update && apt-get install -y $package" >@ stdout 2>@ stderr} message]} {
-        puts "apt-get: $message"
-    }
-    # auto_execok remembers a command it did not find
-    auto_reset
-    if {[auto_execok $command] eq ""} {
-        scratch::fail "$command is missing and $package did not install"
-    }
+if {[auto_execok gnuplot] eq ""} {
+    scratch::fail "gnuplot is not installed (apt-get install gnuplot-nox)"
 }
-need gnuplot gnuplot-nox
 if {[auto_execok signoff] eq ""} {
     scratch::fail "signoff is not installed"
 }

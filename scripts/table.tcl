@@ -1,14 +1,24 @@
 #!/usr/bin/env tclsh
 # Figures of the latest `signoff sim` run of each bench, and what each came from
-# usage: tclsh scripts/table.tcl [-bare] BENCH...
+# usage: tclsh scripts/table.tcl [-bare | -summary] BENCH...
 
 source [file join [file dirname [info script]] scratch.tcl]
 cd $scratch::root
 
 set bare 0
+set summary 0
 if {[lindex $argv 0] eq "-bare"} {
     set bare 1
     set argv [lrange $argv 1 end]
+} elseif {[lindex $argv 0] eq "-summary"} {
+    set summary 1
+    set argv [lrange $argv 1 end]
+}
+
+# the -summary run prints its one line alone
+proc say {line} {
+    global summary
+    if {!$summary} { puts $line }
 }
 
 # The model bench's figures come from the Verilog-A model, except the stage
@@ -73,19 +83,25 @@ proc figures {text} {
 fconfigure stdout -buffering full -buffersize 1048576
 
 set layout "%-14s %-20s %-24s %12s  %-28s %s"
-if {!$bare} {
+if {!$bare && !$summary} {
     puts [format $layout bench run figure value samples from]
 }
 
 set missing 0
+set failed {}
+set met 0
+set missed 0
+set unjudged 0
 foreach bench $argv {
+    set before $missing
     # the differential variant's benches run as diff_BENCH
     set real [regsub {^diff_} $bench ""]
     set dir [file join build signoff caurix.sim.$bench spec $real]
     set runs [lsort -dictionary [glob -nocomplain -type d -directory $dir *]]
     if {[llength $runs] == 0} {
-        puts [format "%-14s %s" $bench "no result, see build/sim_$bench.log"]
+        say [format "%-14s %s" $bench "no result, see build/sim_$bench.log"]
         incr missing
+        lappend failed $bench
         continue
     }
 
@@ -99,19 +115,19 @@ foreach bench $argv {
         set log [file join $run run.log]
         if {![file exists $log]} { set log [file join $run command.log] }
         if {![file exists $log]} {
-            puts [format "%-14s %-20s %s" $bench $name "no log in $run"]
+            say [format "%-14s %-20s %s" $bench $name "no log in $run"]
             incr missing
             continue
         }
         set text [read_text $log]
         if {[file tail $log] eq "run.log" && [regexp -nocase -line {^\s*error\M|timestep too small} $text]} {
-            puts [format "%-14s %-20s %s" $bench $name "ngspice error, see $log"]
+            say [format "%-14s %-20s %s" $bench $name "ngspice error, see $log"]
             incr missing
             continue
         }
         set figures [figures $text]
         if {[dict size $figures] == 0} {
-            puts [format "%-14s %-20s %s" $bench $name "no figure, see $log"]
+            say [format "%-14s %-20s %s" $bench $name "no figure, see $log"]
             incr missing
             continue
         }
@@ -144,12 +160,13 @@ foreach bench $argv {
                 set values [lsort -real $values]
                 set spread "[llength $values]: [number [lindex $values 0]] to [number [lindex $values end]]"
             }
-            puts [format $layout $bench $group $name $value $spread [source_of $real $name]]
+            say [format $layout $bench $group $name $value $spread [source_of $real $name]]
         }
     }
 
     # signoff's rows, with the source in place of its own netlist label
     set log [file join build sim_$bench.log]
+    set statuses {}
     if {[file exists $log]} {
         foreach line [split [read_text $log] \n] {
             if {![regexp {^row (\w+), (.*)$} $line -> row rest]} { continue }
@@ -158,9 +175,39 @@ foreach bench $argv {
                 lassign [split [dict get $row_figures $row] .] row_bench row_figure
                 set from [source_of $row_bench $row_figure]
             }
-            puts [format "%-14s row %s, %s (%s)" $bench $row [string map {" on the schematic" ""} $rest] $from]
+            say [format "%-14s row %s, %s (%s)" $bench $row [string map {" on the schematic" ""} $rest] $from]
             if {[string match "not measured*" $rest]} { incr missing }
+            set status unknown
+            regexp {^(not measured|measured|met|missed)\M} $rest -> status
+            lappend statuses $status
         }
     }
+
+    # A bench whose rows all take samples prints none with --samples 0, so
+    # signoff's closing line is what shows that the run finished.
+    if {![file exists $log] || ![regexp -line {^Not a sign-off\.} [read_text $log]]} {
+        say [format "%-14s %s" $bench "signoff sim did not finish, see $log"]
+        incr missing
+    }
+
+    # Nothing of a bench that failed counts as met.
+    if {$missing > $before} { lappend failed $bench }
+    foreach status $statuses {
+        if {$status eq "met" && $missing == $before} {
+            incr met
+        } elseif {$status eq "missed"} {
+            incr missed
+        } else {
+            incr unjudged
+        }
+    }
+}
+
+if {$summary} {
+    set line "summary: [llength $argv] benches run, [llength $failed] failed"
+    if {[llength $failed] > 0} { append line " ([join $failed {, }])" }
+    append line ", $met rows met, $missed missed"
+    if {$unjudged > 0} { append line ", $unjudged not judged" }
+    puts $line
 }
 exit [expr {$missing > 0}]

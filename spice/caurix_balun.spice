@@ -7,33 +7,24 @@ xwm pri vss cparasitic c=3f
 xlc c pri caurix_inductor l=4p
 
 * transformer, primary fed from its own supply node
-* A stacked pair, so k is 0.75 and about 12 fF of overlap lies between the
-* windings. The 75p primary keeps enough of the secondary's load on Q3 below
-* the band to hold stage 2 in place at fast_slow_rc. The 200p secondary
-* brings the output to 100 ohm.
-xt pri sup s1 ct s2 caurix_transformer lp=75p ls=200p k=0.75 cc=12f
+* The geometry is the model's default: one 4 um turn of TopMetal2, 36 um
+* across, over the gap of two 4 um turns of TopMetal1, 39 um across, so
+* 72 pH, 173 pH, k 0.7 and 23 fF between the windings. The small primary keeps
+* enough of the secondary's load on Q3 below the band to hold stage 2 in
+* place at fast_slow_rc.
+xt pri sup s1 ct s2 vss caurix_transformer
 * about 220 ohm across the primary, for the output match and stage 2
 xrshunt pri sup vss rppd w=2u l=1.5u
 
 * primary bypass, one 0.28 pF unit, series resonant near 79 GHz
 xbyp1 sup vss vss cap_rfcmim w=13.5u l=13.5u
 * own 6.4 ohm feed from vdd
-xfeed vdd sup vss rsil w=4u l=2.4u
+* 6 um wide, because the kit rates rsil at 2 mA per um of width and the
+* collector draws up to 10.3 mA at fast, hot and 1.26 V.
+xfeed vdd sup vss rsil w=6u l=4.2u
 * damper, 60 ohm into 3.9 pF
 xrdamp sup damp vss rsil w=2u l=16u
 xcdamp damp vss vss cap_rfcmim w=50.8u l=50.8u
-
-* secondary tuning, two halves turned opposite ways
-* An rfcmim's bottom plate carries the substrate capacitance, so one
-* capacitor would load outn more than outp.
-xctune1 s1 s2 vss cap_rfcmim w=1u l=1u
-xctune2 s2 s1 vss cap_rfcmim w=1u l=1u
-
-* balance, about 10 fF at outp's end
-* The overlap feeds both output ends a common-mode current in phase with the
-* collector, which leaves outp low. A capacitor from s1 to vss draws a
-* current of the other sign there and brings the outputs within about 0.7 dB.
-xcbal s1 vss cap_cmim w=2.6u l=2.6u
 
 * centre tap, an RF ground in the band whatever the mixer puts on cm
 xcbyp ct vss vss cap_rfcmim w=13.5u l=13.5u
@@ -47,6 +38,19 @@ xrp s1 outp vss rsil w=2u l=13.6u
 xcp s1 outp vss cap_rfcmim w=13.5u l=13.5u
 xrn s2 outn vss rsil w=2u l=13.6u
 xcn s2 outn vss cap_rfcmim w=13.5u l=13.5u
+
+* common-mode trap, 2 x 30 fF and 65 pH, series resonant at 80 GHz
+* The windings' capacitance feeds the secondary a common-mode current, and
+* the trap shorts it to vss in the band whatever the mixer's common-mode
+* load, so the balance no longer rests on that load. The differential mode
+* sees each capacitor as 30 fF to ground, which the smaller secondary tunes
+* out. A small inductor keeps the trap's loss and its pole against the
+* secondary's halves well away from the band. cap_cmim, because an rfcmim
+* can't be drawn this small.
+xctp outp trap cap_cmim w=4.45u l=4.45u
+xctn outn trap cap_cmim w=4.45u l=4.45u
+xltrap trap vss caurix_inductor l=65p
+
 xwp outp vss cparasitic c=3f
 xwn outn vss cparasitic c=3f
 .ends caurix_balun

@@ -18,7 +18,9 @@ xrshunt mid sup vss rppd w=2u l=2u
 * one 0.28 pF unit, series resonant near 79 GHz
 xbyp1 sup vss vss cap_rfcmim w=13.5u l=13.5u
 * own 6.4 ohm feed from vdd
-xfeed vdd sup vss rsil w=4u l=2.4u
+* 6 um wide, because the kit rates rsil at 2 mA per um of width and the
+* collector draws up to 10.3 mA at fast, hot and 1.26 V.
+xfeed vdd sup vss rsil w=6u l=4.2u
 * damper, 60 ohm into 3.9 pF
 xrdamp sup damp vss rsil w=2u l=16u
 xcdamp damp vss vss cap_rfcmim w=50.8u l=50.8u

@@ -3,8 +3,50 @@
 * inductor_q_low at 34 GHz, with the same coefficients. ngspice couples only
 * inductors of the same subcircuit, so the windings are written out here
 * rather than placed as caurix_inductor.
-.subckt caurix_transformer p1 p2 s1 ct s2 lp=100p ls=100p k=0.7 cc=20f
-+ q_low={inductor_q_low}
+*
+* The values come from the drawn geometry: a square primary of np turns on
+* TopMetal2 (width wp, outer size dp) stacked over the gap between the turns
+* of a square secondary of ns turns on TopMetal1 (width ws, spacing ss, outer
+* size ds). Sizes are in metres.
+.subckt caurix_transformer p1 p2 s1 ct s2 sub np=1 wp=4u dp=36u ns=2 ws=4u ss=2u ds=39u
++ k=0.7 cc_scale=1 csub_scale=1 q_low={inductor_q_low}
+
+* inductance, current-sheet formula for a square spiral
+* L = mu0 n^2 davg 1.27/2 (ln(2.07/rho) + 0.18 rho + 0.13 rho^2), with
+* davg and rho = (dout - din)/(dout + din) from the outer and inner sizes
+* (Simple accurate expressions for planar spiral inductances, IEEE Journal of
+* Solid-State Circuits 1999, the section on the current-sheet approximation).
+* For the default geometry, the balun's: primary 72.3 pH, secondary 173.1 pH.
+.param mu0 = {4e-7*3.14159265359}
+.param dip = {dp - 2*np*wp - 2*(np - 1)*ss}
+.param dap = {(dp + dip)/2}
+.param rhop = {(dp - dip)/(dp + dip)}
+.param lp = {mu0*np*np*dap*0.635*(ln(2.07/rhop) + 0.18*rhop + 0.13*rhop*rhop)}
+.param dis = {ds - 2*ns*ws - 2*(ns - 1)*ss}
+.param das = {(ds + dis)/2}
+.param rhos = {(ds - dis)/(ds + dis)}
+.param ls = {mu0*ns*ns*das*0.635*(ln(2.07/rhos) + 0.18*rhos + 0.13*rhos*rhos)}
+
+* capacitance, from the kit's Magic extraction coefficients (aF/um^2, aF/um)
+* Between the windings the primary covers the gap (ss) and wp - ss of the
+* turns beside it, along its mean length 4 dap: TopMetal2 on TopMetal1 12.965
+* over that width, 44.735 at each of its two edges over TopMetal1, and 33.071
+* at each of the two TopMetal1 edges under it. To the substrate the
+* secondary's turns, of total length 4 (ds - ws) ns - 8 (ws + ss) ns (ns - 1)/2,
+* take TopMetal1's 5.649 over their area and 37.383 at both edges. The
+* primary lies over the secondary but for the gap, so its own substrate
+* term, under 1 fF, is left out. Default geometry: 23.2 fF between the
+* windings, 22.6 fF from the secondary to the substrate.
+.param lenp = {4*dap*1e6}
+* cc_scale and csub_scale stay 1 but in the sweep about these values
+.param cc = {cc_scale*lenp*((wp - ss)*1e6*12.965 + 2*44.735 + 2*33.071)*1e-18}
+.param lens = {(4*(ds - ws)*ns - 8*(ws + ss)*ns*(ns - 1)/2)*1e6}
+.param csub = {csub_scale*lens*(ws*1e6*5.649 + 2*37.383)*1e-18}
+
+* coupling
+* k is stated, not computed: stacked windings of about 2.7:1 inductance with
+* 2.8 um between TopMetal1 and TopMetal2 couple at 0.65 to 0.7, and the
+* primary over the gap links both turns of the secondary, so we take 0.7.
 
 * loss law, as in caurix_inductor
 .param lo = {max(0, min(1, (q_low - 10)/5))}
@@ -52,7 +94,7 @@ Rbs2 nt3 s2 {rb*lhw}
 Rps2 ct s2 {lhw/max(gp, 1e-9)}
 Cws2 ct s2 {max(cw, 1e-9)/w0/lhw}
 
-* coupling
+* coupling of the main windings
 * Only the main windings couple, so each half's factor is raised by 1/a0 to
 * give exactly k between the whole windings at 79 GHz.
 Kps1 Lp Ls1 {k/(sqrt(2)*a0)}
@@ -63,4 +105,9 @@ Kps2 Lp Ls2 {k/(sqrt(2)*a0)}
 * only s1 is fed directly and the balun is unbalanced as drawn.
 Ccp1 p1 s1 {cc/2}
 Ccp2 p2 s2 {cc/2}
+
+* secondary to substrate, each half split between its ends
+Csub1 s1 sub {csub/4}
+Csubt ct sub {csub/2}
+Csub2 s2 sub {csub/4}
 .ends caurix_transformer

@@ -4,7 +4,8 @@
 #   * expect NAME VALUE TOL     figure within TOL of VALUE
 #   * expect NAME > LIMIT       figure above LIMIT (or < LIMIT)
 #   * expect no NAME            figure not printed
-#   * expect error              ngspice reports an error
+#   * expect error              ngspice reports an error; the case must also
+#                               expect the text of that error
 #   * expect text WORDS         the log holds WORDS
 #   * kit CORNER                run with the kit's models at CORNER
 # A case named in tests/misses is a known miss: it is run and printed, and
@@ -24,6 +25,8 @@ proc check {case log status} {
     set problems {}
     set figures [deck::figures $log]
     set expectations 0
+    set texts 0
+    set error_expected 0
     set handle [open $case]
     set lines [split [read $handle] \n]
     close $handle
@@ -32,8 +35,10 @@ proc check {case log status} {
         incr expectations
         set rule [string trim $rule]
         if {$rule eq "error"} {
-            if {!$status && ![regexp -nocase {error} $log]} { lappend problems "no error reported" }
+            set error_expected 1
+            if {!$status && ![regexp -nocase -line {^\s*error\M} $log]} { lappend problems "no error reported" }
         } elseif {[regexp {^text\s+(.+)$} $rule -> words]} {
+            incr texts
             if {[string first $words $log] < 0} { lappend problems "log lacks \"$words\"" }
         } elseif {[regexp {^no\s+(\w+)$} $rule -> name]} {
             if {[dict exists $figures $name]} { lappend problems "$name printed ([dict get $figures $name])" }
@@ -54,6 +59,8 @@ proc check {case log status} {
         }
     }
     if {$expectations == 0} { lappend problems "no expectation in the case" }
+    # any error at all would pass a wrong include path
+    if {$error_expected && $texts == 0} { lappend problems "expect error without the text of the error" }
     return $problems
 }
 

@@ -15,9 +15,14 @@ Rcm cm 0 1m
 
 xlna rfin outp outn cm en vdd 0 caurix_lna_diff
 
+* the corner's inductor law, printed for the file's header
+Vqlow qlow 0 {inductor_q_low}
+
 .control
 optran 1 1 1 0 0 0
 op
+let inductor_q_low = v(qlow)
+print inductor_q_low
 .include ../lib/probe.inc
 .include ../lib/guard.inc
 

@@ -1,62 +1,83 @@
-* balance: gain, match and balance of the differential output, 76 to 81 GHz
-if mixed_ok
-  * db() stops on a zero, so a zero reads as -6000 dB and fails the range checks
-  let balance_sds21 = db(mag(mmd1) + 1e-300*(mag(mmd1) eq 0))
-  let balance_scs21 = db(mag(mmc1) + 1e-300*(mag(mmc1) eq 0))
-  let balance_s21 = db(mag(s21) + 1e-300*(mag(s21) eq 0))
-  let balance_s31 = db(mag(s31) + 1e-300*(mag(s31) eq 0))
-  let balance_sdd22 = db(mag(mmdd) + 1e-300*(mag(mmdd) eq 0))
+* balance: amplitude, phase and rejection of the outputs into one load, 76 to 81 GHz
+* Reads balance_vp and balance_vn, the output node voltages against vss with
+* rfin driven, and the load's name in $load. The worst over the loads is kept
+* in shell variables, because each load's run leaves its vectors in a plot of
+* its own: the bench sets balance_count to 0 before its first load, and
+* balance_worst.inc prints the worst after the last.
 
-  * differential gain and input match
-  let s21db = balance_sds21
-  let s11db = db(mag(s11) + 1e-300*(mag(s11) eq 0))
-  .include band.inc
+* Start low: a let that fails on a missing vector keeps the value it had.
+let balance_size = -1
+let balance_points = -1
+let balance_size = mean(mag(balance_vp) + mag(balance_vn))
+let balance_points = length(balance_vp)
+let balance_lengths = (length(balance_vn) eq balance_points)
 
-  * points outside the band drop out of every minimum and maximum
-  let balance_out = 1e6*(1 - band_in)
-  let balance_gain = vecmin(balance_sds21 + balance_out)
-  let balance_s21_low = vecmin(balance_s21 + balance_out)
-  let balance_s31_low = vecmin(balance_s31 + balance_out)
-
-  * ph() reads 0 for any real vector, negative or not, so add j(0)
-  let balance_cross = s21*conj(s31) + j(0)
-  let balance_amplitude = vecmax(abs(balance_s21 - balance_s31) - balance_out)
-  let balance_phase = vecmax(abs(180 - 180/pi*abs(ph(balance_cross))) - balance_out)
-  let balance_cmrr = vecmin(balance_sds21 - balance_scs21 + balance_out)
-  let balance_reflection = vecmax(balance_sdd22 - balance_out)
-
-  if band_points ge 2
-    * amplitude and phase balance
-    if (balance_s21_low gt -1e3) and (balance_s31_low gt -1e3) and (balance_amplitude lt 1e3)
-      let amplitude_balance_db = balance_amplitude
-      let phase_balance_deg = balance_phase
-      print amplitude_balance_db phase_balance_deg
-    else
-      echo "balance: an output carries no signal, no amplitude or phase balance"
-    end
-
-    * common-mode rejection
-    if balance_gain gt -1e3
-      if (balance_cmrr gt -1e3) and (balance_cmrr lt 1e3)
-        let cmrr_db = balance_cmrr
-        print cmrr_db
-      else
-        echo "balance: no common-mode gain, CMRR unbounded"
-      end
-    else
-      echo "balance: no differential gain, no gain or CMRR"
-    end
-
-    * differential output match
-    if (balance_reflection gt -1e3) and (balance_reflection lt 1e3)
-      let sdd22_max_db = balance_reflection
-      print sdd22_max_db
-    else
-      echo "balance: no differential output reflection, Sdd22 unbounded"
-    end
-  else
-    echo "balance: no valid points in 76 to 81 GHz"
-  end
+if balance_size lt 0
+  echo "balance: an output voltage is missing for the $load load"
 else
-  echo "balance: no valid mixed-mode S-parameters"
+  if (balance_size*0 ne 0) or (balance_lengths eq 0)
+    echo "balance: output voltages not finite or of unequal length for the $load load"
+  else
+    let balance_f = real(frequency)
+    let balance_in = (balance_f ge 76e9) and (balance_f le 81e9)
+    let balance_out = 1e6*(1 - balance_in)
+    let balance_band = mean(balance_in)*length(balance_in)
+
+    * db() stops on a zero, so a zero reads as -6000 dB and fails the range checks
+    let balance_p_db = db(mag(balance_vp) + 1e-300*(mag(balance_vp) eq 0))
+    let balance_n_db = db(mag(balance_vn) + 1e-300*(mag(balance_vn) eq 0))
+    let balance_d = mag(balance_vp - balance_vn)
+    let balance_c = mag(balance_vp + balance_vn)
+    let balance_d_db = db(balance_d + 1e-300*(balance_d eq 0))
+    let balance_c_db = db(balance_c + 1e-300*(balance_c eq 0))
+    let balance_p_low = vecmin(balance_p_db + balance_out)
+    let balance_n_low = vecmin(balance_n_db + balance_out)
+    let balance_d_low = vecmin(balance_d_db + balance_out)
+
+    * ph() reads 0 for any real vector, negative or not, so add j(0)
+    let balance_cross = balance_vp*conj(balance_vn) + j(0)
+    let balance_amplitude = vecmax(abs(balance_p_db - balance_n_db) - balance_out)
+    let balance_phase = vecmax(abs(180 - 180/pi*abs(ph(balance_cross))) - balance_out)
+    let balance_rejection = vecmin(balance_d_db - balance_c_db + balance_out)
+
+    if balance_band lt 2
+      echo "balance: no valid points in 76 to 81 GHz for the $load load"
+    else
+      if (balance_p_low lt -1e3) or (balance_n_low lt -1e3)
+        echo "balance: an output carries no signal into the $load load"
+      else
+        if balance_d_low lt -1e3
+          echo "balance: no differential output into the $load load"
+        else
+          if balance_rejection gt 1e3
+            echo "balance: no common-mode output into the $load load, rejection unbounded"
+          else
+            let amplitude_balance_{$load}_db = balance_amplitude
+            let phase_balance_{$load}_deg = balance_phase
+            let cmrr_{$load}_db = balance_rejection
+            print amplitude_balance_{$load}_db phase_balance_{$load}_deg cmrr_{$load}_db
+
+            * worst so far
+            if $balance_count eq 0
+              set balance_amplitude_worst = $&balance_amplitude
+              set balance_phase_worst = $&balance_phase
+              set balance_rejection_worst = $&balance_rejection
+            else
+              if balance_amplitude gt $balance_amplitude_worst
+                set balance_amplitude_worst = $&balance_amplitude
+              end
+              if balance_phase gt $balance_phase_worst
+                set balance_phase_worst = $&balance_phase
+              end
+              if balance_rejection lt $balance_rejection_worst
+                set balance_rejection_worst = $&balance_rejection
+              end
+            end
+            let balance_next = $balance_count + 1
+            set balance_count = $&balance_next
+          end
+        end
+      end
+    end
+  end
 end

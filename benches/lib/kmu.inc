@@ -6,7 +6,8 @@ let mufactor = (1 - mag(s11)^2)/(mag(s22 - kmu_delta*kmu_s11c) + mag(s12*s21))
 let k_low = vecmin(kfactor)
 let mu_low = vecmin(mufactor)
 
-* a NaN or an empty sweep leaves the flag low
+* a NaN, an empty sweep or a missing vector leaves the flag low
+let kmu_ok = 0
 let kmu_ok = (length(kfactor) ge 2) and (k_low gt -1e6) and (k_low lt 1e6) and (mu_low gt -1e6) and (mu_low lt 1e6)
 if kmu_ok eq 0
   echo "kmu: K or mu not finite"

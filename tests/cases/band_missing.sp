@@ -2,6 +2,8 @@
 * expect no gain_min_db
 * expect no s11_max_db
 * expect error
+* expect text vector s21db is not available
+* expect text band: no valid points in 76 to 81 GHz
 V1 in 0 dc 0 ac 1 portnum 1 z0 50
 V2 out 0 dc 0 ac 1 portnum 2 z0 50
 R2 in out 17.61

@@ -2,6 +2,8 @@
 * expect no k_min
 * expect no mu_min
 * expect error
+* expect text vector s22 is not available
+* expect text kmu: K or mu not finite
 V1 p1 0 dc 0 ac 1 portnum 1 z0 50
 V2 p2 0 dc 0 ac 1 portnum 2 z0 50
 R1 p1 0 250

@@ -1,11 +1,11 @@
 * differential figures of an ideal balun from controlled sources
 * expect gain_min_db 15.0515 0.001
 * expect s11_max_db -9.5424 0.001
-* expect amplitude_balance_db 0 0.001
-* expect phase_balance_deg 0 0.001
+* expect no amplitude_balance_db
+* expect no phase_balance_deg
 * expect sdd22_max_db -9.5424 0.001
 * expect no cmrr_db
-* expect text balance: no common-mode gain
+* expect text balance: no common-mode output into the matched load, rejection unbounded
 * Every port sees 100 ohm against its 50 ohm, so S11 = S22 = S33 = 1/3 and
 * S23 = 0. The input holds 2/3 V of the 1 V source, and each output takes
 * 90 mS * 2/3 V = 60 mA into 100 || 50 ohm, 2 V. S21 = -S31, of magnitude
@@ -32,6 +32,7 @@ let s31 = S_3_1
 let s32 = S_3_2
 let s33 = S_3_3
 .include ../../benches/lib/mixed.inc
-.include ../../benches/lib/balance.inc
+.include ../../benches/lib/differential.inc
+.include matched_balance.inc
 .endc
 .end

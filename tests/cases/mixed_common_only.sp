@@ -1,9 +1,9 @@
 * an output pair that carries only the common mode
 * expect no gain_min_db
 * expect no cmrr_db
-* expect text balance: no differential gain
-* expect amplitude_balance_db 0 0.001
-* expect phase_balance_deg 180 0.001
+* expect text balance: no differential output into the matched load
+* expect no amplitude_balance_db
+* expect no phase_balance_deg
 * S21 = S31 = 2 at 30 degrees, so Sds21 = 0: there is no differential gain
 * to print and no CMRR. Equal and in phase, the outputs are 180 degrees from
 * opposition.
@@ -25,6 +25,7 @@ let s33 = 0.25*one
 let s21 = 2*(cos(30*pi/180) + j(sin(30*pi/180)))*one
 let s31 = 2*(cos(30*pi/180) + j(sin(30*pi/180)))*one
 .include ../../benches/lib/mixed.inc
-.include ../../benches/lib/balance.inc
+.include ../../benches/lib/differential.inc
+.include matched_balance.inc
 .endc
 .end

@@ -24,6 +24,7 @@ let s33 = 0.25*one
 let s21 = 2*(cos(0) + j(sin(0)))*one
 let s31 = (cos(0) + j(sin(0)))*one
 .include ../../benches/lib/mixed.inc
-.include ../../benches/lib/balance.inc
+.include ../../benches/lib/differential.inc
+.include matched_balance.inc
 .endc
 .end

@@ -24,6 +24,7 @@ let s32 = 0.05*one
 let s33 = 0.25*one
 let s21 = 2*one
 .include ../../benches/lib/mixed.inc
-.include ../../benches/lib/balance.inc
+.include ../../benches/lib/differential.inc
+.include matched_balance.inc
 .endc
 .end

@@ -28,6 +28,7 @@ let s31 = -1.5*one
 let overflow = 1e308*10
 let s31[5] = overflow - overflow
 .include ../../benches/lib/mixed.inc
-.include ../../benches/lib/balance.inc
+.include ../../benches/lib/differential.inc
+.include matched_balance.inc
 .endc
 .end

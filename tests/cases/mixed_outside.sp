@@ -5,7 +5,7 @@
 * expect no phase_balance_deg
 * expect no cmrr_db
 * expect no sdd22_max_db
-* expect text balance: no valid points in 76 to 81 GHz
+* expect text balance: no valid points in 76 to 81 GHz for the matched load
 * a two-port only for the frequency scale
 V1 p1 0 dc 0 ac 1 portnum 1 z0 50
 V2 p2 0 dc 0 ac 1 portnum 2 z0 50
@@ -24,6 +24,7 @@ let s33 = 0.25*one
 let s21 = 2*one
 let s31 = -1.5*one
 .include ../../benches/lib/mixed.inc
-.include ../../benches/lib/balance.inc
+.include ../../benches/lib/differential.inc
+.include matched_balance.inc
 .endc
 .end

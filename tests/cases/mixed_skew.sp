@@ -22,6 +22,7 @@ let s33 = 0.25*one
 let s21 = 2*(cos(-178*pi/180) + j(sin(-178*pi/180)))*one
 let s31 = 2*(cos(0*pi/180) + j(sin(0*pi/180)))*one
 .include ../../benches/lib/mixed.inc
-.include ../../benches/lib/balance.inc
+.include ../../benches/lib/differential.inc
+.include matched_balance.inc
 .endc
 .end

@@ -29,6 +29,7 @@ let s33 = 0.25*one
 let s21 = 2*one
 let s31 = -0.5*one - inside
 .include ../../benches/lib/mixed.inc
-.include ../../benches/lib/balance.inc
+.include ../../benches/lib/differential.inc
+.include matched_balance.inc
 .endc
 .end

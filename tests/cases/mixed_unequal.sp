@@ -25,6 +25,7 @@ let s33 = 0.25*one
 let s21 = 2*one
 let s31 = -2*unitvec(5)
 .include ../../benches/lib/mixed.inc
-.include ../../benches/lib/balance.inc
+.include ../../benches/lib/differential.inc
+.include matched_balance.inc
 .endc
 .end

@@ -2,6 +2,8 @@
 * expect no k_stage2
 * expect no mu_stage2
 * expect error
+* expect text vector xlna.xamp.b2 is not available
+* expect text kmu: K or mu not finite
 .subckt pad_amp b1 vss
 R1 b1 vss 291.42136
 R2 b1 c1 17.67767

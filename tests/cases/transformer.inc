@@ -1,23 +1,23 @@
 * Q, inductance and coupling of caurix_transformer, and its balance into 50 ohm
 
-* each winding alone (k = 0), primary 100p, secondary 120p
-xalone pa 0 sa ca 0 caurix_transformer lp=100p ls=120p k=0 cc=0
+* each winding alone (k = 0), the default geometry's 72.3 and 173.1 pH
+xalone pa 0 sa ca 0 0 caurix_transformer k=0 cc_scale=0 csub_scale=0
 Ipa 0 pa dc 0 ac 1
 Isa 0 sa dc 0 ac 0
 
 * coupled, the other winding open
-xcoupled pc 0 sc cc 0 caurix_transformer lp=100p ls=120p k=0.7 cc=0
+xcoupled pc 0 sc cc 0 0 caurix_transformer k=0.7 cc_scale=0 csub_scale=0
 Ipc 0 pc dc 0 ac 1
 Isc 0 sc dc 0 ac 0
 
 * driven from 50 ohm, 50 ohm at each end, centre tap grounded
 Vsrc src 0 dc 0 ac 1
 Rsrc src pb 50
-xideal pb 0 ob 0 nb caurix_transformer lp=100p ls=120p k=0.7 cc=0
+xideal pb 0 ob 0 nb 0 caurix_transformer k=0.7 cc_scale=0 csub_scale=0
 Rob ob 0 50
 Rnb nb 0 50
 Rsrc2 src pu 50
-xdrawn pu 0 ou 0 nu caurix_transformer lp=100p ls=120p k=0.7 cc=12f
+xdrawn pu 0 ou 0 nu 0 caurix_transformer k=0.7
 Rou ou 0 50
 Rnu nu 0 50
 

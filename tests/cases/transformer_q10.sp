@@ -7,13 +7,13 @@
 * expect qs_34 10.0 0.02
 * expect qs_79 15.0 0.02
 * expect qs_200 18.062 0.05
-* expect lp_79_ph 104.95 0.2
-* expect ls_79_ph 125.94 0.2
+* expect lp_79_ph 75.88 0.2
+* expect ls_79_ph 181.65 0.2
 * expect k_79 0.781 0.003
 * expect amplitude_ideal_db 0 0.001
 * expect phase_ideal_deg 0 0.01
-* expect amplitude_drawn_db -1.588 0.02
-* expect phase_drawn_deg 5.116 0.05
+* expect amplitude_drawn_db -2.756 0.02
+* expect phase_drawn_deg 14.423 0.05
 * The skin-effect law carries a winding capacitance, which closes a loop in
 * the open winding, so its coupling and inductance read high at 79 GHz.
 * With the interwinding capacitance only p1 feeds s1 directly, so the drawn
