@@ -15,12 +15,12 @@ SAMPLE_BENCHES := function power stability sparam
 MODEL := build/model/caurix_stage.osdi
 JOBS ?= 8
 
-.PHONY: all benches samples table test tests signoff layout model compression stage1_match crossings shift spread plots touchstone clean
+.PHONY: all benches samples table test tests signoff layout model compression stage1_match crossings stage_sweep shift spread plots touchstone balun_sweep clean
 
 all: benches
 
 # The old results of a bench go first, so that a run that fails early can't
-# leave them in the table.
+# leave them in the table. The summary line comes last, from the same results.
 benches: layout model | build
 	@tclsh scripts/table.tcl
 	@printf '%s\n' $(BENCHES) $(DIFF_BENCHES) | xargs -P $(JOBS) -I{} sh -c \
@@ -28,7 +28,8 @@ benches: layout model | build
 	   case {} in diff_*) config=$(DIFF_CONFIG); bench=$${bench#diff_};; esac; \
 	   rm -rf build/signoff/caurix.sim.{}; \
 	   signoff sim -j 1 $$config $$bench --corner typical --samples 0 --out build/signoff/caurix.sim.{} > build/sim_{}.log 2>&1; \
-	   tclsh scripts/table.tcl -bare {}'
+	   tclsh scripts/table.tcl -bare {}'; \
+	status=$$?; tclsh scripts/table.tcl -summary $(BENCHES) $(DIFF_BENCHES) || status=1; exit $$status
 
 samples: layout model | build
 	@tclsh scripts/table.tcl
@@ -44,9 +45,11 @@ table:
 build:
 	@mkdir -p build
 
-test: tests signoff
-	@echo "signoff/pending:"
-	@cat signoff/pending
+# The pending list is printed after a failed sign-off run too, and the
+# failure is kept.
+test: tests
+	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 tests: model
 	tclsh tests/run.tcl
@@ -72,7 +75,7 @@ $(MODEL): model/caurix_stage.va | build
 	@mkdir -p build/model
 	openvaf $< -o $@ > build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; rm -f $@; exit 1; }
 
-# the transistors at typical, fast and fast_slow_rc, driven at the model's IP1dB
+# both variants' transistors at every corner, driven at the model's IP1dB
 compression: layout model
 	tclsh model/compression.tcl
 
@@ -83,14 +86,44 @@ stage1_match:
 # the crossings that the locked corners leave out, once each, outside CI
 CROSSINGS := fast_hot_low fast_hot_high slow_fast_rc slow_fast_rc_cold
 CROSSING_BENCHES := sparam noise stability standby wakeup startup
+CROSSING_CONFIGS := caurix_lna:benches/crossings.toml caurix_lna_diff:benches/crossings_diff.toml
 
+# A missed row is a result and is printed as such. A run that failed or a row
+# left without a figure fails the target, once every crossing has run.
 crossings: | build
-	@rm -f build/crossings.log
-	@for corner in $(CROSSINGS); do \
-	  signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 -j $(JOBS) \
-	    >> build/crossings.log 2>&1 || { cat build/crossings.log; exit 1; }; \
-	done
-	@grep '^row' build/crossings.log
+	@rm -rf build/crossings; mkdir -p build/crossings
+	@status=0; missed=0; for pair in $(CROSSING_CONFIGS); do \
+	  variant=$${pair%%:*}; config=$${pair#*:}; \
+	  for corner in $(CROSSINGS); do \
+	    log=build/crossings/$$variant.$$corner.log; \
+	    signoff sim $$config $(CROSSING_BENCHES) --corner $$corner --samples 0 -j $(JOBS) \
+	      --out build/crossings/$$variant.$$corner > $$log 2>&1; \
+	    code=$$?; \
+	    echo "$$variant at $$corner: $$(sed -n 's/^Not a sign-off. //p' $$log)"; \
+	    if [ $$code -gt 1 ] || ! grep -q '^Not a sign-off' $$log; then \
+	      echo "  signoff sim stopped (exit $$code), see $$log"; status=1; continue; \
+	    fi; \
+	    for bench in $(CROSSING_BENCHES); do \
+	      runs=$$(grep -E "^$$bench $$corner( [^:]*)?: " $$log); \
+	      failed=$$(echo "$$runs" | grep -vE "^$$bench $$corner( [^:]*)?: [A-Za-z0-9_]+="); \
+	      if [ -z "$$runs" ]; then echo "  no run of $$bench, see $$log"; status=1; \
+	      elif [ -n "$$failed" ]; then echo "$$failed" | sed 's/^/  run failed: /'; status=1; fi; \
+	    done; \
+	    grep -q '^row ' $$log || { echo "  no row was judged, see $$log"; status=1; }; \
+	    sed -n 's/^row \([^,]*\), \([^:]*\): /\1|\2|/p' $$log | sed 's/ on the schematic|/|/' \
+	      > build/crossings/$$variant.$$corner.rows; \
+	    while IFS='|' read row state text; do \
+	      printf '  %-24s %-13s %s\n' "$$row" "$$state" "$$text"; \
+	    done < build/crossings/$$variant.$$corner.rows; \
+	    missed=$$((missed + $$(grep -c '|missed|' build/crossings/$$variant.$$corner.rows))); \
+	    grep -q '|not measured|' build/crossings/$$variant.$$corner.rows && status=1; \
+	  done; \
+	done; \
+	echo "$$missed rows missed; logs in build/crossings"; exit $$status
+
+# S11, NF, gain, K and mu with one stage's current 20% off nominal, both variants
+stage_sweep: layout
+	tclsh scripts/stage_sweep.tcl
 
 # nominal figures on the schematic and the extracted core, every corner
 shift: layout
@@ -103,6 +136,10 @@ spread: layout
 # doc/plots from the benches and the drawn core
 plots: layout
 	tclsh scripts/plots.tcl
+
+# the differential variant with k and the transformer's capacitances moved, typical and fast_slow_rc
+balun_sweep: layout
+	tclsh scripts/balun_sweep.tcl
 
 # build/touchstone/caurix_CORNER.s2p and caurix_diff_CORNER.s3p, every corner or CORNERS
 touchstone: layout

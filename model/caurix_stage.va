@@ -1,5 +1,5 @@
 // caurix_stage: one common-emitter stage as a hybrid-pi about its bias
-// Every value but rsat is fitted per corner by model/characterise.tcl.
+// Every value is fitted per corner by model/characterise.tcl.
 
 `include "constants.vams"
 `include "disciplines.vams"
@@ -43,8 +43,11 @@ module caurix_stage(c, b, e);
         // The collector current bends over below a knee of vt + rsat*iforward,
         // so a hard-driven stage saturates and its output levels off near
         // what the supply allows. Above the knee it is the plain exponential.
+        // The knee is taken across the terminals, because rc and re are fitted
+        // at 79 GHz, and at slow their drop alone would put it above the
+        // transistors' knee at DC.
         iforward = ic0*limexp((V(drive) - vbe0)/vt);
-        ic = iforward*tanh(V(ci, ei)/(vt + rsat*iforward));
+        ic = iforward*tanh(V(c, e)/(vt + rsat*iforward));
         ib = ic0/bf*limexp((V(bi, ei) - vbe0)/vt);
 
         // intrinsic device

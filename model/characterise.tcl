@@ -8,12 +8,10 @@ set kit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
 set fsig 79e9
 # gains compared at the band edges too, away from the fit
 set band {76 79 81}
-# Every stage is eight unit npn13G2. At typical and without self-heating, the
-# kit's unit device falls to 0.76 of its flat current at 0.12 V at the bias
-# density of stages 2 and 3 and at 0.24 V at three times it. A 7.5 ohm knee
-# with their fitted re of about 5 ohm gives both within 0.02 V, so the value
-# is fixed, not fitted.
-set saturation_resistance 7.5
+# collector knee: the higher drive as a multiple of the stage current, and
+# the range of rsat in ohm
+set knee_high 3
+set knee_range {1 50}
 
 proc fail {message} {
     puts stderr "model: $message"
@@ -159,7 +157,7 @@ proc ports {cell} {
 # stage's base, collector and emitter (NODE becomes b1q, c1q, e1q and so on).
 # Fills emitter(N), the emitter voltage of stage N, and bias(N), its bias node.
 proc sensed_amp {amp outer} {
-    global emitter bias
+    global emitter bias stage_cell
     set terminals(caurix_core) [ports caurix_core]
     set terminals(caurix_stage) [ports caurix_stage]
     set stage_ports {caurix_core {b1 c1 e1 nb1} caurix_stage {b c e nb}}
@@ -201,6 +199,7 @@ proc sensed_amp {amp outer} {
                 if {$terminal eq "e"} { set emitter($n) "v(e${n}q)" }
             }
             set bias($n) [lindex $renamed [lsearch -exact $terminals($cell) [lindex [dict get $stage_ports $cell] 3]]]
+            set stage_cell($n) [list $cell {*}[lrange [dict get $stage_ports $cell] 0 1]]
         }
         append text "[string trimright "[lindex $line 0] $renamed $cell [lsearch -all -inline [lrange $line 1 end] *=*]"]\n"
     }
@@ -324,6 +323,47 @@ foreach ghz $band {
     }
 }
 
+# Collector knee of each stage's cell alone, its other pins on ground, so the
+# core is unpowered. A fixed base current holds the model's iforward, and it
+# keeps the kit's self-heating, which raises Ic by about 12% from 0.3 V to the
+# bias at a fixed Vbe at typical, out of the flat current. The collector is
+# swept down from the stage's Vce in place, at the bias and at the base
+# current that gives three times the stage current. One deck a stage, because
+# the core's bias circuit would be solved at every point of the others.
+foreach n {1 2 3} {
+    lassign $stage_cell($n) cell base collector
+    set nodes [lmap port [ports $cell] {
+        expr {$port eq $base ? "kb" : $port eq $collector ? "kc" : 0}
+    }]
+    set ib [printed $log ib$n]
+    set vce [printed $log vce$n]
+    write knee_stage$n.sp "* caurix model: collector knee of stage $n's transistors
+.include $header
+.include $netlist
+
+Ik 0 kd dc $ib
+Vkb kd kb 0
+Vkc kc 0 dc $vce
+xknee $nodes $cell
+
+.control
+dc Vkc $vce 0.005 -0.005
+let knee_ic = -i(Vkc)
+wrdata knee_stage${n}_bias.dat knee_ic
+dc Ik $ib [expr {8*$ib}] [expr {$ib/4}]
+meas dc knee_drive find i(Vkb) when i(Vkc) = [expr {-$knee_high*[printed $log ic$n]}]
+set knee_drive = \"\$&knee_drive\"
+echo knee_drive$n = \$knee_drive
+alter Ik dc = \$knee_drive
+dc Vkc $vce 0.005 -0.005
+let knee_ic = -i(Vkc)
+wrdata knee_stage${n}_high.dat knee_ic
+.endc
+.end
+"
+    simulate knee_stage$n.sp
+}
+
 # fit each stage at the corner's temperature
 set vt [expr {1.380649e-23*($::env(SIGNOFF_TEMP) + 273.15)/1.602176634e-19}]
 set omega [expr {2*acos(-1)*$fsig}]
@@ -347,6 +387,32 @@ foreach n {1 2 3} {
     set p [fit $y $gm $gpi $omega]
     lassign $p rb re rc cpi cmu ccs tau
 
+    # knee resistance from both drives
+    if {[catch {
+        set curves {}
+        set knees {}
+        foreach name {bias high} multiple [list 1 $knee_high] {
+            set points [knee_curve knee_stage${n}_$name.dat]
+            lassign [knee_voltage $points] flat knee
+            if {abs($flat/($multiple*$ic) - 1) > 0.02} {
+                error "[format %.3f [expr {$flat*1e3}]] mA at the top of the $name sweep, wanted [format %.3f [expr {$multiple*$ic*1e3}]] mA"
+            }
+            lappend curves $points
+            lappend knees $flat $knee
+        }
+        set rsat [knee_fit $curves $vt]
+    } message]} {
+        fail "stage $n knee: $message"
+    }
+    lassign $knee_range low high
+    if {$rsat < $low || $rsat > $high} {
+        fail "stage $n knee resistance [format %.4g $rsat] ohm, outside $low to $high ohm"
+    }
+    set knee_error 0
+    foreach {flat knee} $knees {
+        set knee_error [expr {max($knee_error, abs([knee_model $rsat $vt $flat] - $knee))}]
+    }
+
     # worst element error against the largest element
     set model_y [stage_y $p $gm $gpi $omega]
     set norm 0
@@ -358,7 +424,7 @@ foreach n {1 2 3} {
     set vbe0 [expr {$vbe - $ib*$rb - ($ic + $ib)*$re}]
     set bf [expr {$ic/$ib}]
     append cards [format ".model caurix_stage%d caurix_stage ic0=%.6e vbe0=%.6f n=1 bf=%.4g rb=%.4g re=%.4g rc=%.4g cpi=%.4g cmu=%.4g ccs=%.4g tau=%.4g rsat=%.4g\n" \
-        $n $ic $vbe0 $bf $rb $re $rc $cpi $cmu $ccs $tau $saturation_resistance]
+        $n $ic $vbe0 $bf $rb $re $rc $cpi $cmu $ccs $tau $rsat]
     append cards [format ".param vth%d=%.6f rth%d=%.4g\n" $n [expr {$vnb + $ib*$rth}] $n $rth]
     set stage_ic($n) $ic
 
@@ -371,6 +437,10 @@ foreach n {1 2 3} {
     puts [format "stage%d_ccs_ff = %.2f" $n [expr {$ccs*1e15}]]
     puts [format "stage%d_tau_ps = %.4f" $n [expr {$tau*1e12}]]
     puts [format "stage%d_fit_error_pct = %.3f" $n [expr {$error*100}]]
+    puts [format "knee_stage%d_ohm = %.3f" $n $rsat]
+    puts [format "knee_stage%d_bias_mv = %.1f" $n [expr {[lindex $knees 1]*1e3}]]
+    puts [format "knee_stage%d_high_mv = %.1f" $n [expr {[lindex $knees 3]*1e3}]]
+    puts [format "knee_stage%d_error_mv = %.1f" $n [expr {$knee_error*1e3}]]
 }
 write stages.inc $cards
 

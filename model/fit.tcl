@@ -241,3 +241,67 @@ proc unrecovered_singular {text lineVar} {
     set line $pending
     return [expr {$pending ne ""}]
 }
+
+# Collector knee. With the base fed a fixed current, the model's iforward is
+# fixed, and its Ic reaches tanh(1) (0.76) of iforward where the terminal Vce
+# is vt + rsat*iforward.
+
+# points {vce ic} of a swept curve in a file of two columns
+proc knee_curve {path} {
+    if {![file exists $path] || [file size $path] == 0} { error "no curve in $path" }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set points {}
+    foreach line [split [string trim $text] \n] {
+        if {[catch {llength $line} count] || $count != 2} { error "$path: \"$line\" is not two columns" }
+        lassign $line vce ic
+        finite $vce "Vce in $path"
+        finite $ic "Ic at $vce V in $path"
+        lappend points [list $vce $ic]
+    }
+    return $points
+}
+
+# flat current (Ic at the highest Vce) and the Vce where Ic first falls to
+# tanh(1) of it on the way down, interpolated
+proc knee_voltage {points} {
+    if {[llength $points] < 2} { error "a knee needs two points or more, got [llength $points]" }
+    foreach point $points {
+        if {[llength $point] != 2} { error "\"$point\" is not a Vce and an Ic" }
+        finite [lindex $point 0] "Vce"
+        finite [lindex $point 1] "Ic at [lindex $point 0] V"
+    }
+    set points [lsort -real -decreasing -index 0 $points]
+    lassign [lindex $points 0] above_vce above_ic
+    set flat $above_ic
+    if {$flat <= 0} { error "no collector current at [format %.3f $above_vce] V" }
+    set level [expr {tanh(1)*$flat}]
+    foreach point [lrange $points 1 end] {
+        lassign $point vce ic
+        if {$ic <= $level} {
+            return [list $flat [expr {$vce + ($above_vce - $vce)*($level - $ic)/($above_ic - $ic)}]]
+        }
+        set above_vce $vce
+        set above_ic $ic
+    }
+    error "Ic stays above tanh(1) of [format %.4g $flat] A down to [format %.3f $vce] V"
+}
+
+# the model's knee voltage at one drive
+proc knee_model {rsat vt flat} {
+    expr {$vt + $rsat*$flat}
+}
+
+# rsat from the curves of two drives or more, least squares on the knee voltages
+proc knee_fit {curves vt} {
+    if {[llength $curves] == 0} { error "no curves to fit a knee to" }
+    set sum_product 0.0
+    set sum_square 0.0
+    foreach points $curves {
+        lassign [knee_voltage $points] flat knee
+        set sum_product [expr {$sum_product + $flat*($knee - $vt)}]
+        set sum_square [expr {$sum_square + $flat*$flat}]
+    }
+    finite [expr {$sum_product/$sum_square}] "knee resistance"
+}

@@ -44,9 +44,10 @@
 .param csub = {csub_scale*lens*(ws*1e6*5.649 + 2*37.383)*1e-18}
 
 * coupling
-* k is stated, not computed: stacked windings of about 2.7:1 inductance with
-* 2.8 um between TopMetal1 and TopMetal2 couple at 0.65 to 0.7, and the
-* primary over the gap links both turns of the secondary, so we take 0.7.
+* k is stated, not computed: stacked windings of this size and about 2.5:1
+* inductance, with 2.8 um between TopMetal1 and TopMetal2, couple at 0.65 to
+* 0.7, and the primary over the gap links both turns of the secondary, so we
+* take 0.7.
 
 * loss law, as in caurix_inductor
 .param lo = {max(0, min(1, (q_low - 10)/5))}

@@ -205,5 +205,76 @@ n1 c b 0 stage
 }
 result va_knee [va_knee]
 
+# Collector knee fit: the model's own curves with a known rsat come back,
+# from the equation and from the compiled stage fed a fixed base current
+proc knee_points {rsat vt flat} {
+    set points {}
+    for {set step 0} {$step <= 240} {incr step} {
+        set vce [expr {$step*0.005}]
+        lappend points [list $vce [expr {$flat*tanh($vce/($vt + $rsat*$flat))}]]
+    }
+    return $points
+}
+foreach {name rsat} {knee_fit_stage 12.8 knee_fit_sharp 5} {
+    set vt 0.02569
+    set curves [list [knee_points $rsat $vt 6.4e-3] [knee_points $rsat $vt 19.2e-3]]
+    if {[catch {knee_fit $curves $vt} fitted]} {
+        result $name [list "error: $fitted"]
+    } elseif {abs($fitted/$rsat - 1) > 0.01} {
+        result $name [list "rsat [format %.4g $fitted], wanted $rsat"]
+    } else {
+        result $name {}
+    }
+}
+
+# The access resistances are those of a fitted stage, and they must not
+# move the knee.
+proc va_knee_fit {} {
+    set ic0 6e-3
+    set bf 650
+    set rsat 12.8
+    set temp 27
+    set vt [expr {1.380649e-23*($temp + 273.15)/1.602176634e-19}]
+    set ib [expr {$ic0/$bf}]
+    set deck "* caurix_stage collector knee at a fixed base current
+.model stage caurix_stage ic0=$ic0 vbe0=0.85 n=1 bf=$bf rb=3 re=5.1 rc=9.9 cpi=1e-13 cmu=1e-14 ccs=2e-14 tau=3e-13 rsat=$rsat
+.temp $temp
+Ib 0 b dc $ib
+Vc c 0 dc 1.15
+n1 c b 0 stage
+.control
+dc Vc 1.15 0.005 -0.005
+let knee_ic = -i(Vc)
+wrdata bias.dat knee_ic
+alter Ib dc = [expr {3*$ib}]
+dc Vc 1.15 0.005 -0.005
+let knee_ic = -i(Vc)
+wrdata high.dat knee_ic
+.endc
+.end"
+    if {[catch {
+        va_run model_knee_fit $deck
+        set dir [file join $::root build tests model_knee_fit]
+        knee_fit [list [knee_curve $dir/bias.dat] [knee_curve $dir/high.dat]] $vt
+    } fitted]} {
+        return [list "error: $fitted"]
+    }
+    if {abs($fitted/$rsat - 1) > 0.01} { return [list "rsat [format %.4g $fitted], wanted $rsat"] }
+    return {}
+}
+result va_knee_fit [va_knee_fit]
+
+# a knee fit from missing, short or garbled curves must fail
+set knee_bias [knee_points 12.8 0.02569 6.4e-3]
+set knee_high [knee_points 12.8 0.02569 19.2e-3]
+refused knee_fit_no_curves {knee_fit {} 0.02569}
+refused knee_fit_one_point [list knee_fit [list [lrange $knee_bias end end] $knee_high] 0.02569]
+refused knee_fit_garbled [list knee_fit [list [lreplace $knee_bias 40 40 {0.2 x}] $knee_high] 0.02569]
+refused knee_fit_nan [list knee_fit [list [lreplace $knee_bias 40 40 {0.2 nan}] $knee_high] 0.02569]
+refused knee_fit_no_knee [list knee_fit [list [lrange $knee_bias 100 end] $knee_high] 0.02569]
+refused knee_fit_no_current [list knee_fit [list [lmap point $knee_bias {list [lindex $point 0] 0}] $knee_high] 0.02569]
+refused knee_curve_missing [list knee_curve [file join $root tests cases knee_none.dat]]
+refused knee_curve_garbled [list knee_curve [file join $root tests cases knee_garbled.dat]]
+
 puts "model tests: $count cases, $failed failed, $missed listed misses"
 exit [expr {$failed > 0}]
