@@ -125,8 +125,8 @@ specification:
 Results
 -------
 
-These figures come from ``.ci/run`` on a fresh clone of commit 97d2ef1 on
-2026-12-23, whose ``signoff run signoff/caurix.toml`` simulated the extracted
+These figures come from ``.ci/run`` on a fresh clone of commit 0f27d48 on
+2026-12-24, whose ``signoff run signoff/caurix.toml`` simulated the extracted
 core and the extracted gain stage, in both placements, with the networks as
 schematic, at each corner with its inductor loss law, and ended SIGNOFF
 PASS. Mismatch rows take the worst of 20 samples.
@@ -180,7 +180,7 @@ PASS. Mismatch rows take the worst of 20 samples.
      -
      - -6.17
      - -7.04
-     - -5.20
+     - -5.21
      - -6.16
      - -5.64
    * - NF at 79 GHz (dB)
@@ -201,15 +201,15 @@ PASS. Mismatch rows take the worst of 20 samples.
      - ≥ 1.0001
      - 5.21
      - 12.9
-     - 2.58
+     - 2.57
      - 4.71
      - 1.77
    * - smallest K with mismatch
      - ≥ 1.0001
      - 5.11
      - 12.7
-     - 2.51
-     - 4.58
+     - 2.49
+     - 4.59
      - 1.67
    * - smallest mu, 1 to 200 GHz
      - ≥ 1.0001
@@ -228,10 +228,10 @@ PASS. Mismatch rows take the worst of 20 samples.
    * - 79 GHz tone gain in a transient after enable (dB)
      - ≥ 12
      - 21.41
-     - 14.25
+     - 14.24
      - 27.65
      - 18.00
-     - 27.13
+     - 27.12
 
 The S22 row and the band edges of S21 and NF are read from the same runs'
 ``sparam`` and ``noise`` curves, and no limit applies to them. The output
@@ -239,14 +239,16 @@ match is set for stability and gain, not for a return loss, so the next
 block should not rely on a 50 ohm source. At typical the tone gain over the
 20 mismatch samples spans 20.77 to 21.98 dB. The gain falls from fast to
 slow by 13.5 dB, most of which is the devices' own speed over process and
-temperature (a sweep of every stage current by 0.8 and 1.2 on the schematic
-core, made while designing, moved the typical gain only from 22.1 to 24.6 dB).
+temperature (``make stage_sweep``, each stage current moved by ±20% on the
+extracted blocks, moved the typical gain only by -0.65 to +0.46 dB).
 
 Each stage's own K and mu with its neighbours in place, rows of our own held
 above 1 in every sample at the two fast corners, from the same run. The
 stage's own configuration (``signoff/stage.toml``) holds the smallest mu of
-its two placements above 1 at every corner: 1.291, 1.355, 1.161, 1.280 and
-1.214 at typical, slow, fast, slow_cold and fast_slow_rc.
+its two placements above 1 at every corner: 1.291, 1.355, 1.147, 1.280 and
+1.214 at typical, slow, fast, slow_cold and fast_slow_rc. Stage 3's mu at
+fast fell from 1.161 to 1.147 (1.122 to 1.105 in its worst sample) with the
+wider supply feeds of this run.
 
 .. list-table:: Stages in place, extracted blocks
    :header-rows: 1
@@ -262,30 +264,30 @@ its two placements above 1 at every corner: 1.291, 1.355, 1.161, 1.280 and
      - 2.377
      - 1.199
    * - 1, worst of 20 samples
-     - 2.129
+     - 2.051
      - 1.170
      - 2.256
      - 1.176
    * - 2, nominal
-     - 1.548
+     - 1.516
      - 1.226
      - 2.087
      - 1.214
    * - 2, worst of 20 samples
-     - 1.336
-     - 1.220
-     - 1.988
-     - 1.175
+     - 1.304
+     - 1.211
+     - 1.987
+     - 1.174
    * - 3, nominal
-     - 1.275
-     - 1.161
-     - 1.436
+     - 1.249
+     - 1.147
+     - 1.435
      - 1.240
    * - 3, worst of 20 samples
-     - 1.174
-     - 1.122
-     - 1.217
-     - 1.176
+     - 1.150
+     - 1.105
+     - 1.216
+     - 1.175
 
 .. list-table:: Bias and supply, extracted blocks
    :header-rows: 1
@@ -447,9 +449,9 @@ same ``signoff run`` printed:
      - slow_cold
      - fast_slow_rc
    * - IP1dB (dBm)
-     - -19.11
-     - -13.28
-     - -24.41
+     - -19.09
+     - -13.19
+     - -24.40
      - -20.07
      - -24.69
 
@@ -458,13 +460,15 @@ All five corners meet the -30 dBm of the stretch row, fast_slow_rc by the
 least (5.3 dB).
 
 ``make compression`` checks the model against the transistors: it drives
-the transistor amplifier (extracted blocks, the rest as schematic) with a 79
-GHz tone at the model's IP1dB, in a transient of the same length, at
-typical, fast and fast_slow_rc, and requires between 0.5 and 1.5 dB of
-compression there. Its run on 2026-12-23 on the circuit and model of commit
-266a378, in the working tree just before commit 9cbc895, gave:
+each variant's transistor amplifier (extracted blocks, the rest as
+schematic) with a 79 GHz tone at its model's IP1dB, in a transient of the
+same length, at the five corners, and requires between 0.5 and 1.5 dB of
+compression there. The differential amplifier is read across its outputs,
+each loaded by 50 ohm, with ``cm`` tied. Its run on 2026-12-24 on the
+circuit of commit a4230cb and the model of commit 0f27d48, taken from the
+working tree before that commit, gave:
 
-.. list-table:: Transistor compression at the model's IP1dB, extracted blocks
+.. list-table:: Transistor compression at the model's IP1dB, extracted blocks, single-ended / differential
    :header-rows: 1
 
    * - corner
@@ -472,22 +476,29 @@ compression there. Its run on 2026-12-23 on the circuit and model of commit
      - transistor compression (dB)
      - result
    * - typical
-     - -19.11
-     - 0.73
+     - -19.09 / -19.36
+     - 0.73 / 0.66
+     - within 0.5 to 1.5 dB
+   * - slow
+     - -13.19 / -13.48
+     - 0.82 / 0.68
      - within 0.5 to 1.5 dB
    * - fast
-     - -24.41
-     - 0.71
+     - -24.40 / -25.08
+     - 0.71 / 0.58
+     - within 0.5 to 1.5 dB
+   * - slow_cold
+     - -20.07 / -20.04
+     - 0.72 / 0.70
      - within 0.5 to 1.5 dB
    * - fast_slow_rc
-     - -24.69
-     - 0.76
+     - -24.69 / -25.06
+     - 0.76 / 0.65
      - within 0.5 to 1.5 dB
 
 The transistors compress a little less than the model says, so the model's
-IP1dB is on the safe side by about 0.25 dB of compression. The check is not
-a CI row; slow and slow_cold were not run, because the stretch limit is
-nearest at the fast corners.
+IP1dB is on the safe side by 0.2 to 0.4 dB of compression. The check is
+not a CI row.
 
 Power-down and wake-up
 ----------------------
@@ -548,10 +559,39 @@ junction voltage through a first-order lag of τ, the stage's transit delay.
 Below a knee in the collector-emitter voltage the current bends over as a
 hyperbolic tangent, so that a stage driven past compression saturates and
 the amplifier's output levels off near what its 1.2 V supply allows. The
-knee is the thermal voltage plus 7.5 ohm times the exponential's current.
-It is not fitted. With the fitted resistances of stages 2 and 3 it matches
-the knee of the kit's unit npn13G2 at typical, without self-heating, within
-0.02 V at one to three times their current density. At the bias point it
+knee, on the stage's terminal voltage, is the thermal voltage plus a knee
+resistance times the exponential's current, and the knee resistance is
+fitted at each corner like every other value. The model bench sweeps each
+stage's own transistor cell (the core for stage 1, ``caurix_stage`` for
+stages 2 and 3), its base fed a fixed current, down in collector voltage
+from its voltage in place, at its bias and at three times its current,
+finds where the current falls to tanh 1 (0.76) of its flat value, and fits
+the resistance to both knees by least squares. The fixed base current keeps
+the kit's self-heating out of the flat current. A curve that is missing or
+garbled, a knee not found or a resistance outside 1 to 50 ohm stops the
+bench.
+
+.. list-table:: Fitted knee resistance (ohm), stages 1, 2 and 3, ``.ci/run`` at commit 0f27d48
+   :header-rows: 1
+
+   * - typical
+     - slow
+     - fast
+     - slow_cold
+     - fast_slow_rc
+   * - 13.80, 12.79, 12.78
+     - 15.81, 14.42, 14.42
+     - 12.06, 11.27, 11.27
+     - 16.25, 15.24, 15.24
+     - 12.58, 11.58, 11.57
+
+The knee is taken across the terminals because rc and re are fitted at 79
+GHz, and at slow their drop alone put the knee above the transistors' at
+DC, so a fit on the internal voltage went negative. The fitted knee misses
+the transistors' by 13 to 30 mV at one of the two drives, because its
+zero-current term is the thermal voltage while the transistors' knee
+extrapolates to about 2.3 times that. Fitting it in place of the fixed 7.5
+ohm used before moved the IP1dB by under 0.1 dB. At the bias point the knee
 changes no current or Y-parameter by more than 0.1%. The stage's noise is
 the shot noise of both currents and the thermal noise of the three
 resistances. ``model/caurix_model_stages.spice`` holds the three stages,
@@ -590,35 +630,35 @@ gave:
      - 18.14
      - 27.19
    * - gain error (dB), limit 1
-     - 0.0300
-     - 0.1407
-     - 0.0113
-     - 0.0841
-     - 0.0040
+     - 0.0302
+     - 0.1408
+     - 0.0125
+     - 0.0842
+     - 0.0041
    * - gain error at 76 GHz (dB), limit 1
-     - 0.0030
+     - 0.0032
      - 0.0980
-     - 0.0309
-     - 0.0487
-     - 0.0199
+     - 0.0322
+     - 0.0489
+     - 0.0200
    * - gain error at 81 GHz (dB), limit 1
-     - 0.0465
-     - 0.1675
-     - 0.0006
-     - 0.1060
-     - 0.0050
+     - 0.0466
+     - 0.1676
+     - 0.0019
+     - 0.1062
+     - 0.0049
    * - worst fit error of a stage's Y (%)
      - 0.36
      - 0.69
      - 0.18
-     - 0.57
+     - 0.56
      - 0.20
    * - largest output of the power sweep (dBm)
-     - 5.08
-     - 3.69
-     - 6.11
-     - 3.96
-     - 5.88
+     - 6.42
+     - 5.31
+     - 7.36
+     - 5.43
+     - 7.24
 
 .. list-table:: Stage parameters at typical
    :header-rows: 1
@@ -707,27 +747,22 @@ and the balun are lumped models and are not drawn.
      - 4 pH, 3 fF
      - route from Q3's collector
    * - ``caurix_transformer``
-     - primary 75 pH, secondary 200 pH with centre tap, k 0.75, 12 fF
-       between the windings, split between their two ends
-     - a stacked pair; the secondary brings the load to 100 ohm, and the
-       primary leaves enough of it on Q3 below the band to hold stage 2 in
-       place at fast_slow_rc
+     - from its geometry: primary one 4 um turn of TopMetal2, 36 um across,
+       72.3 pH; secondary two 4 um turns of TopMetal1 2 um apart, 39 um
+       across, 173.1 pH with centre tap; k 0.7; 23.2 fF between the
+       windings, split between their two ends; 22.6 fF from the secondary
+       to the substrate
+     - a stacked pair; the secondary brings the load to 100 ohm with the
+       trap's capacitors, and the primary leaves enough of it on Q3 below
+       the band to hold stage 2 in place at fast_slow_rc
    * - across the primary
      - ``rppd`` 2 by 1.5 um, about 220 ohm
      - output match; damps Q3's collector below the band
    * - primary supply node
-     - one 0.28 pF ``rfcmim``, 6.4 ohm ``rsil`` feed from ``vdd``, 60 ohm
-       into 3.9 pF
+     - one 0.28 pF ``rfcmim``, 6.4 ohm ``rsil`` feed (6 by 4.2 um) from
+       ``vdd``, 60 ohm into 3.9 pF
      - as the other collector feeds: series resonant near 79 GHz, resistive
        below the band
-   * - secondary tuning
-     - two 1 by 1 um ``rfcmim``, turned opposite ways
-     - an ``rfcmim``'s bottom plate carries the substrate capacitance, so
-       one alone would load one end more
-   * - balance
-     - ``cmim`` 2.6 by 2.6 um (about 10 fF) from ``outp``'s end to ``vss``
-     - draws a current against the interwinding capacitance's common-mode
-       current, which leaves ``outp`` low
    * - centre tap
      - one 0.28 pF ``rfcmim``, 30 ohm into 3.9 pF, 0.1 ohm to ``cm``
      - RF ground in the band whatever the mixer puts on ``cm``
@@ -735,13 +770,22 @@ and the balun are lumped models and are not drawn.
      - 52 ohm ``rsil`` in parallel with one 0.28 pF ``rfcmim``, 3 fF
      - resistive below about 10 GHz, where the secondary alone would short
        the differential port; a short in the band
+   * - common-mode trap
+     - a 4.45 by 4.45 um ``cmim`` (30 fF) from ``outp`` and from ``outn`` to
+       one node, 65 pH from it to ``vss``, series resonant near 80 GHz
+     - shorts the outputs' common mode in the band whatever the mixer's
+       common-mode load; a small inductor keeps its loss low and its pole
+       against the secondary's halves far below the band
 
 ``caurix_transformer`` writes out both windings with the coefficients of
 ``caurix_inductor``'s loss law, because ngspice's K element does not reach
 an inductor inside a subcircuit instance. Only the main inductances are
 coupled, by a factor set so that the whole windings couple by k at 79 GHz.
-Its tests (``tests/cases/transformer_q10.sp``, ``_q15``, ``_q20``) read, on
-windings of 100 and 120 pH at k 0.7:
+The geometry test (``tests/cases/transformer_geometry.sp``) reads the
+default geometry's values back from small-signal runs against the hand
+figures: 72.30 pH and 173.07 pH at 79 GHz, 23.24 fF between the windings
+and 22.59 fF to the substrate. The law tests (``tests/cases/transformer_q10.sp``,
+``_q15``, ``_q20``) read, on the default geometry at k 0.7:
 
 .. list-table:: ``caurix_transformer`` on a known load, ``tests/run.tcl``
    :header-rows: 1
@@ -766,10 +810,10 @@ windings of 100 and 120 pH at k 0.7:
      - 0 dB, 0°
      - 0 dB, 0°
      - 0 dB, 0°
-   * - balance with 12 fF between the windings
-     - -1.59 dB, 5.12°
-     - -1.86 dB, 5.14°
-     - -1.85 dB, 5.41°
+   * - balance with the geometry's capacitances, no trap
+     - -2.76 dB, 14.42°
+     - -3.41 dB, 14.79°
+     - -3.39 dB, 15.44°
 
 At law 10 the skin-effect ladder's winding capacitance closes a loop in the
 open winding, so its inductance and its coupling read high at 79 GHz by that
@@ -782,9 +826,15 @@ the two-port from ``rfin`` to the differential output. Its mu is the
 smallest with the common-mode termination at 16 points around the unit
 circle (+1 and −1 among them) and matched; the common-mode stability row
 does the same for the two-port to the common-mode output with the
-differential termination swept. Each is run with ``cm`` tied to ``vss``
-and open at RF (10 kohm), and the smaller is judged. The figures below come
-from the same ``.ci/run`` at commit 97d2ef1, whose ``signoff run
+differential termination swept. The balance and the common-mode rejection
+come from the output node voltages against ``vss`` with ``rfin`` driven,
+each the worst of three common-mode loads with the differential mode in 100
+ohm: 25 ohm (50 ohm from each output to ground, the probe station), open (a
+Gilbert pair on its tail) and 20 fF from each output to ``vss`` (a Gilbert
+pair's input). The rejection is abs(V_p − V_n) / abs(V_p + V_n), which equals
+Sds21 / Scs21 into matched loads. Each figure is run with ``cm`` tied to
+``vss`` and open at RF (10 kohm), and the worse is judged. The figures below
+come from the same ``.ci/run`` at commit 0f27d48, whose ``signoff run
 signoff/caurix_diff.toml`` simulated the extracted core and gain stage with
 the networks, the transformer and the balun as schematic and ended SIGNOFF
 PASS, with the planted balun fault caught.
@@ -801,25 +851,25 @@ PASS, with the planted balun fault caught.
      - fast_slow_rc
    * - smallest Sds21, 76 to 81 GHz (dB)
      - ≥ 12
-     - 21.00
-     - 13.70
-     - 27.41
-     - 17.56
-     - 26.69
+     - 20.75
+     - 13.24
+     - 27.15
+     - 17.23
+     - 26.32
    * - largest S11, 76 to 81 GHz (dB)
      - ≤ -10
-     - -17.18
-     - -15.15
-     - -20.55
-     - -17.47
-     - -19.46
+     - -17.17
+     - -15.17
+     - -20.31
+     - -17.61
+     - -19.55
    * - largest S11 with mismatch (dB)
      - ≤ -10
-     - -16.03
-     - -13.86
-     - -17.29
-     - -16.21
-     - -17.11
+     - -16.02
+     - -13.89
+     - -17.31
+     - -16.35
+     - -17.55
    * - NF at 79 GHz, differential output (dB)
      - ≤ 8
      - 4.40
@@ -829,32 +879,32 @@ PASS, with the planted balun fault caught.
      - 2.97
    * - smallest K, 1 to 200 GHz
      - ≥ 1.0001
-     - 6.14
-     - 14.13
-     - 2.95
-     - 5.40
-     - 1.97
+     - 6.57
+     - 15
+     - 3.13
+     - 5.79
+     - 2.13
    * - smallest K with mismatch
      - ≥ 1.0001
-     - 6.03
-     - 13.95
-     - 2.84
-     - 5.24
-     - 1.88
+     - 6.44
+     - 14.7
+     - 3
+     - 5.6
+     - 2.02
    * - smallest mu, 1 to 200 GHz, terminations swept
      - ≥ 1.0001
-     - 1.444
-     - 1.356
-     - 1.608
-     - 1.388
-     - 1.332
+     - 1.048
+     - 1.049
+     - 1.107
+     - 1.043
+     - 1.082
    * - smallest mu with mismatch
      - ≥ 1.0001
-     - 1.424
-     - 1.347
-     - 1.569
-     - 1.373
-     - 1.315
+     - 1.048
+     - 1.049
+     - 1.106
+     - 1.043
+     - 1.082
    * - supply current with ``en`` low, at 125 C (uA)
      - ≤ 5
      - 0.81
@@ -867,7 +917,7 @@ PASS, with the planted balun fault caught.
      - 66.9
      - 77.4
      - 61.8
-     - 78.2
+     - 78.1
      - 67.6
    * - stage current error after a slow supply ramp (%)
      - ≤ 2
@@ -878,60 +928,60 @@ PASS, with the planted balun fault caught.
      - 0.0
    * - 79 GHz tone gain in a transient after enable (dB)
      - ≥ 12
-     - 21.52
-     - 14.21
-     - 27.92
-     - 18.07
-     - 27.21
-   * - amplitude balance (dB), own row
+     - 21.26
+     - 13.75
+     - 27.66
+     - 17.74
+     - 26.85
+   * - amplitude balance, worst of the three loads (dB), own row
      - ≤ 1
-     - 0.75
-     - 0.48
-     - 0.74
-     - 0.78
-     - 0.78
+     - 0.36
+     - 0.59
+     - 0.79
+     - 0.61
+     - 0.64
    * - amplitude balance with mismatch (dB), own row
      - ≤ 1
      -
-     - 0.48
-     - 0.74
+     - 0.67
+     - 0.85
      -
      -
-   * - phase balance (degrees), own row
+   * - phase balance, worst of the three loads (degrees), own row
      - ≤ 10
-     - 4.35
-     - 5.21
-     - 2.72
-     - 5.60
-     - 5.24
+     - 4.07
+     - 1.83
+     - 7.56
+     - 2.92
+     - 2.90
    * - phase balance with mismatch (degrees), own row
      - ≤ 10
      -
-     - 5.32
-     - 2.80
+     - 1.87
+     - 7.66
      -
      -
-   * - common-mode rejection, smallest Sds21 over Scs21 (dB), own row
+   * - common-mode rejection, smallest abs(V_p − V_n) / abs(V_p + V_n) (dB), own row
      - ≥ 20
-     - 24.8
-     - 25.6
-     - 26.3
-     - 23.7
-     - 24.0
+     - 28.7
+     - 29.1
+     - 22.0
+     - 28.2
+     - 27.8
    * - smallest mu to the common-mode output, Γd swept, own row
      - ≥ 1.0001
-     - 1.100
-     - 1.072
-     - 1.121
-     - 1.099
-     - 1.122
+     - 1.182
+     - 1.165
+     - 1.208
+     - 1.170
+     - 1.173
    * - largest Sdd22, 76 to 81 GHz (dB), own row
      - ≤ -10
-     - -20.1
-     - -16.9
      - -18.1
-     - -20.7
-     - -19.8
+     - -11.0
+     - -17.0
+     - -15.4
+     - -14.8
    * - NF at 79 GHz (dB), stretch
      - ≤ 6
      - 4.40
@@ -941,11 +991,46 @@ PASS, with the planted balun fault caught.
      - 2.97
 
 The band curves (``sparam`` and ``noise`` data of the same run) give
-Sds21 of 21.00 to 22.45 dB at typical and 13.70 to 15.19 dB at slow over 76
+Sds21 of 20.75 to 22.20 dB at typical and 13.24 to 14.75 dB at slow over 76
 to 81 GHz, and NF of 4.36 to 4.51 dB at typical and 6.57 to 6.60 dB at slow.
-At typical the tone gain over 20 mismatch samples spans 20.80 to 22.12 dB
-and the supply power 23.27 to 28.06 mW. The amplitude balance exceeds the
-plan's 0.5 dB target at four corners; no row holds that target.
+At typical the tone gain over 20 mismatch samples spans 20.53 to 21.86 dB
+and the supply power 23.27 to 28.06 mW. The balance meets the plan's 0.5 dB
+and 5° targets at typical and exceeds 0.5 dB at the other four corners; no
+row holds that target. Each load's own figures, amplitude balance (dB),
+phase balance (degrees) and rejection (dB), the worst of ``cm`` tied and
+open:
+
+.. list-table:: Balance into each common-mode load
+   :header-rows: 1
+
+   * - corner
+     - 25 ohm
+     - open
+     - 20 fF a side
+   * - typical
+     - 0.32, 3.77, 29.6
+     - 0.35, 4.06, 28.7
+     - 0.36, 3.53, 30.2
+   * - slow
+     - 0.56, 1.68, 29.8
+     - 0.59, 1.83, 29.1
+     - 0.54, 1.80, 29.2
+   * - fast
+     - 0.39, 7.31, 23.5
+     - 0.79, 7.56, 22.0
+     - 0.45, 6.46, 24.2
+   * - slow_cold
+     - 0.59, 1.49, 29.1
+     - 0.61, 1.73, 28.4
+     - 0.52, 2.92, 28.2
+   * - fast_slow_rc
+     - 0.61, 1.52, 28.8
+     - 0.64, 1.66, 28.1
+     - 0.55, 2.90, 27.8
+
+The trap holds the common mode in the band, so the load moves the balance
+by at most 0.4 dB and 1.4°. Fast has least margin, because the kit's fast
+capacitors tune the trap about 4 GHz above the band's centre.
 
 .. list-table:: Balance and common-mode rejection over 20 mismatch samples
    :header-rows: 1
@@ -955,25 +1040,27 @@ plan's 0.5 dB target at four corners; no row holds that target.
      - fast
      - fast_slow_rc
    * - amplitude balance (dB)
-     - 0.47 to 0.48
-     - 0.73 to 0.74
-     - 0.77 to 0.78
+     - 0.55 to 0.67
+     - 0.69 to 0.85
+     - 0.60 to 0.72
    * - phase balance (degrees)
-     - 5.10 to 5.32
-     - 2.63 to 2.80
-     - 5.13 to 5.35
+     - 1.82 to 1.87
+     - 7.41 to 7.66
+     - 2.80 to 2.98
    * - common-mode rejection (dB)
-     - 25.52 to 25.75
-     - 26.23 to 26.29
-     - 23.96 to 24.10
+     - 28.04 to 29.72
+     - 21.71 to 22.49
+     - 27.00 to 28.31
    * - Sds21, smallest in band (dB)
-     - 13.16 to 14.10
-     - 26.67 to 28.03
-     - 25.80 to 27.38
+     - 12.68 to 13.64
+     - 26.40 to 27.77
+     - 25.41 to 27.02
 
 The rows hold the balance over samples at fast and slow; the fast_slow_rc
 samples are those of the input-match row, read from the same ``sparam``
-runs.
+runs. One slow sample reads 12.68 dB of Sds21, under the plan's 13 dB for
+every sample and above the 12 dB row, which runs no samples; the trap's
+loss took 0.46 dB of the slow gain.
 
 .. list-table:: Smallest mu over the swept terminations, ``cm`` tied and open
    :header-rows: 1
@@ -984,30 +1071,30 @@ runs.
      - common mode, tied
      - common mode, open
    * - typical
-     - 1.444
-     - 1.444
-     - 1.100
-     - 1.104
+     - 1.048
+     - 1.048
+     - 1.182
+     - 1.186
    * - slow
-     - 1.356
-     - 1.356
-     - 1.072
-     - 1.079
+     - 1.049
+     - 1.049
+     - 1.165
+     - 1.172
    * - fast
-     - 1.608
-     - 1.608
-     - 1.126
-     - 1.121
+     - 1.107
+     - 1.107
+     - 1.208
+     - 1.209
    * - slow_cold
-     - 1.388
-     - 1.388
-     - 1.099
-     - 1.104
+     - 1.043
+     - 1.043
+     - 1.170
+     - 1.174
    * - fast_slow_rc
-     - 1.332
-     - 1.332
-     - 1.125
-     - 1.122
+     - 1.083
+     - 1.082
+     - 1.173
+     - 1.175
 
 Each stage's K and mu in place, rows of our own carried over from
 ``signoff/caurix.toml``, so stage 3 is held with the balun as its load:
@@ -1021,40 +1108,47 @@ Each stage's K and mu in place, rows of our own carried over from
      - K, fast_slow_rc
      - mu, fast_slow_rc
    * - 1, nominal
-     - 2.347
-     - 1.154
-     - 2.378
-     - 1.164
+     - 2.348
+     - 1.162
+     - 2.380
+     - 1.169
    * - 1, worst of 20 samples
-     - 2.105
-     - 1.137
-     - 2.087
-     - 1.143
+     - 2.207
+     - 1.146
+     - 2.215
+     - 1.153
    * - 2, nominal
-     - 2.067
-     - 1.193
-     - 1.605
-     - 1.085
+     - 2.050
+     - 1.216
+     - 1.772
+     - 1.111
    * - 2, worst of 20 samples
-     - 1.969
-     - 1.177
-     - 1.379
-     - 1.066
+     - 1.954
+     - 1.201
+     - 1.528
+     - 1.091
    * - 3, nominal
-     - 1.816
-     - 1.225
-     - 1.460
-     - 1.215
-   * - 3, worst of 20 samples
-     - 1.773
+     - 1.794
+     - 1.224
+     - 1.387
      - 1.212
-     - 1.185
-     - 1.202
+   * - 3, worst of 20 samples
+     - 1.757
+     - 1.212
+     - 1.133
+     - 1.200
 
-Stage 2 has least margin, mu 1.085 in place at fast_slow_rc, under the
-plan's 1.1 target for a stage. The slow gain, 13.70 dB, is under the 14 dB
-at which the plan adds a fourth stage to both variants; none is built
-(``signoff/pending``, ``doc/failures.rst``, Differential variant).
+The variant's own mu falls at 200 GHz, where the trap's capacitors shunt
+the outputs, and it is the same matched and with the common mode swept, so
+the swept terminations find no mode that the matched reduction hides. It is
+under the plan's 1.1 target at fast_slow_rc (1.082); a resistor in series
+with each trap capacitor raised it but cost the balance its margin
+(``doc/failures.rst``, Differential mu at 200 GHz with the trap). Stage 2
+has least margin in place, mu 1.111 at fast_slow_rc and 1.091 in its worst
+sample, up from 1.085 and 1.066 before the trap. The slow gain is 13.24 dB,
+under the plan's 13.5 dB budget; no fourth stage is built, because it would
+add about 8 mW and a loop through the bond wire near 32 GHz
+(``doc/failures.rst``, Four stages through the bond wire).
 
 The model bench of this configuration (``tclsh model/characterise.tcl
 diff``) fits the three stages as for ``caurix_lna`` and places them with the
@@ -1070,47 +1164,47 @@ same balun (``model/caurix_lna_diff_model.spice``):
      - slow_cold
      - fast_slow_rc
    * - transistor Sds21 (dB)
-     - 21.59
-     - 14.31
-     - 28.00
-     - 18.15
-     - 27.30
+     - 21.33
+     - 13.85
+     - 27.74
+     - 17.83
+     - 26.95
    * - model Sds21 (dB)
-     - 21.56
-     - 14.41
-     - 27.93
-     - 18.19
-     - 27.25
+     - 21.31
+     - 13.95
+     - 27.68
+     - 17.86
+     - 26.91
    * - gain error (dB), limit 1
-     - 0.0313
-     - 0.1004
-     - 0.0711
-     - 0.0345
-     - 0.0500
+     - 0.0230
+     - 0.1020
+     - 0.0605
+     - 0.0360
+     - 0.0415
    * - gain error at 76 GHz (dB), limit 1
-     - 0.0533
-     - 0.0629
-     - 0.0886
-     - 0.0025
-     - 0.0634
+     - 0.0408
+     - 0.0715
+     - 0.0755
+     - 0.0092
+     - 0.0516
    * - gain error at 81 GHz (dB), limit 1
-     - 0.0181
-     - 0.1241
-     - 0.0625
-     - 0.0546
-     - 0.0434
+     - 0.0137
+     - 0.1200
+     - 0.0539
+     - 0.0519
+     - 0.0378
    * - input 1 dB compression (dBm), stretch limit -30
-     - -18.98
-     - -13.12
-     - -24.56
-     - -19.54
-     - -24.29
+     - -19.36
+     - -13.48
+     - -25.08
+     - -20.04
+     - -25.06
    * - largest output of the power sweep (dBm)
-     - 4.53
-     - 3.47
-     - 5.56
-     - 3.46
-     - 5.32
+     - 5.90
+     - 4.97
+     - 6.87
+     - 4.82
+     - 6.66
 
 ``make compression`` drives only the single-ended transistor amplifier, so
 the differential IP1dB is not checked against the transistors. While
@@ -1119,7 +1213,9 @@ its own ``.ac`` gain in the differential bench (the trapezoidal step near
 1 ps), so its IP1dB may be off by a few tenths of a dB.
 
 ``make plots`` draws the variant's curves from ``signoff sim sparam`` of
-``signoff/caurix_diff.toml`` at the five corners, with ``cm`` tied:
+``signoff/caurix_diff.toml`` at the five corners, with ``cm`` tied. The
+balance and rejection curves are the worst of the three common-mode loads at
+each frequency:
 
 .. image:: plots/diff_gain.png
 .. image:: plots/diff_balance.png
@@ -1138,8 +1234,12 @@ from ``benches/diff/touchstone.sp``: port 1 ``rfin``, port 2 ``outp``, port 3
 two-port files, so the bench writes the nine S-parameters as real and
 imaginary parts and ``scripts/touchstone.tcl`` writes the file, checking
 that its frequencies rise and cover 70 to 90 GHz in steps of at most
-0.1 GHz. The files are not committed. They hold no noise parameters, so a
-system simulation takes the noise figure from the tables above.
+0.1 GHz. Each file's header names the variant, the corner with its supply
+and temperature, the corner's inductor law (the Q at 34 GHz, with Q 15 at
+79 GHz) and the ports in order, for example ``! ports: 1 rfin, 2 outp, 3
+outn, cm tied to vss``. The files are not committed. They hold no noise
+parameters, so a system simulation takes the noise figure from the tables
+above.
 
 Comparison
 ----------
@@ -1147,7 +1247,7 @@ Comparison
 The W-band LNA of "A W-band LNA in 0.18-um SiGe BiCMOS" (Sections III and
 IV) is a five-stage amplifier with the same first-stage method. Its figures
 are measured on silicon. Ours are simulated at typical in the CI run at
-commit 97d2ef1 named above (the IP1dB from the model bench of that run), so
+commit 0f27d48 named above (the IP1dB from the model bench of that run), so
 the table shows where the design stands, not a like-for-like result.
 
 .. list-table::
@@ -1207,20 +1307,22 @@ What these figures leave out
   warnings (vmax) for some resistors, during the operating-point search.
   Typical draws more collector current than fast and prints none, so we
   take them to come from iterates of the gmin stepping. The feeds are not
-  drawn, and we have not checked their current density: at the hot fast
-  crossings each feed carries
-  about 10 mA (``make crossings`` at commit dcaa038,
-  ``doc/design_review.rst``, Crossings). The routes of the drawn core and
+  drawn. At the hot fast crossings the feeds of stages 2 and 3 carry 10.3
+  mA (``make crossings`` on the circuit of commit a4230cb), and each feed is
+  6 um of ``rsil``, which the kit's PCell rates at 2 mA a micron, 12 mA; we
+  found no derating of that rating for 125 C. The routes of the drawn core and
   gain stage were compared by hand with the kit's current densities at that
   crossing (``doc/design_review.rst``, Current density in the drawn core,
   The drawn gain stage).
-- The transformer and the balun are lumped models with an estimated 12 fF
-  between the windings; no transformer was drawn or simulated in an EM
-  solver, and the balance depends on that estimate (the planted fault
-  without the balancing capacitor reads 1.29 to 1.63 dB).
-- The differential benches load each output with 50 ohm to ``vss``; a
-  mixer's input impedance, and its common-mode impedance at ``cm``, are
-  covered only by the swept terminations of the stability rows.
+- The transformer and the balun are lumped models whose values come from a
+  stated geometry by formula; no transformer was drawn or simulated in an
+  EM solver. The coupling factor is stated, not computed. ``make
+  balun_sweep`` moved the coupling over 0.6 to 0.75 and both capacitances
+  by ±30% and every limit held (``doc/design_review.rst``, Balun sweep).
+- The balance is judged into three common-mode loads (25 ohm, open, 20 fF
+  a side) with 100 ohm across the outputs. A mixer's differential input
+  impedance other than 100 ohm is covered only by the swept terminations of
+  the stability rows.
 - We make no claim about self-heating.
 
 Plots
@@ -1228,8 +1330,9 @@ Plots
 
 ``make plots`` draws these, and the differential variant's plots in its
 section, from ``signoff sim`` runs of the benches at the five corners
-(extracted blocks) and from the drawn blocks. They were drawn on 2026-12-23
-on a fresh clone of commit 97d2ef1.
+(extracted blocks) and from the drawn blocks. They were drawn on 2026-12-24
+in the working tree of commit 0f27d48, whose circuits, benches and model
+they used unchanged.
 
 .. image:: plots/sparam.png
 .. image:: plots/noise.png

@@ -447,7 +447,8 @@ schematic, unless the line says otherwise.
        four-stage first cut oscillated through the bond wire near 32 GHz
        (K −1.02, mu 0.013 at typical), both ``signoff sim`` while
        designing (``doc/failures.rst``, Differential variant). The fourth
-       stage stands in ``signoff/pending``.
+       stage stood in ``signoff/pending`` until the revised plan dropped it
+       (Q1 below).
    * - P4
      - Mixed-mode K and mu with the other mode matched are not stability
        of the three-port: a ring of one-way gains (10, 0.3, 0.5) reads
@@ -479,16 +480,199 @@ configurations). With both amplifier configurations, the core's and the
 stage's, the CI run above took 1324 s on 8 cores, against the plan's
 estimate of about 34 minutes.
 
+Review of the fourth landing
+----------------------------
+
+The fourth landing (both blocks drawn, the inductor law, the Kelvin pins
+and the mixer-ready variant) and the plan revised after it were reviewed,
+and the findings below came out (G1, F1, F2, S1 to S4, and Q1 to Q5 on the
+revised plan). Figures in the last column come from ``.ci/run`` on a fresh
+clone of commit 0f27d48 on 2026-12-24, whose sign-off runs simulated
+the extracted core and gain stage with the networks, the transformer and
+the balun as schematic, unless the line names another run. The sweeps ran
+on the circuit of commit a4230cb, which that commit leaves unchanged.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 10 25 15 25
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - run
+     - measured
+   * - G1
+     - The gain peaks at 59 to 61 GHz, 5 to 7 dB above the band (typical
+       26.9 dB at 59.4 GHz against 20.85 dB in band).
+     - out-of-band exposure
+     - The response stays broadband (Q1, Q2). The datasheet is to state the
+       gain at 24, 60 and 122 GHz and the compression at 60 GHz.
+     - ``make touchstone``, ``make compression``
+     - Not changed or measured in this landing. The out-of-band figures are
+       not in the datasheet yet.
+   * - F1
+     - The balun balanced only for its assumed 12 fF between the windings,
+       with a 10 fF trim capacitor tuned against it; with 24 fF it read
+       2.44 dB and 16.6 dB of rejection.
+     - the variant's balance rows rest on a guess
+     - ``caurix_transformer`` computes its inductances (current-sheet
+       formula) and capacitances (the kit's extraction coefficients) from
+       its stated geometry, k is stated at 0.7 for it, and the trim
+       capacitor is gone. ``make balun_sweep`` moves k over 0.6 to 0.75 and
+       both capacitances by ±30%.
+     - ``tests/cases/transformer_geometry.sp``; ``make balun_sweep``
+     - 72.3 and 173.1 pH, 23.2 fF between the windings (3.3 fF of it the
+       plate term) and 22.6 fF to the substrate, read back to the hand
+       figures. Over the sweep's 12 cases at typical and fast_slow_rc every
+       limit held: amplitude balance at most 0.94 dB, phase balance 7.99°,
+       rejection at least 21.8 dB, all three at k 0.6 with both
+       capacitances 1.3 times; stage 2's mu in place at least 1.036 (k 0.6,
+       fast_slow_rc).
+   * - F2
+     - Balance and rejection were judged only into the probe station's
+       25 ohm common-mode load; open, the phase balance read 15 to 21° and
+       the rejection 14 to 18 dB, and with 20 fF a side the outputs were not
+       balanced.
+     - the mixer-ready output was not shown ready for a mixer
+     - A common-mode trap at the outputs (2 x 30 fF and 65 pH to ``vss``).
+       The rows are judged from the output node voltages as the worst of
+       25 ohm, open and 20 fF a side, with ``cm`` tied and open.
+     - ``sparam`` of ``signoff/caurix_diff.toml`` at the five corners, and
+       with 20 samples at fast and slow
+     - Worst over the three loads and ``cm`` tied and open: amplitude balance
+       0.36 to 0.79 dB, phase balance 1.83 to 7.56°, rejection 22.0 to 29.1
+       dB over the corners, the least margin at fast, where the open load
+       gives 0.79 dB, 7.56° and 22.0 dB against 0.39 dB, 7.31° and 23.5 dB
+       into 25 ohm. Over 20 samples at most 0.85 dB and 7.66° (fast). The
+       load moves the balance by at most 0.4 dB and 1.4°. Stage 2's mu in
+       place at fast_slow_rc 1.111, 1.091 in its worst sample. The planted
+       fault (one trap capacitor at half area) reads 6.02 to 6.47 dB.
+   * - S1
+     - The model's collector knee was a fixed 7.5 ohm from a design run, and
+       the compression check ran at three corners of one variant.
+     - a requirement unmet
+     - The model bench sweeps each stage's cell's collector voltage at its
+       bias and at three times its current and fits the knee resistance
+       per corner, taken across the stage's terminals. ``make compression``
+       runs the five corners of both variants.
+     - ``model``; ``make compression``; ``tests/model.tcl``
+     - Knee 13.8, 12.8 and 12.8 ohm for stages 1 to 3 at typical, 14.4 to
+       15.8 at slow, 11.3 to 12.1 at fast, 15.2 to 16.3 at slow_cold, 11.6
+       to 12.6 at fast_slow_rc. The IP1dB moved by under 0.1 dB. At the
+       model's IP1dB the transistors compress by 0.58 to 0.82 dB at every
+       corner of both variants, inside the 0.5 to 1.5 dB window.
+   * - S2
+     - Crossings and the ±20% stage-current sweep were last run on older
+       circuits, and not for the variant.
+     - corner claims rest on an older circuit
+     - ``make crossings`` runs both variants; ``make stage_sweep`` moves
+       each stage current by ±20% from the bench.
+     - ``make crossings``; ``make stage_sweep``
+     - Every binding row held at the four crossings in both variants; the
+       stretch noise figure missed at slow_fast_rc (6.67 dB). Over the
+       sweep every figure held; the least margins were stage 2's mu in
+       place in the variant at fast_slow_rc (1.095, Ic3 at 80%) and the
+       variant's mu (1.048 at typical, unmoved by the currents). See
+       Crossings and Stage-current sweep below.
+   * - S3
+     - Every in-band test value was flat, so a measure reading one edge
+       passed, and six error cases accepted any error.
+     - a slip in the gain or S11 row would pass
+     - Sloped band cases with the worst at 76 GHz, at 81 GHz, at opposite
+       edges, and worse points just outside; sloped balance cases both
+       ways; every error case names its own message, and the test runner
+       refuses an expected error without its text.
+     - ``tests/run.tcl``
+     - 64 cases pass. Fourteen broken copies of ``band.inc`` (edges left
+       out, swapped, first or last point only, halved, sign flipped) were
+       each caught by at least one case, in a run made while writing them.
+       The error cases showed ``kmu.inc`` printed no message for a missing
+       vector; it now does.
+   * - S4
+     - The start-up fault reran the amplifier's 13 us transient at every
+       corner.
+     - CI time
+     - The fault fails the core's own ``core_startup`` row in
+       ``signoff/core.toml``.
+     - ``signoff run signoff/core.toml``
+     - The patched core printed no start-up current at any corner, so
+       ``core_startup`` failed and the fault was caught in 11 s for both
+       of the core's faults together; the amplifier's faults took 210 s.
+   * - Q1
+     - Centring the gain peak adds no in-band gain: three stages lose 7.4 dB
+       from 59.4 to 79 GHz whatever the networks do.
+     - the 16 dB slow budget fails
+     - The response stays broadband, no fourth stage, slow budget 13.5 dB.
+     - ``sparam``
+     - Slow gain 13.66 dB single-ended and 13.24 dB differential, 12.68 dB
+       in the worst of the variant's 20 slow samples of the ``sparam``
+       bench. The variant's trap costs 0.46 dB at slow, so it sits under
+       the 13.5 dB budget and the 13 dB for every sample; the 12 dB row is
+       met.
+   * - Q2
+     - Rejecting 57 to 66 GHz by mismatch removes the next stage's input
+       conductance that holds each stage stable there.
+     - stage rows would fail
+     - Any later rejection is absorptive at the stage nodes.
+     - ``stability``
+     - No rejection was added; stage rows as in the README.
+   * - Q3
+     - "Differential over common-mode output voltage" was 6 dB off the
+       benches' Sds21 / Scs21, and a shorted common mode gives no figure.
+     - the row could mean another figure
+     - Rejection abs(V_p − V_n) / abs(V_p + V_n), equal to Sds21 / Scs21
+       into matched loads; three loads, no short.
+     - ``tests/cases/balance_known.sp``
+     - A balun 1 dB and 10° out reads 19.60 dB.
+   * - Q4
+     - Parallel-plate capacitance is a fifth to a third of a stacked
+       winding's.
+     - a balun trimmed at the formula fails at the real value
+     - Area, fringe and side-overlap coefficients of the kit's Magic deck.
+     - ``tests/cases/transformer_geometry.sp``
+     - 23.2 fF between the windings, of which 3.3 fF is the plate term.
+   * - Q5
+     - A block's LEF cannot carry the frame's Kelvin and lead rules.
+     - an assembly could tie ``er`` to the ``vss`` grid
+     - Block LEFs as internal views with the rules beside them, and a floor
+       plan of each variant as the integrator's view.
+     - none yet
+     - Not built in this landing.
+
+The lesser points were taken as follows. ``make plots`` checks for gnuplot
+and says how to install it, and ``.ci/run`` installs what it uses. ``make``
+ends with one summary line of benches run, rows met and rows missed.
+Each Touchstone header names the variant, the corner, its inductor law and
+the ports. ``make test`` prints ``signoff/pending`` after a failed sign-off
+too, and still fails. The noise stretch line in ``signoff/pending`` gives
+the present figure. The supply feeds were 4 um of ``rsil``, which the kit's
+PCell rates at 2 mA a micron, 8 mA, against 10.3 mA at the fast, hot
+crossing at 1.26 V; all four feeds are now 6 by 4.2 um (12 mA, 6.4 ohm).
+The rating is the PCell's single figure, with no derating for 125 C that we
+found. Not changed in this landing: the fitted model cards are still
+written only to the run folders, no drawn block has an abstract, the
+datasheet lacks the front table and the out-of-band, temperature and
+enable-pin figures, the slow inductor law keeps almost no DC resistance,
+and the stage rows' smallest mu still falls at the 200 GHz edge. With the
+trap, the variant's own smallest mu falls there too (1.043 at slow_cold),
+under the plan's 1.1 target at fast_slow_rc (1.082), and the variant's slow
+gain, 13.24 dB, is under the 13.5 dB budget (``doc/failures.rst``,
+Differential mu at 200 GHz with the trap).
+
 Crossings
 ---------
 
-``make crossings`` ran the short benches once, without mismatch, at four
-crossings that the locked corners leave out, on 2026-12-23 at commit 986e7c7
-with the extracted core and the rest as schematic. The inductors take the
-locked corners' edges there: Q 20 at 34 GHz where the HBTs are fast, 10 where
-they are slow. Every binding row held. The stretch noise figure missed at
-slow_fast_rc (6.98 dB), as it does at slow. The last column gives the
+``make crossings`` ran the short benches of both variants once, without
+mismatch, at four crossings that the locked corners leave out, on
+2026-12-23 on the circuit of commit a4230cb, with the extracted core and
+gain stage and the rest as schematic. The inductors take the locked
+corners' edges there: Q 20 at 34 GHz where the HBTs are fast, 10 where they
+are slow. Every binding row held in both variants, and every own row of the
+variant. The stretch noise figure missed at slow_fast_rc (6.67 dB single-
+ended, 6.67 dB differential), as it does at slow. The last column gives the
 smallest mu of any stage in place, which no row reads at these crossings.
+Each cell gives the single-ended figure, then the differential one.
 
 .. list-table::
    :header-rows: 1
@@ -497,54 +681,260 @@ smallest mu of any stage in place, which no row reads at these crossings.
      - gain (dB)
      - S11 (dB)
      - NF (dB)
-     - K, mu
+     - K
+     - mu
      - standby at 125 C (uA)
      - wake-up (ns)
-     - start-up error (%)
      - stage mu
    * - ff, 1.14 V, 125 C, bcs passives
-     - 24.25
-     - -17.38
-     - 4.98
-     - 5.38, 1.184
-     - 1.99
-     - 66.5
-     - 0
-     - 1.215
+     - 22.87 / 22.70
+     - -15.93 / -16.60
+     - 4.84 / 4.84
+     - 6.00 / 7.80
+     - 1.184 / 1.108
+     - 1.99 / 1.99
+     - 66.3 / 66.3
+     - 1.287 / 1.267
    * - ff, 1.26 V, 125 C, bcs passives
-     - 24.96
-     - -17.14
-     - 4.94
-     - 5.35, 1.184
-     - 2.04
-     - 63.6
-     - 0
-     - 1.212
+     - 23.53 / 23.36
+     - -15.84 / -16.47
+     - 4.80 / 4.81
+     - 6.05 / 7.91
+     - 1.184 / 1.108
+     - 2.04 / 2.04
+     - 63.3 / 63.4
+     - 1.284 / 1.265
    * - ss, 1.14 V, 125 C, bcs passives
-     - 14.50
-     - -17.60
-     - 6.98
-     - 17.3, 1.102
-     - 0.37
-     - 72.1
-     - 0
-     - 1.346
+     - 13.87 / 13.71
+     - -16.59 / -16.85
+     - 6.67 / 6.67
+     - 17.6 / 21.6
+     - 1.078 / 1.063
+     - 0.37 / 0.37
+     - 72.2 / 72.2
+     - 1.361 / 1.350
    * - ss, 1.14 V, -40 C, bcs passives
-     - 18.70
-     - -18.60
-     - 4.54
-     - 7.04, 1.100
-     - 0.37
-     - 71.2
-     - 0
-     - 1.242
+     - 17.99 / 17.97
+     - -17.24 / -17.94
+     - 4.36 / 4.36
+     - 7.13 / 8.55
+     - 1.081 / 1.063
+     - 0.37 / 0.37
+     - 71.2 / 71.2
+     - 1.234 / 1.226
+
+The start-up error was under 0.0001% at every crossing. The variant's own
+rows at the four crossings, in the same order: amplitude balance 0.79,
+0.79, 0.90 and 0.90 dB, phase balance 7.4, 7.4, 6.5 and 6.6°, rejection
+22.1, 22.1, 22.5 and 22.4 dB, common-mode mu 1.208, 1.208, 1.184 and 1.184,
+Sdd22 -21.3, -21.8, -12.9 and -11.5 dB.
 
 At the hot fast crossings the stages draw the most: Ic1 6.88 mA and Ic2 and
 Ic3 10.3 mA at 1.26 V, 0.86 mA and 1.29 mA an emitter, because I0
 rises with temperature and the bcs resistor. The kit's process
 specification (SG13G2 Process Specification, section 3.1, npn13g2) gives a
 maximum collector current of 3.5 mA for the unit device, so the densest
-stage runs at about a third of it.
+stage runs at about a third of it. Each collector feed carries its stage's
+whole current through ``rsil``, which the kit's PCell rates at 2 mA for
+each micron of width; the feeds were 4 um wide (8 mA) and are now 6 by 4.2
+um (12 mA) at the same 6.4 ohm.
+
+Stage-current sweep
+-------------------
+
+``make stage_sweep`` moves one stage's collector current at a time to 80%
+and 120% of nominal, by a current added at its reference node in the bench
+(the drawn core keeps its own sources), and runs ``sparam``, ``noise`` and
+``stability`` at typical and fast_slow_rc for both variants. It ran on
+2026-12-23 on the circuit of commit a4230cb, extracted core and gain stage.
+Every moved current landed within 0.01 points of ±20%, and the other stages
+moved by under 0.02%. No figure missed its limit. The table gives the
+nominal figure and the range over the six moved cases.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ``caurix_lna``, typical
+     - fast_slow_rc
+     - ``caurix_lna_diff``, typical
+     - fast_slow_rc
+   * - gain (dB)
+     - 20.85 (20.20 to 21.31)
+     - 26.59 (25.86 to 27.12)
+     - 20.75 (20.11 to 21.20)
+     - 26.32 (25.61 to 26.83)
+   * - S11 (dB)
+     - -16.26 (-16.90 to -15.78)
+     - -17.51 (-18.84 to -16.09)
+     - -17.17 (-17.83 to -16.66)
+     - -19.55 (-20.96 to -17.96)
+   * - NF (dB)
+     - 4.39 (4.33 to 4.50)
+     - 2.97 (2.91 to 3.05)
+     - 4.40 (4.33 to 4.50)
+     - 2.97 (2.92 to 3.05)
+   * - K
+     - 5.21 (5.17 to 5.29)
+     - 1.77 (1.73 to 1.84)
+     - 6.57 (6.52 to 6.67)
+     - 2.13 (2.07 to 2.22)
+   * - mu
+     - 1.202 (1.202)
+     - 1.184 (1.184 to 1.185)
+     - 1.048 (1.048 to 1.049)
+     - 1.082 (1.082 to 1.083)
+   * - least stage K in place
+     - 2.28 (stage 3, Ic3 at 120%)
+     - 1.30 (stage 3, Ic1 at 80%)
+     - 2.35 (stage 3, Ic2 at 120%)
+     - 1.28 (stage 3, Ic1 at 80%)
+   * - least stage mu in place
+     - 1.285 (stage 2, Ic2 at 80%)
+     - 1.189 (stage 1, Ic3 at 120%)
+     - 1.268 (stage 1, Ic1 at 120%)
+     - 1.095 (stage 2, Ic3 at 80%)
+
+Balun sweep
+-----------
+
+``make balun_sweep`` runs the variant's ``sparam`` and ``stability`` with
+the transformer's coupling at 0.6 to 0.75 and its two computed capacitances
+(between the windings, 23.2 fF, and to the substrate, 22.6 fF) at 0.7 and
+1.3 times, at typical and fast_slow_rc. It ran on 2026-12-23 on the circuit
+of commit a4230cb, extracted core and gain stage; 24 runs, no limit missed.
+The figures are the worst of the three common-mode loads with ``cm`` tied
+and open.
+
+.. list-table::
+   :header-rows: 1
+
+   * - k
+     - capacitances (factor between, to substrate)
+     - corner
+     - gain (dB)
+     - amplitude (dB)
+     - phase (°)
+     - rejection (dB)
+     - stage 2 mu
+   * - 0.70
+     - 1.0, 1.0
+     - typical
+     - 20.75
+     - 0.36
+     - 4.07
+     - 28.7
+     - 1.294
+   * - 0.70
+     - 1.0, 1.0
+     - fast_slow_rc
+     - 26.32
+     - 0.64
+     - 2.90
+     - 27.8
+     - 1.111
+   * - 0.60
+     - 1.0, 1.0
+     - typical
+     - 20.26
+     - 0.48
+     - 5.05
+     - 27.1
+     - 1.241
+   * - 0.60
+     - 1.0, 1.0
+     - fast_slow_rc
+     - 25.87
+     - 0.70
+     - 5.31
+     - 25.0
+     - 1.036
+   * - 0.65
+     - 1.0, 1.0
+     - fast_slow_rc
+     - 26.21
+     - 0.67
+     - 4.01
+     - 26.5
+     - 1.073
+   * - 0.75
+     - 1.0, 1.0
+     - fast_slow_rc
+     - 26.28
+     - 0.62
+     - 1.94
+     - 28.7
+     - 1.148
+   * - 0.70
+     - 0.7, 1.0
+     - fast_slow_rc
+     - 26.47
+     - 0.44
+     - 1.85
+     - 31.4
+     - 1.100
+   * - 0.70
+     - 1.3, 1.0
+     - fast_slow_rc
+     - 26.15
+     - 0.85
+     - 4.14
+     - 25.1
+     - 1.122
+   * - 0.70
+     - 1.0, 0.7
+     - fast_slow_rc
+     - 26.34
+     - 0.65
+     - 2.80
+     - 27.9
+     - 1.103
+   * - 0.70
+     - 1.0, 1.3
+     - fast_slow_rc
+     - 26.30
+     - 0.63
+     - 3.01
+     - 27.8
+     - 1.118
+   * - 0.70
+     - 1.3, 1.3
+     - fast_slow_rc
+     - 26.13
+     - 0.84
+     - 4.29
+     - 25.0
+     - 1.129
+   * - 0.60
+     - 1.3, 1.3
+     - typical
+     - 19.95
+     - 0.66
+     - 6.60
+     - 24.8
+     - 1.253
+   * - 0.60
+     - 1.3, 1.3
+     - fast_slow_rc
+     - 25.49
+     - 0.94
+     - 7.99
+     - 21.8
+     - 1.052
+   * - 0.75
+     - 0.7, 0.7
+     - fast_slow_rc
+     - 26.43
+     - 0.43
+     - 1.22
+     - 32.0
+     - 1.129
+
+The other typical cases lie between these. Stage 2's mu in place follows
+k, because a looser transformer leaves less of the output's load on Q3
+below the band: 1.036 at k 0.6 against 1.111 at 0.7, at fast_slow_rc.
+The balance follows the capacitance between the windings, which sets the
+common-mode current that the trap must carry.
 
 Current density in the drawn core
 ---------------------------------
@@ -850,7 +1240,8 @@ The best figure is 6.40 dB, 0.40 dB over the row. NFmin at slow moved only
 from 5.43 to 5.23 dB over that whole current range, and no network change
 can take the noise figure under NFmin, so we count the row out of reach on
 this device at 125 C. The design as built gives 6.56 dB at slow with both
-blocks extracted (``.ci/run`` at commit 266a378). It was 6.84 dB with the
+blocks extracted (``.ci/run`` at commit 266a378, and again at 0f27d48, with
+6.57 dB for the differential variant). It was 6.84 dB with the
 stages schematic (``.ci/run`` at commit 694ad49) and 6.51 dB at commit
 378f334. Of the rise to 6.84 dB, 0.15 dB is the estimated base wiring
 resistance that now stands beside the core (6.69 dB with it set to 1 mohm);

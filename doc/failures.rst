@@ -239,16 +239,54 @@ Stage 2 unstable with a small balun primary
 Outputs unbalanced by the interwinding capacitance
   The capacitance between the windings, split between their two ends as in
   a drawn transformer, feeds both output ends a common-mode current in
-  phase with the collector: in the transformer's test (100 and 120 pH,
-  coupling 0.7, 50 ohm at each end), 12 fF of it puts the outputs 1.86 dB
-  and 5.14 degrees apart at Q 15 (``tests/cases/transformer_q15.sp``). A single rfcmim tuning capacitor
-  across the secondary adds to that, because its bottom plate carries the
-  substrate capacitance and loads one end only. Two antiparallel tuning
-  capacitors load both ends alike, and 10 fF from outp's end to vss draws
-  a current of the other sign there. Without that capacitor, the planted
-  fault ``tests/faults/balun_balance.patch``, the amplitude balance reads
-  1.50 dB and the common-mode rejection 19.0 dB at fast (``signoff sim
-  sparam`` on a patched copy); with it, 0.74 dB and 26.3 dB.
+  phase with the collector: in the transformer's test as it was then (100
+  and 120 pH, coupling 0.7, 50 ohm at each end), 12 fF of it put the
+  outputs 1.86 dB and 5.14 degrees apart at Q 15. A single rfcmim tuning
+  capacitor across the secondary added to that, because its bottom plate
+  carries the substrate capacitance and loads one end only. The first
+  balun loaded both ends alike with two antiparallel tuning capacitors and
+  drew a current of the other sign at outp's end with 10 fF to vss, tuned
+  against the assumed 12 fF. Both are gone with the trap (next notes).
+
+Balance that rested on the probe station's load
+  The balun above balanced only into 50 ohm from each output to ground, a
+  25 ohm common-mode load, and only for the 12 fF between the windings that
+  its trim capacitor was tuned against. Its output's common mode was almost
+  purely reactive. With the windings' capacitance computed from the drawn
+  geometry (23.2 fF) and the trim capacitor gone, the balance read 3.2 dB
+  and 18 degrees into 25 ohm, and into an open common mode or 20 fF a side
+  the outputs were not balanced at all (15 to 18 dB, 104 to 120 degrees, at
+  typical, ``signoff sim sparam`` while designing). The common-mode current
+  is set by the primary's mean voltage, half the collector's swing, so no
+  placement of the windings' ends removes it. A trap at the outputs now
+  shorts the common mode in the band (see the next note).
+
+Common-mode trap too sharp with a large inductor
+  A first trap of 2 x 14 fF and 135 to 145 pH balanced typical to 0.97 dB
+  and 7.7 degrees, but its pole against the secondary's halves sat near
+  68 GHz, just under its zero, and a 10% change of the capacitance, the
+  kit's capacitor corner, took the balance to 1.5 dB and 16 degrees. A
+  resistor of 8 or 15 ohm in the trap broadened it but left too much common
+  mode in the band (2.0 and 2.9 dB at typical). A capacitor of about 80 fF
+  in series with the centre tap, so that the secondary's halves themselves
+  formed the trap, left 3.4 dB. The trap built has 2 x 30 fF and 65 pH: its
+  loss is half, its pole lies far below the band, and it holds every corner
+  (0.79 dB, 7.6 degrees and 22.0 dB at fast, the worst). Its capacitors load
+  the differential mode with 30 fF a side, which the secondary tunes out at
+  173 pH in place of 200 pH, and the output match fell from -20.1 to -18.1
+  dB at typical (``signoff sim sparam`` while designing).
+
+Differential mu at 200 GHz with the trap
+  The trap's capacitors shunt each output at 200 GHz, so the smallest mu of
+  the differential two-port, with the common-mode termination swept or
+  matched, fell from 1.33 to 1.44 to 1.04 to 1.11 over the corners, at the
+  200 GHz edge (1.043 at slow_cold). It is above the row's limit but under
+  the plan's 1.1 target at fast_slow_rc. A 3 ohm resistor in series with
+  each trap capacitor raised it to 1.10 at slow_cold and 1.14 at
+  fast_slow_rc, but took the amplitude balance at fast_slow_rc to 0.99 dB
+  and the phase balance at fast to 9.1 degrees, with or without the trap
+  retuned, so we left it out (``signoff sim`` of ``sparam`` and
+  ``stability`` while designing).
 
 Figures of the open centre tap lost in an if
   The stability bench reads the tied centre tap's figures in one plot and

@@ -46,7 +46,8 @@ foreach corner $corners {
     dict set sparam $corner [scratch::curve [scratch::run $out/corners sparam $corner]/sparam.dat 6]
     dict set noise $corner [scratch::curve [scratch::run $out/corners noise $corner]/noise.dat 2]
     dict set stability $corner [scratch::curve [scratch::run $out/corners stability $corner]/stability.dat 4]
-    dict set diff $corner [scratch::curve [scratch::run $out/diff sparam $corner]/sparam.dat 10]
+    dict set diff $corner [scratch::curve [scratch::run $out/diff sparam $corner]/sparam.dat 4]
+    dict set balance $corner [scratch::curve [scratch::run $out/diff sparam $corner]/balance.dat 6]
 }
 set wakeup [scratch::curve [scratch::run $out/wakeup wakeup typical]/wakeup.dat 6]
 set sample_curves {}
@@ -111,7 +112,7 @@ gnuplot sparam [list $band \
 # differential variant: Sds21 and Sdd22, balance, common-mode rejection
 set clauses [per_corner $diff {($1/1e9):2} "lw 1.5"]
 foreach corner $corners color $colors {
-    lappend clauses "'[dict get $diff $corner]' using (\$1/1e9):10 with lines dt 3 lc rgb '$color' notitle"
+    lappend clauses "'[dict get $diff $corner]' using (\$1/1e9):4 with lines dt 3 lc rgb '$color' notitle"
 }
 lappend clauses "NaN with lines lw 1.5 lc rgb '#808080' title 'Sds21'"
 lappend clauses "NaN with lines dt 3 lc rgb '#808080' title 'Sdd22'"
@@ -120,20 +121,20 @@ gnuplot diff_gain [list $band \
     "set xlabel 'frequency (GHz)'" "set ylabel 'dB'" "set xrange \[70:90\]" \
     "plot [join $clauses ", "]"]
 gnuplot diff_balance [list \
-    "set multiplot layout 1,2 title 'caurix_lna_diff: balance of outp against outn, cm tied'" \
+    "set multiplot layout 1,2 title 'caurix_lna_diff: balance of outp against outn, worst of three common-mode loads, cm tied'" \
     "set xrange \[70:90\]" "set xlabel 'frequency (GHz)'" \
     "set object 1 rect from 76,graph 0 to 81,graph 1 fc rgb '#f0f0f0' fs solid noborder behind" \
     "set key inside left top opaque" \
-    "set ylabel 'S21 / S31 (dB)'" \
-    "plot [join [per_corner $diff {($1/1e9):4} "lw 1.5"] ", "]" \
+    "set ylabel '|20 log |Vp / Vn|| (dB)'" \
+    "plot [join [per_corner $balance {($1/1e9):2} "lw 1.5"] ", "]" \
     "unset key" \
-    "set ylabel '180 - |arg(S21 / S31)| (degrees)'" \
-    "plot [join [per_corner $diff {($1/1e9):6} "lw 1.5"] ", "]" \
+    "set ylabel '180 - |arg(Vp / Vn)| (degrees)'" \
+    "plot [join [per_corner $balance {($1/1e9):4} "lw 1.5"] ", "]" \
     "unset multiplot"]
 gnuplot diff_cmrr [list $band \
-    "set title 'caurix_lna_diff: common-mode rejection, |Sds21| / |Scs21|, cm tied'" \
+    "set title 'caurix_lna_diff: common-mode rejection, |Vp - Vn| / |Vp + Vn|, worst of three loads, cm tied'" \
     "set xlabel 'frequency (GHz)'" "set ylabel 'dB'" "set xrange \[70:90\]" \
-    "plot [join [per_corner $diff {($1/1e9):8} "lw 1.5"] ", "]"]
+    "plot [join [per_corner $balance {($1/1e9):6} "lw 1.5"] ", "]"]
 
 # noise figure
 gnuplot noise [list \
