@@ -279,8 +279,8 @@ Common-mode trap too sharp with a large inductor
 Differential mu at 200 GHz with the trap
   The trap's capacitors shunt each output at 200 GHz, so the smallest mu of
   the differential two-port, with the common-mode termination swept or
-  matched, fell from 1.33 to 1.44 to 1.04 to 1.11 over the corners, at the
-  200 GHz edge (1.043 at slow_cold). It is above the row's limit but under
+  matched, fell at the 200 GHz edge: it was 1.33 to 1.61 over the corners
+  and is now 1.04 to 1.11 (1.043 at slow_cold). It is above the row's limit but under
   the plan's 1.1 target at fast_slow_rc. A 3 ohm resistor in series with
   each trap capacitor raised it to 1.10 at slow_cold and 1.14 at
   fast_slow_rc, but took the amplitude balance at fast_slow_rc to 0.99 dB
