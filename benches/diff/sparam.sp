@@ -76,13 +76,13 @@ if bias_ok
 
     * curves, worst of the three loads at each frequency, cm tied
     if $rcm eq 1m
-      let amplitude_curve = abs({$r25}.balance_p_db - {$r25}.balance_n_db)
-      let phase_curve = abs(180 - 180/pi*abs(ph({$r25}.balance_cross)))
-      let cmrr_curve = {$r25}.balance_d_db - {$r25}.balance_c_db
+      let amplitude_curve = {$r25}.balance_amplitude_curve
+      let phase_curve = {$r25}.balance_phase_curve
+      let cmrr_curve = {$r25}.balance_rejection_curve
       foreach other $open $curplot
-        let other_amplitude = abs({$other}.balance_p_db - {$other}.balance_n_db)
-        let other_phase = abs(180 - 180/pi*abs(ph({$other}.balance_cross)))
-        let other_cmrr = {$other}.balance_d_db - {$other}.balance_c_db
+        let other_amplitude = {$other}.balance_amplitude_curve
+        let other_phase = {$other}.balance_phase_curve
+        let other_cmrr = {$other}.balance_rejection_curve
         let amplitude_curve = amplitude_curve + (other_amplitude - amplitude_curve)*(other_amplitude gt amplitude_curve)
         let phase_curve = phase_curve + (other_phase - phase_curve)*(other_phase gt phase_curve)
         let cmrr_curve = cmrr_curve + (other_cmrr - cmrr_curve)*(other_cmrr lt cmrr_curve)

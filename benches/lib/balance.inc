@@ -34,11 +34,15 @@ else
     let balance_n_low = vecmin(balance_n_db + balance_out)
     let balance_d_low = vecmin(balance_d_db + balance_out)
 
+    * each figure at every frequency, then its worst in the band
     * ph() reads 0 for any real vector, negative or not, so add j(0)
     let balance_cross = balance_vp*conj(balance_vn) + j(0)
-    let balance_amplitude = vecmax(abs(balance_p_db - balance_n_db) - balance_out)
-    let balance_phase = vecmax(abs(180 - 180/pi*abs(ph(balance_cross))) - balance_out)
-    let balance_rejection = vecmin(balance_d_db - balance_c_db + balance_out)
+    let balance_amplitude_curve = abs(balance_p_db - balance_n_db)
+    let balance_phase_curve = abs(180 - 180/pi*abs(ph(balance_cross)))
+    let balance_rejection_curve = balance_d_db - balance_c_db
+    let balance_amplitude = vecmax(balance_amplitude_curve - balance_out)
+    let balance_phase = vecmax(balance_phase_curve - balance_out)
+    let balance_rejection = vecmin(balance_rejection_curve + balance_out)
 
     if balance_band lt 2
       echo "balance: no valid points in 76 to 81 GHz for the $load load"
