@@ -108,13 +108,9 @@ foreach case $cases {
         foreach {figure sense limit heading} $figures {
             set bench [expr {$figure eq "mu_stage2" ? "stability" : "sparam"}]
             set log [file join [scratch::run $dir/sim $bench $corner] run.log]
-            set handle [open $log]
-            set text [read $handle]
-            close $handle
 
             # the worst of every value printed, as the rows judge them
-            set values [regexp -all -inline -line "^$figure = (\[-+0-9.eE\]+)\\s*\$" $text]
-            set values [lmap {whole value} $values { set value }]
+            set values [scratch::values $log $figure]
             if {[llength $values] == 0} {
                 append line [format " %10s" none]
                 set verdict FAIL

@@ -97,13 +97,24 @@ proc scratch::run {out bench run} {
     return $dir
 }
 
-# last "NAME = number" line that a run printed in the file at PATH
-proc scratch::value {path name} {
+# every "NAME = number" value that a run printed in the file at PATH, in
+# order, none if it printed none
+proc scratch::values {path name} {
     variable root
     set handle [open [file join $root $path]]
     set text [read $handle]
     close $handle
-    set found [regexp -all -inline -line "^$name = (\[-+0-9.eE\]+)\\s*\$" $text]
+    set found {}
+    foreach {line value} [regexp -all -inline -line "^$name = (\[-+0-9.eE\]+)\\s*\$" $text] {
+        if {![string is double -strict $value]} { fail "$path: $name = $value is not a number" }
+        lappend found $value
+    }
+    return $found
+}
+
+# last "NAME = number" line that a run printed in the file at PATH
+proc scratch::value {path name} {
+    set found [values $path $name]
     if {[llength $found] == 0} { fail "no $name in $path" }
     return [lindex $found end]
 }

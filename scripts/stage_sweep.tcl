@@ -45,16 +45,9 @@ proc row {path name} {
     return $row
 }
 
-# every value printed as NAME = number in the log at PATH
+# every value printed as NAME = number in the log at PATH, at least one
 proc values {path name} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    set found {}
-    foreach {line value} [regexp -all -inline -line "^$name = (\[-+0-9.eE\]+)\\s*\$" $text] {
-        if {![string is double -strict $value]} { scratch::fail "$path: $name = $value is not a number" }
-        lappend found $value
-    }
+    set found [scratch::values $path $name]
     if {[llength $found] == 0} { scratch::fail "no $name in $path" }
     return $found
 }
