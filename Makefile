@@ -84,42 +84,8 @@ stage1_match:
 	tclsh scripts/run_deck.tcl benches/stage1_match.sp slow
 
 # the crossings that the locked corners leave out, once each, outside CI
-CROSSINGS := fast_hot_low fast_hot_high slow_fast_rc slow_fast_rc_cold
-CROSSING_BENCHES := sparam noise stability standby wakeup startup
-CROSSING_CONFIGS := caurix_lna:benches/crossings.toml caurix_lna_diff:benches/crossings_diff.toml
-
-# A missed row is a result and is printed as such. A run that failed or a row
-# left without a figure fails the target, once every crossing has run.
 crossings: | build
-	@rm -rf build/crossings; mkdir -p build/crossings
-	@status=0; missed=0; for pair in $(CROSSING_CONFIGS); do \
-	  variant=$${pair%%:*}; config=$${pair#*:}; \
-	  for corner in $(CROSSINGS); do \
-	    log=build/crossings/$$variant.$$corner.log; \
-	    signoff sim $$config $(CROSSING_BENCHES) --corner $$corner --samples 0 -j $(JOBS) \
-	      --out build/crossings/$$variant.$$corner > $$log 2>&1; \
-	    code=$$?; \
-	    echo "$$variant at $$corner: $$(sed -n 's/^Not a sign-off. //p' $$log)"; \
-	    if [ $$code -gt 1 ] || ! grep -q '^Not a sign-off' $$log; then \
-	      echo "  signoff sim stopped (exit $$code), see $$log"; status=1; continue; \
-	    fi; \
-	    for bench in $(CROSSING_BENCHES); do \
-	      runs=$$(grep -E "^$$bench $$corner( [^:]*)?: " $$log); \
-	      failed=$$(echo "$$runs" | grep -vE "^$$bench $$corner( [^:]*)?: [A-Za-z0-9_]+="); \
-	      if [ -z "$$runs" ]; then echo "  no run of $$bench, see $$log"; status=1; \
-	      elif [ -n "$$failed" ]; then echo "$$failed" | sed 's/^/  run failed: /'; status=1; fi; \
-	    done; \
-	    grep -q '^row ' $$log || { echo "  no row was judged, see $$log"; status=1; }; \
-	    sed -n 's/^row \([^,]*\), \([^:]*\): /\1|\2|/p' $$log | sed 's/ on the schematic|/|/' \
-	      > build/crossings/$$variant.$$corner.rows; \
-	    while IFS='|' read row state text; do \
-	      printf '  %-24s %-13s %s\n' "$$row" "$$state" "$$text"; \
-	    done < build/crossings/$$variant.$$corner.rows; \
-	    missed=$$((missed + $$(grep -c '|missed|' build/crossings/$$variant.$$corner.rows))); \
-	    grep -q '|not measured|' build/crossings/$$variant.$$corner.rows && status=1; \
-	  done; \
-	done; \
-	echo "$$missed rows missed; logs in build/crossings"; exit $$status
+	tclsh scripts/crossings.tcl $(JOBS)
 
 # S11, NF, gain, K and mu with one stage's current 20% off nominal, both variants
 stage_sweep: layout
