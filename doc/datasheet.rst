@@ -76,6 +76,12 @@ Operating conditions
      - 50 ohm
    * - enable
      - rail to rail, driven in the benches through 100 ohm with a 0.1 ns edge
+   * - ground
+     - each RF port returns to ``vss`` beside its own pad; no inductance may
+       be shared by the input's return and the output's, because a shared
+       one takes mu below 1 (the stability bench with an inductance in the
+       shared return, run at typical, fast and fast_slow_rc on the circuit
+       of commit cd11078)
 
 Every figure below is simulated, and each table says whether it comes from
 the extracted blocks (the core and the gain stage, with the networks as
@@ -1318,7 +1324,13 @@ What these figures leave out
   stated geometry by formula; no transformer was drawn or simulated in an
   EM solver. The coupling factor is stated, not computed. ``make
   balun_sweep`` moved the coupling over 0.6 to 0.75 and both capacitances
-  by ±30% and every limit held (``doc/design_review.rst``, Balun sweep).
+  by ±30% at typical and fast_slow_rc, where every limit held
+  (``doc/design_review.rst``, Balun sweep). At fast it fails: at k 0.6 the
+  phase balance misses its limit, with the interwinding capacitance 1.3
+  times the rejection does, at k 0.6 and 0.65 with both capacitances 1.3
+  times both do, and at k 0.75 with both 1.3 times the amplitude balance
+  does. These come from the sweep's script run at fast, with the k 0.65
+  and 0.75 cases added, on the circuit of commit cd11078.
 - The balance is judged into three common-mode loads (25 ohm, open, 20 fF
   a side) with 100 ohm across the outputs. A mixer's differential input
   impedance other than 100 ohm is covered only by the swept terminations of
