@@ -79,9 +79,10 @@ Operating conditions
    * - ground
      - each RF port returns to ``vss`` beside its own pad; no inductance may
        be shared by the input's return and the output's, because a shared
-       one takes mu below 1 (the stability bench with an inductance in the
-       shared return, run at typical, fast and fast_slow_rc on the circuit
-       of commit cd11078)
+       one takes mu below 1 (the single-ended stability bench with an
+       inductance in the shared return, run at typical, fast and
+       fast_slow_rc on the circuit of commit cd11078, extracted core and
+       gain stage; the differential variant was not run with one)
 
 Every figure below is simulated, and each table says whether it comes from
 the extracted blocks (the core and the gain stage, with the networks as
@@ -1330,7 +1331,8 @@ What these figures leave out
   times the rejection does, at k 0.6 and 0.65 with both capacitances 1.3
   times both do, and at k 0.75 with both 1.3 times the amplitude balance
   does. These come from the sweep's script run at fast, with the k 0.65
-  and 0.75 cases added, on the circuit of commit cd11078.
+  and 0.75 cases added, on the circuit of commit cd11078, extracted core
+  and gain stage.
 - The balance is judged into three common-mode loads (25 ohm, open, 20 fF
   a side) with 100 ohm across the outputs. A mixer's differential input
   impedance other than 100 ohm is covered only by the swept terminations of

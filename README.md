@@ -42,7 +42,7 @@ The macro has no clocked logic. The enable buffer is two inverters built from tr
 | `cm` | in | no | yes | centre tap of the secondary: a Gilbert mixer biases its input pair through it, a passive mixer ties it to `vss`; bypassed on the macro, so it is an RF ground in the band whether the mixer ties it or leaves it open |
 | `en` | in | yes | yes | enable, CMOS level of `vdd`, low powers down |
 | `vdd` | supply | yes | yes | 1.14 to 1.26 V |
-| `vss` | supply | yes | yes | ground and substrate; each RF port returns to it beside its own pad, and the input's and output's returns share no inductance, because a shared one takes mu below 1 |
+| `vss` | supply | yes | yes | ground and substrate; each RF port returns to it beside its own pad, and the input's and output's returns must share no inductance, because a shared one takes mu below 1 (`doc/datasheet.rst`, Operating conditions) |
 
 ## Results
 
@@ -99,7 +99,7 @@ Each load's own figures from the same run, amplitude balance (dB), phase balance
 
 The load now moves the balance by at most 0.4 dB and 1.4°, because the common-mode trap holds the outputs' common mode in the band; before it, into an open common mode the phase balance read 15 to 21° and with 20 fF a side the outputs were not balanced at all. Fast has least margin, 7.56° and 22.0 dB, because the kit's fast capacitors tune the trap about 4 GHz above the band's centre. Mismatch hardly moves the balance, because it moves the stages ahead of the balun, which feed both outputs alike. The balance figures meet the plan's targets at typical (0.5 dB and 5°). The swept terminations find no mode that the matched reduction hides: the variant's smallest mu with the common-mode termination swept equals the matched one, and both fall at 200 GHz, where the trap's capacitors shunt the outputs (1.043 at slow_cold, under the plan's 1.1 target at fast_slow_rc with 1.082; `doc/failures.rst`, Differential mu at 200 GHz with the trap). The trap costs the variant 0.46 dB of slow gain against the balun before it, so its slow gain, 13.24 dB, is 0.42 dB under the single-ended one and under the plan's 13.5 dB budget; the row's limit is 12 dB.
 
-`make balun_sweep` moved the transformer's coupling over 0.6 to 0.75 and both its computed capacitances by ±30% at typical and fast_slow_rc, and every limit held in its 24 runs: amplitude balance at most 0.94 dB, phase balance 7.99° and rejection at least 21.8 dB, all at k 0.6 with both capacitances 1.3 times at fast_slow_rc, and stage 2's mu in place at least 1.036 (k 0.6). Its table is in `doc/design_review.rst`. At fast it fails: at k 0.6 the phase balance misses its limit, with the interwinding capacitance 1.3 times the rejection does, at k 0.6 and 0.65 with both capacitances 1.3 times both do, and at k 0.75 with both 1.3 times the amplitude balance does (the sweep's script run at fast, with the k 0.65 and 0.75 cases added, on the circuit of commit cd11078).
+`make balun_sweep` moved the transformer's coupling over 0.6 to 0.75 and both its computed capacitances by ±30% at typical and fast_slow_rc, and every limit held in its 24 runs: amplitude balance at most 0.94 dB, phase balance 7.99° and rejection at least 21.8 dB, all at k 0.6 with both capacitances 1.3 times at fast_slow_rc, and stage 2's mu in place at least 1.036 (k 0.6). Its table is in `doc/design_review.rst`. At fast it fails: at k 0.6 the phase balance misses its limit, with the interwinding capacitance 1.3 times the rejection does, at k 0.6 and 0.65 with both capacitances 1.3 times both do, and at k 0.75 with both 1.3 times the amplitude balance does (the sweep's script run at fast, with the k 0.65 and 0.75 cases added, on the circuit of commit cd11078, extracted core and gain stage).
 
 Both variants hold K of at least 1.1 at fast and fast_slow_rc before mismatch (single-ended 2.57 and 1.77, differential 3.13 and 2.13), and mu of at least 1.1 but for the variant at fast_slow_rc (single-ended 1.262 and 1.184, differential 1.107 and 1.082). We also hold each stage's own K and mu, with its neighbours in place, above 1 in every sample at the two fast corners, because a loop around one stage need not reach the ports. These are rows of our own in both configurations, so in `caurix_lna_diff` stage 3 is held with the balun as its load. The same run gave, nominal and worst of 20 samples, single-ended / differential:
 
